@@ -1,0 +1,262 @@
+"""Bench measurement tests"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import pattern  # noqa: E402
+import post  # noqa: E402
+
+POST = os.path.join(HERE, "..", "benches", "post.py")
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# square law
+
+def test_square_law_exact_fit():
+    iin = np.linspace(-8e-6, 8e-6, 65)
+    k, error = post.fit_square_law(iin, 0.1 + 5e9 * iin ** 2)
+    assert k == pytest.approx(5e9, rel=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+def test_square_law_odd_term_is_error():
+    iin = np.linspace(-8e-6, 8e-6, 65)
+    k, error = post.fit_square_law(iin, 5e9 * iin ** 2 + 1e3 * iin)
+    assert k == pytest.approx(5e9, rel=1e-9)
+    assert error == pytest.approx(1e3 * 8e-6 / 0.5 * 100, rel=1e-6)
+
+
+def test_square_law_negative_gain_kept():
+    iin = np.linspace(-8e-6, 8e-6, 33)
+    k, _ = post.fit_square_law(iin, -5e9 * iin ** 2)
+    assert k == pytest.approx(-5e9, rel=1e-9)
+
+
+def test_square_law_too_few_points():
+    iin = np.linspace(-8e-6, 8e-6, 17)
+    with pytest.raises(post.MeasureError):
+        post.fit_square_law(iin, iin ** 2)
+
+
+def test_square_law_needs_zero_point():
+    iin = np.linspace(-8e-6, 8e-6, 64)
+    with pytest.raises(post.MeasureError):
+        post.fit_square_law(iin, iin ** 2)
+
+
+# window average
+
+def test_window_mean_of_ramp():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    assert post.window_mean(t, 2 * t, 1.0, 3.0) == pytest.approx(4.0)
+    assert post.window_mean(t, 2 * t, 0.5, 1.5) == pytest.approx(2.0)
+
+
+def test_window_outside_run_fails():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(post.MeasureError):
+        post.window_mean(t, t, 0.5, 1.5)
+    with pytest.raises(post.MeasureError):
+        post.window_mean(t, t, 0.6, 0.4)
+
+
+# second harmonic
+
+def test_tone_amplitude_on_uneven_steps():
+    rng = np.random.default_rng(1)
+    t = np.sort(np.concatenate(([0.0, 4e-6], rng.uniform(0, 4e-6, 4000))))
+    y = 1e-6 + 0.3e-6 * np.cos(2 * math.pi * 2e6 * t + 0.4) + 0.2e-6 * np.sin(2 * math.pi * 1e6 * t)
+    assert post.tone_amplitude(t, y, 2e6, 8) == pytest.approx(0.3e-6, rel=2e-3)
+    assert post.tone_amplitude(t, y, 1e6, 4) == pytest.approx(0.2e-6, rel=2e-3)
+
+
+def test_tone_record_too_short():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(post.MeasureError):
+        post.tone_amplitude(t, t, 2e6, 8)
+
+
+def single_pole(freqs, corner):
+    return [1 / math.sqrt(1 + (f / corner) ** 2) for f in freqs]
+
+
+FREQS = [1e6, 1.5e6, 2.2e6, 3.3e6, 5e6, 7e6, 10e6, 14e6, 20e6]
+
+
+def test_bandwidth_of_single_pole():
+    assert post.bandwidth(FREQS, single_pole(FREQS, 12e6)) == pytest.approx(12e6, rel=0.03)
+    assert post.bandwidth(FREQS, single_pole(FREQS, 6e6)) == pytest.approx(6e6, rel=0.03)
+
+
+def test_bandwidth_in_either_order():
+    amplitudes = single_pole(FREQS, 12e6)
+    forward = post.bandwidth(FREQS, amplitudes)
+    backward = post.bandwidth(FREQS[::-1], amplitudes[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_bandwidth_rising_response_has_no_crossing():
+    with pytest.raises(post.MeasureError):
+        post.bandwidth(FREQS, [1 / a for a in single_pole(FREQS, 12e6)])
+
+
+def test_bandwidth_wide_gap_fails():
+    freqs = [1e6, 2e6, 4e6, 16e6]
+    with pytest.raises(post.MeasureError):
+        post.bandwidth(freqs, single_pole(freqs, 8e6))
+
+
+def test_bandwidth_reference_above_1mhz_fails():
+    freqs = FREQS[1:]
+    with pytest.raises(post.MeasureError):
+        post.bandwidth(freqs, single_pole(freqs, 12e6))
+
+
+# start-up
+
+def startup_record(tau, start):
+    t = np.linspace(0, 60e-6, 6001)
+    vdd = np.minimum(t / 10e-6, 1.0) * 1.8
+    vdet = np.where(t < start, -0.9, 0.02 - 0.92 * np.exp(-(t - start) / tau))
+    return t, vdd, vdet
+
+
+def test_settle_time_of_exponential():
+    t, vdd, vdet = startup_record(1e-6, 10e-6)
+    expected = 10e-6 + 1e-6 * math.log(0.92 / 0.005) - 9e-6
+    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(expected, abs=2e-8)
+
+
+def test_settle_time_takes_last_exit():
+    t, vdd, vdet = startup_record(1e-6, 10e-6)
+    vdet = vdet + np.where((t > 30e-6) & (t < 31e-6), 0.02, 0.0)
+    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(31e-6 - 9e-6, abs=2e-8)
+
+
+def test_settle_time_late_step():
+    t, vdd, vdet = startup_record(1e-6, 10e-6)
+    vdet[-1] += 0.1
+    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(60e-6 - 9e-6, abs=2e-8)
+
+
+def test_settle_time_without_ramp_fails():
+    t, vdd, vdet = startup_record(1e-6, 10e-6)
+    with pytest.raises(post.MeasureError):
+        post.settle_time(t, 0.5 * vdd, vdet, 1.8)
+
+
+# function pattern
+
+def pattern_response(gain, offset=0.0):
+    pts = pattern.points()
+    t = np.array([p[0] for p in pts])
+    i = np.array([p[1] for p in pts])
+    # refine so that linear interpolation of i^2 is close to exact
+    fine = np.union1d(t, np.linspace(0, pattern.STOP_S, 400001))
+    i_fine = np.interp(fine, t, i)
+    return fine, offset + gain * i_fine ** 2, pts
+
+
+def test_function_ideal_square_law():
+    t, vdet, pts = pattern_response(5e9, offset=0.01)
+    gain_error, track, k, _ = post.function_figures(t, vdet, pts)
+    assert k == pytest.approx(5e9, rel=1e-3)
+    assert gain_error == pytest.approx(-0.016, abs=0.02)
+    assert track == pytest.approx(0, abs=0.05)
+
+
+def test_function_double_gain():
+    t, vdet, pts = pattern_response(10e9)
+    gain_error, track, _, _ = post.function_figures(t, vdet, pts)
+    assert gain_error == pytest.approx(100, abs=0.1)
+    assert track == pytest.approx(0, abs=0.05)
+
+
+def test_function_sine_error_counts():
+    t, vdet, pts = pattern_response(5e9)
+    vdet = vdet + np.where((t > 50e-6) & (t < 60e-6), 0.01, 0.0)
+    _, track, _, _ = post.function_figures(t, vdet, pts)
+    assert track == pytest.approx(2.0, abs=0.02)
+
+
+def test_function_inverted_output_fails():
+    t, vdet, pts = pattern_response(-5e9)
+    with pytest.raises(post.MeasureError):
+        post.function_figures(t, vdet, pts)
+
+
+def test_mean_square_of_pwl():
+    pts = [(0.0, 0.0), (1.0, 2.0), (3.0, 2.0)]
+    assert pattern.mean_square(pts, 0.0, 1.0) == pytest.approx(4 / 3)
+    assert pattern.mean_square(pts, 1.0, 3.0) == pytest.approx(4.0)
+    assert pattern.mean_square(pts, 0.5, 1.5) == pytest.approx(7 / 6 + 2)
+
+
+def test_prbs7_period_and_balance():
+    bits = pattern.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_pattern_windows_hold_levels():
+    pts = pattern.points()
+    assert pattern.mean_square(pts, 25e-6, 30e-6) == pytest.approx(7.07e-6 ** 2)
+    assert pattern.mean_square(pts, 55e-6, 60e-6) == pytest.approx(50e-12, rel=3e-4)
+
+
+# files
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(tmp_path / "none.txt"), ["time"])
+
+
+def test_read_table_garbled_row(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("time vdet\n0 1\n1e-6 nan-ish\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path), ["time", "vdet"])
+
+
+def test_read_table_missing_column(tmp_path):
+    path = tmp_path / "data.txt"
+    write_table(path, ["time", "other"], [[0, 1], [2, 3]])
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path), ["time", "vdet"])
+
+
+def test_read_pwl_garbled(tmp_path):
+    path = tmp_path / "pattern.inc"
+    path.write_text("Iin 0 iin pwl(\n+ 0 0\n+ 1e-6 x\n+ )\n")
+    with pytest.raises(ValueError):
+        pattern.read_pwl(str(path))
+
+
+def test_command_fails_without_data(tmp_path):
+    result = subprocess.run([sys.executable, POST, "core_dc"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_command_prints_square_law(tmp_path):
+    iin = np.linspace(-8e-6, 8e-6, 65)
+    write_table(tmp_path / "core_dc.txt", ["i-sweep", "vdet"], [iin, 0.02 + 5e9 * iin ** 2 + 2e3 * iin])
+    result = subprocess.run([sys.executable, POST, "core_dc"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True, check=True)
+    assert "gain_mv_ua2 = 5.00000" in result.stdout
+    assert "sq_err_pct = 3.2000" in result.stdout
