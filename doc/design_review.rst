@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of lusca-power was reviewed before any design work. Reviewers who had no part in the
+plan worked concrete cases through it by hand from the kit's model files and ran no simulation.
+Each finding below was checked against the plan, and the plan was changed as stated. No limit of
+the specification was eased. The last column names the row or run of this project that covers
+the finding. A row name refers to ``signoff/lusca_power.toml``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The loop at 0.2 V overdrive sits in moderate inversion, so its gain is 8 to 14 % above
+       R/(8·IB), and function_typical (±10 %) reads +9 to +14 % at tt.
+     - serious
+     - The transfer carries the loop gain G. The splitter passes α·Iin with α² ≈ 1/G and keeps
+       IB and the 10 µA pedestal.
+     - function_typical at tt; core_dc prints the gain at every corner
+   * - 2
+     - The loop W·L window contradicted itself: 4 % loop sigma needs W·L ≥ 30 µm², while a
+       35 MHz pole on node X at ff_hot needs W·L ≤ 27 µm².
+     - serious
+     - W·L ≤ 25 µm² with every capacitance on X counted at 85 °C. The loop and its I3 copy are
+       one sigma term, and the RSS budget is 4.8 %.
+     - bandwidth at every corner; offset_sigma
+   * - 3
+     - A 10 Mb/s NRZ with 10 ns edges carries content beyond 10 MHz, and its transitions cost
+       2 to 3.8 %FS through the pre-square poles.
+     - serious
+     - The function pattern runs at 2 Mb/s with 20 ns edges. The bandwidth row judges the
+       squarer above that.
+     - function at every corner; bandwidth
+   * - 4
+     - At ss_cold the stack top is about 1.34 V and leaves 0.37 V for the IB feed, too little for
+       cascoded copies at 0.3 V PMOS overdrive.
+     - serious
+     - The feed is a cascode of low-Vdsat devices. Margins of 50 mV are tabulated at ss_cold, fs
+       and sf.
+     - headroom table in ``cells/lusca_core.spice``
+   * - 5
+     - An uncascoded feed's VDS follows the stack top over temperature while the cancellation's
+       does not, a drift term the budget lacked.
+     - serious
+     - Both the feed and the cancellation are cascoded, so neither drain follows the stack top.
+     - trim_drift at every corner; trim_drift_samples
+   * - 6
+     - M1 to M3 lose about 50 mV of VDS from 27 to 85 °C while M4 and the I3 copy sit at VREF,
+       which moves the zero-input output by 0.6 %FS and adds an odd square-law term.
+     - serious
+     - The I3 copy's drain is held at M3's VDS, and M2's drain tracks M4.
+     - trim_drift; square_law
+   * - 7
+     - A trim unit that is a fixed ratio of IB leaves 10 % of the trimmed amount at 85 °C, because
+       the mismatch offset (2·IB/Vov)·ΔVt falls with temperature. The corner-only row never sees
+       it, as nominal silicon needs codes near 0.
+     - serious
+     - The trim unit follows a replica loop device's gm. trim_drift_samples runs the trim on 30
+       mismatch samples, every sample to hold.
+     - trim_drift_samples
+   * - 8
+     - The splitter's bias residue acts as Ioff²/(8·IB) on the offset but as Iin·Ioff/(4·IB) on
+       the square law, 0.8 %FS at 50 nA.
+     - minor
+     - The residue is held below 30 nA at every corner.
+     - square_law; offset
+   * - 9
+     - The output polarity and the VREF window at ss_cold (0.90 to 1.01 V) were not stated.
+     - minor
+     - VOUT rises with power. The op-amp has an NMOS input pair and a PMOS output device.
+     - core_dc and func at ss_cold
+   * - 10
+     - Holding the summing node's 2f ripple to 5 mV needs an 8 MHz op-amp, over its current share.
+     - minor
+     - The ripple target is 15 mV, since the ripple is linear and averages out.
+     - loop at ff_hot; supply_current
+   * - 11
+     - Where the IB feed lives was unclear, yet the layout must interdigitate it with the
+       cancellation.
+     - minor
+     - The feed sits in lusca_core with the cancellation.
+     - layout of lusca_core (not drawn yet, listed in ``signoff/pending``)
+
+Second review
+-------------
+
+A second reading of the plan against the specification found three more cases, again without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - No bench checks the trim's span, steps, sign or the offset left after trimming. A trim
+       whose 16-LSB unit is tied to the dump (span ±11.6 %FS), or a reversed TRIM5, passes every
+       locked row.
+     - serious
+     - The trim bench sweeps all 63 codes at every corner and prints the span each way, the
+       smallest and largest step and the offset left at the nearest code.
+     - own rows trim_span_pos, trim_span_neg, trim_step_min, trim_step_max, trim_residue
+   * - 13
+     - With only the cancellation cascoded to a replica of the stack top, the cascode runs out of
+       headroom at ff, 85 °C, where the stack top falls to about 1.19 V.
+     - serious
+     - Both the IB feed and the cancellation are cascoded with low-Vdsat devices, so neither
+       depends on the stack top. The headroom table covers ff_hot.
+     - headroom table in ``cells/lusca_core.spice``; trim_drift
+   * - 14
+     - The VREF window assumed nominal R at ss_cold, where R is high. With VREF = 1.01 V and
+       R 15 % high, a ±10 µA input needs VOUT = 1.585 V and clips.
+     - serious
+     - The window is computed with the kit's high resistor and the allowed offset, and published
+       only as far as the full-scale DC transfer passes at both ends at ss_cold.
+     - see ``signoff/pending`` until the window bench lands
