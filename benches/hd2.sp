@@ -22,19 +22,8 @@ Iin 0 iin dc 0 sin(0 5u {fin})
 Ciin iin 0 0.5p
 
 * the chain of lusca_power, with an ammeter in the core's output
-Xbias vdd 0 iref ibc ibs ibo ibt lusca_bias
-Xsplit vdd 0 ibs iin x lusca_split
-Xcore vdd 0 ibc x core_out lusca_core
+Xchain vdd 0 iin iref vref trim5 trim4 trim3 trim2 trim1 trim0 vout core_out sum vout lusca_chain
 Vam core_out sum 0
-Xtrim vdd 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 sum lusca_trim
-Xota vdd 0 ibo vref sum vout lusca_ota
-Xfb vout sum 0 lusca_fb
-
-* wire loads as in the top cell (estimates)
-Cw_sum sum 0 30f
-Cw_x x 0 10f
-Cw_iin iin 0 20f
-Cw_vout vout 0 40f
 
 .control
 set num_threads=1

@@ -16,12 +16,14 @@ XC3 OUT SUM sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 XC4 OUT SUM sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 .ends lusca_fb
 
-.subckt lusca_power VDD VSS IIN IREF VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT
+* The chain brings out the core's output, the summing node and the op-amp output so that
+* benches can put an ammeter in the core's output or break the loop at the op-amp.
+.subckt lusca_chain VDD VSS IIN IREF VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT CORE SUM AMP
 Xbias VDD VSS IREF IBC IBS IBO IBT lusca_bias
 Xsplit VDD VSS IBS IIN X lusca_split
-Xcore VDD VSS IBC X SUM lusca_core
+Xcore VDD VSS IBC X CORE lusca_core
 Xtrim VDD VSS IBT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SUM lusca_trim
-Xota VDD VSS IBO VREF SUM VOUT lusca_ota
+Xota VDD VSS IBO VREF SUM AMP lusca_ota
 Xfb VOUT SUM VSS lusca_fb
 
 * wire loads between blocks (estimates)
@@ -33,4 +35,8 @@ Cw_ibc IBC VSS 20f
 Cw_ibs IBS VSS 20f
 Cw_ibo IBO VSS 20f
 Cw_ibt IBT VSS 20f
+.ends lusca_chain
+
+.subckt lusca_power VDD VSS IIN IREF VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT
+Xchain VDD VSS IIN IREF VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT SUM SUM VOUT lusca_chain
 .ends lusca_power
