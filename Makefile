@@ -5,7 +5,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FUNC_LOG := build/signoff/lusca_power.sim.func/spec/func/tt/post.log
 
-.PHONY: all sim check test signoff pattern lock clean
+HEADROOM_CORNERS := ss_cold fs_cold sf_cold ff_hot
+
+.PHONY: all sim check test signoff pattern headroom lock clean
 
 all: check
 
@@ -17,6 +19,17 @@ pattern:
 sim:
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
 	@cat $(FUNC_LOG)
+
+# VDS - Vdsat of the core and splitter at the crossings, in mV
+headroom:
+	$(PYTHON) benches/headroom_deck.py
+	@for corner in $(HEADROOM_CORNERS); do \
+		mkdir -p build/headroom/$$corner; \
+		{ head -1 benches/headroom.sp; $(PYTHON) scripts/corner_header.py $$corner; \
+		  tail -n +2 benches/headroom.sp | sed "s#\.\./cells/#$(CURDIR)/cells/#"; } > build/headroom/$$corner/run.sp; \
+		(cd build/headroom/$$corner && ngspice -b run.sp > run.log 2>&1) || { echo "headroom: $$corner failed"; exit 1; }; \
+		echo "headroom at $$corner"; grep -E "^(input|margin)" build/headroom/$$corner/run.log; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
