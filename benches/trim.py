@@ -17,6 +17,7 @@ SUM_WINDOW_V = 0.02
 SUPPLY_TOLERANCE_V = 1e-4
 TEMP_TOLERANCE = 1e-3
 REPEAT_TOLERANCE_V = 2e-5
+ECHO_RESOLUTION_V = 2e-6
 
 # ngspice falls back to a transient when every DC method fails
 FAILED_OP_MARKS = ("Transient op started", "source stepping failed")
@@ -121,7 +122,10 @@ def figures(sweep, picked, held):
     """The bench's figures, checking ngspice's pick against the sweep."""
     code = nearest_code(sweep)
     if code != picked:
-        raise MeasureError(f"ngspice held code {picked}, the sweep says {code}")
+        # echo keeps six digits, so a near tie may print as a tie the other way
+        if picked not in sweep or abs(abs(sweep[picked]) - abs(sweep[code])) > ECHO_RESOLUTION_V:
+            raise MeasureError(f"ngspice held code {picked}, the sweep says {code}")
+        code = picked
     reference = held.get((PICK_SUPPLY, PICK_TEMP))
     if reference is None or abs(reference - sweep[code]) > REPEAT_TOLERANCE_V:
         raise MeasureError("the held code does not repeat its swept Vdet at 1.8 V, 27 C")
