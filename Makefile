@@ -7,7 +7,7 @@ FUNC_LOG := build/signoff/lusca_power.sim.func/spec/func/tt/post.log
 
 HEADROOM_CORNERS := ss_cold fs_cold sf_cold ff_hot
 
-.PHONY: all sim check test signoff pattern headroom lock clean
+.PHONY: all sim check test signoff pattern headroom plots lock clean
 
 all: check
 
@@ -30,6 +30,13 @@ headroom:
 		(cd build/headroom/$$corner && ngspice -b run.sp > run.log 2>&1) || { echo "headroom: $$corner failed"; exit 1; }; \
 		echo "headroom at $$corner"; grep -E "^(input|margin)" build/headroom/$$corner/run.log; \
 	done
+
+# datasheet plots from schematic runs at tt, ss_cold and ff_hot
+plots:
+	$(SIGNOFF) sim $(CONFIG) core_dc --samples 0
+	$(SIGNOFF) sim $(CONFIG) hd2 --samples 0
+	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
+	$(PYTHON) scripts/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

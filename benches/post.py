@@ -139,6 +139,13 @@ def run_core_dc(folder):
     print(f"sq_err_pct = {error:.4f}")
 
 
+def run_window(folder):
+    (iin, vdet) = read_table(os.path.join(folder, "window.txt"), ["i-sweep", "vdet"])
+    inside = np.abs(iin) <= 8e-6 + 1e-12
+    _, error = fit_square_law(iin[inside], vdet[inside])
+    print(f"sq_err_pct = {error:.4f}")
+
+
 def run_hd2(folder):
     freqs, amplitudes = [], []
     index = 0
@@ -174,7 +181,7 @@ def run_func(folder):
     print(f"track_err_pct = {track:.4f}")
 
 
-BENCHES = {"core_dc": run_core_dc, "hd2": run_hd2, "power": run_power, "func": run_func}
+BENCHES = {"core_dc": run_core_dc, "window": run_window, "hd2": run_hd2, "power": run_power, "func": run_func}
 
 
 def main(argv):

@@ -46,7 +46,7 @@ Plan review
      - serious
      - The feed is a cascode of low-Vdsat devices. Margins of 50 mV are tabulated at ss_cold, fs
        and sf.
-     - headroom table in ``cells/lusca_core.spice``
+     - headroom table in ``cells/lusca_core.spice`` (``make headroom``)
    * - 5
      - An uncascoded feed's VDS follows the stack top over temperature while the cancellation's
        does not, a drift term the budget lacked.
@@ -112,7 +112,8 @@ simulation.
      - serious
      - The trim bench sweeps all 63 codes at every corner and prints the span each way, the
        smallest and largest step and the offset left at the nearest code.
-     - own rows trim_span_pos, trim_span_neg, trim_step_min, trim_step_max, trim_residue
+     - own rows trim_span_pos, trim_span_neg, trim_step_min, trim_step_max and trim_residue
+       at every corner, and the same on 30 mismatch samples
    * - 13
      - With only the cancellation cascoded to a replica of the stack top, the cascode runs out of
        headroom at ff, 85 °C, where the stack top falls to about 1.19 V.
@@ -124,6 +125,6 @@ simulation.
      - The VREF window assumed nominal R at ss_cold, where R is high. With VREF = 1.01 V and
        R 15 % high, a ±10 µA input needs VOUT = 1.585 V and clips.
      - serious
-     - The window is computed with the kit's high resistor and the allowed offset, and published
-       only as far as the full-scale DC transfer passes at both ends at ss_cold.
-     - see ``signoff/pending`` until the window bench lands
+     - The full-scale DC transfer (±10 µA) is run at VREF = 0.90 V and 1.00 V at every corner,
+       with the kit's high resistor at ss_cold. The published window is 0.90 to 1.00 V.
+     - own rows vref_window and vref_window_square_law

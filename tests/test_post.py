@@ -260,3 +260,12 @@ def test_command_prints_square_law(tmp_path):
                             capture_output=True, text=True, check=True)
     assert "gain_mv_ua2 = 5.00000" in result.stdout
     assert "sq_err_pct = 3.2000" in result.stdout
+
+
+def test_window_fit_uses_inner_range(tmp_path):
+    iin = np.linspace(-10e-6, 10e-6, 81)
+    clipped = np.minimum(5e9 * iin ** 2, 5e9 * (8e-6) ** 2)
+    write_table(tmp_path / "window.txt", ["i-sweep", "vdet"], [iin, clipped])
+    result = subprocess.run([sys.executable, POST, "window"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True, check=True)
+    assert "sq_err_pct = 0.0000" in result.stdout

@@ -3,6 +3,75 @@
 Each entry is a design failure met while the circuit was built, with its cause and the fix.
 Figures are from schematic runs at the corner named.
 
+## Squarer core and splitter
+
+**Body effect of the upper loop devices.** The loop was built both ways on the schematic at tt,
+each with ideal injection at X. With M2 and M4 body-tied in isolated p-wells, the square-law
+error is 0.60 %FS, against 20.2 %FS for the same loop without the tie. An up-down loop with an
+ideal level shift and an ideal conveyor for the I4 copy gave 0.95 %FS (0.82 %FS with a 0.3 V
+shift), and 86 %FS with a plain I4 copy. The body-tied loop was kept.
+
+**Odd square-law term of 1.74 %FS.** Narrow native cascodes (0.6/0.9) under M3 and its copy
+kept D3 from following X, so nothing offset the VDS swing of M4. Wide natives (4/0.9) bring
+the error down to 0.26 to 0.5 %FS.
+
+**Splitter residue of −150 nA at X.** One shared cascode per output ran its mirror units at
+different current densities, so they sat at different VSD. Unit cascodes of the same
+multiplicity hold the residue within ±25 nA at every corner.
+
+**Offset sigma of 6.8 %FS.** The splitter's mismatch residue was about 2 µA RMS, and its square
+gave a +113 nA mean. A lower bias, larger units, an 8:26 sink reference and `mult` set equal to
+`m` on the kit devices bring the residue to 150 to 180 nA RMS. Without `mult`, the kit's
+mismatch draw for an `m` copy was about five times too large.
+
+**Input sink in triode.** IIN sat at 0.13 V because the diode that sets the common-gate line was
+too short. At L = 11 µm, IIN sits at 0.21 to 0.25 V.
+
+**IBS pin at 0.36 V at sf_cold.** The splitter's 2/8 PMOS units needed too much VSG. 4/4 units
+lift the pin to 0.49 V.
+
+**Splitter cascode bias in triode.** Its sink was gated from the common-gate line. It now has
+its own uncascoded NMOS mirror, so the line always starts.
+
+**Second-harmonic bandwidth of 12.5 MHz at ff_hot.** The common-gate line sits on a 125 kΩ
+diode, so the input swing coupled into it (−20° at 10 MHz), and the gate-source capacitance of
+M4 dragged the stack top A with X. 2 pF MIM capacitors on the common-gate line, the sink gate
+line and A raise the figure to 15.4 MHz on the whole chain.
+
+**Native diodes short of headroom at ff_hot.** With nfet_03v3_nvt, the diode-connected
+cascodes were 58 mV short of the 50 mV margin. nfet_05v0_nvt 4/0.9 leaves XN3 40 mV short at
+−10 µA, XN1 28 mV short and XN6 2 mV short. Each is matched by a partner at the same current,
+so the shortfall only moves D1, D2 and D3 by a few millivolts, which the zero-input and
+square-law figures already include. The headroom table in `cells/lusca_core.spice` lists them.
+
+## Bias and trim
+
+**PMOS master starved.** pfet_01v8 needs 1.2 to 1.34 V of VSG at ss_cold and sf_cold, so a
+cascoded PMOS master left the NMOS sink in triode, and IBO read 3.9 µA at ss_cold. The PMOS
+side and the sinks whose pins sit low have no cascodes.
+
+**IBS cascode in triode.** With the real blocks in place, the IBS pin sat at 0.365 V at
+sf_cold and the IBC pin at 0.50 V. IBS became a bare unit, and IBC got wider 8/8 units, a
+W/L = 4 cascode and a 0.27 V resistor drop, which hold it within 0.05 % of IREF at every corner.
+
+**Trim span followed the resistor corner.** A trim current fixed against IB gives a span in Vdet
+proportional to R, and the span and residue rows leave only about 16 % of spread in the LSB.
+The replica's drive V0 is a ratio of the SUM voltage and its tail follows 1/R, which leaves
++4.5 % at ss and −5.7 % at ff, because gm goes roughly as I^0.7 in moderate inversion.
+
+**First positive step 5 % large.** The sink mirror's diode and output saw different VDS, and at
+20 nA DIBL inflated the first step. Both halves are now cascoded from a divider tap.
+
+**Trim steps too wide on mismatch samples.** On 30 samples, steps ran from 0.87 to 1.31 LSB and
+the span sigma was 0.9 %FS. V0 went from 45 to 85 mV, each unit became two devices in series,
+and the load and sink mirrors grew. The steps now run from 0.93 to 1.21 LSB and the span sigma
+is 0.5 %FS.
+
+**pfet_01v8_lvt in the trim's scale path.** The trim buffer's pass device and its copy are
+pfet_01v8_lvt (16/8), although that device is kept out of matched paths elsewhere. pfet_01v8
+would need about 1.2 V of VSG and starve the buffer's input pair at 1.71 V. Their mismatch
+scales the LSB, not the zero-input offset, and the span and step rows on 30 samples cover it.
+
 ## Op-amp
 
 **Input pair out of headroom.** The first input pair was nfet_01v8_lvt. pfet_01v8 has a
