@@ -7,16 +7,20 @@ FUNC_LOG := build/signoff/lusca_power.sim.func/spec/func/tt/post.log
 
 HEADROOM_CORNERS := ss_cold fs_cold sf_cold ff_hot
 
-.PHONY: all sim check test signoff pattern headroom plots lock clean
+.PHONY: all deps sim check test signoff pattern headroom plots lock clean
 
 all: check
+
+# Python packages of the benches and tests
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # regenerate the function bench's input pattern
 pattern:
 	$(PYTHON) benches/pattern.py benches/func_pattern.inc
 
 # whole circuit at tt: detected against ideal mean square
-sim:
+sim: deps
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
 	@cat $(FUNC_LOG)
 
@@ -38,7 +42,7 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
 	$(PYTHON) scripts/plots.py
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole

@@ -15,6 +15,7 @@ SETTLE_BAND_V = 0.01 * FULL_SCALE_V
 IDD_WINDOW_S = 5e-6
 SINE_IDEAL_V = 0.25
 LEVEL_SQUARE = 50e-12
+IDEAL_GAIN = 5e9
 
 
 class MeasureError(Exception):
@@ -174,8 +175,11 @@ def run_func(folder):
     here = os.path.dirname(os.path.abspath(__file__))
     pts = pattern.read_pwl(os.path.join(here, "func_pattern.inc"))
     gain_error, track, k, means = function_figures(t, vdet, pts)
-    for name, value in means.items():
-        print(f"func: mean Vdet over the {name} window {value * 1e3:.3f} mV")
+    print("func: window   mean Vdet   applied <Iin^2>   detected <Iin^2> at 5 mV/uA^2")
+    for name, t0, t1 in pattern.WINDOWS:
+        applied = pattern.mean_square(pts, t0, t1)
+        detected = (means[name] - means["zero"]) / IDEAL_GAIN
+        print(f"func: {name:6s} {means[name] * 1e3:9.3f} mV {applied * 1e12:10.3f} uA^2 {detected * 1e12:12.3f} uA^2")
     print(f"gain_mv_ua2 = {k * 1e-9:.5f}")
     print(f"gain_err_pct = {gain_error:.4f}")
     print(f"track_err_pct = {track:.4f}")

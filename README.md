@@ -17,7 +17,33 @@ at a mean-square input of 100 µA².
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from the schematic (no layout is extracted yet), from one
+`signoff run signoff/lusca_power.toml` on a clean clone of this revision. Its last line is
+`SIGNOFF OPEN`, because the model row is open (see `signoff/pending`). Worst means the worst
+corner of tt, ss_cold and ff_hot, or the worst of the mismatch samples where the row has them.
+
+| row | figure | limit | worst | where | status |
+|---|---|---|---|---|---|
+| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.73 %FS | ss_cold | met (schematic) |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | 0.059 %FS | ff_hot | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.90 %FS | tt | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.90 %FS | tt | missed (stretch, gates nothing) |
+| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.047 %FS | ss_cold | met |
+| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.093 %FS | tt | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.4 MHz | ff_hot | met (schematic) |
+| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.6 dB | ss_cold | met |
+| opamp_pm | loop phase margin | ≥ 55° | 72.2° | ff_hot | met |
+| supply_current | VDD-pin current | ≤ 180 µA | 104.4 µA | tt | met |
+| startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | met |
+| function_typical | gain error of the 1 MHz sine | ±10 % | −0.62 % | tt | met |
+| function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ff_hot | met |
+| model_agreement | model against transistors | ≤ 2 %FS | none | | open, the model is not built yet |
+
+The project adds its own rows for the VREF window and the trim. At VREF = 0.90 V and 1.00 V the
+summing node stays within 0.15 mV of VREF over ±10 µA and the square-law error is at most
+0.97 %FS. The trim spans at least 24.55 %FS each way at every corner and 25.05 %FS on 30
+mismatch samples, its steps lie between 0.93 and 1.21 LSB, and it leaves at most 0.42 %FS
+after trimming. `doc/datasheet.md` has the curves.
 
 ## Using it
 
@@ -41,7 +67,7 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | VDD, VSS | supply | 1.71 to 1.89 V, ground | ideal supply |
 | IIN | current in | mean-removed photocurrent, ±10 µA, positive into the pin | ideal current ∥ 0.5 pF |
 | IREF | current in | 5 µA sunk from the reference | ideal 5 µA from VDD, 1 pF |
-| VREF | voltage in | output zero, VREF_WINDOW_PLACEHOLDER | ideal source through 1 kΩ |
+| VREF | voltage in | output zero, 0.90 to 1.00 V (0.95 V in the benches) | ideal source through 1 kΩ |
 | TRIM5..TRIM0 | static CMOS | sign-magnitude offset trim, TRIM5 = 1 raises Vdet | 0 or VDD through 1 kΩ |
 | VOUT | voltage out | VREF + Vdet | 5 pF ∥ 1 MΩ |
 
