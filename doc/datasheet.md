@@ -83,3 +83,9 @@ final value.
 
 The real-number SystemVerilog model, the drawn and extracted core and their planted faults are
 not built yet. `signoff/pending` lists them.
+
+The sign-off corners are tt, ss_cold and ff_hot. Of the crossings that the supply and
+temperature ranges allow, only the core and splitter headroom (`make headroom` at ss_cold,
+fs_cold, sf_cold and ff_hot) and the trim bench (by hand at fs_cold and sf_cold, drift at most
+0.039 %FS) were run. The other benches were not run at fs, sf, ss at 85 °C, ff at 1.71 V, or with
+the resistor corner crossed against the process, and no 300-sample mismatch run was made.
