@@ -17,7 +17,7 @@ deps:
 
 # regenerate the function bench's input pattern
 pattern:
-	$(PYTHON) benches/pattern.py benches/func_pattern.inc
+	$(PYTHON) benches/pattern.py tests/cases/func_pattern.inc
 
 # whole circuit at tt: detected against ideal mean square
 sim: deps

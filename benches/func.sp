@@ -1,7 +1,7 @@
 lusca-power function, DC levels, sine and NRZ pattern
 .include ../cells/lusca_power.spice
 .include fixture.spice
-.include func_pattern.inc
+.include ../tests/cases/func_pattern.inc
 
 Vdd vdd 0 {vdd}
 Xfix vdd 0 iin vout vref lusca_fixture

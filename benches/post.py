@@ -173,7 +173,7 @@ def run_power(folder):
 def run_func(folder):
     t, vdet = read_table(os.path.join(folder, "func.txt"), ["time", "vdet"])
     here = os.path.dirname(os.path.abspath(__file__))
-    pts = pattern.read_pwl(os.path.join(here, "func_pattern.inc"))
+    pts = pattern.read_pwl(os.path.join(here, "..", "tests", "cases", "func_pattern.inc"))
     gain_error, track, k, means = function_figures(t, vdet, pts)
     print("func: window   mean Vdet   applied <Iin^2>   detected <Iin^2> at 5 mV/uA^2")
     for name, t0, t1 in pattern.WINDOWS:

@@ -67,7 +67,7 @@ def second_harmonic():
 
 def function():
     t, vdet = post.read_table(os.path.join(run_folder("func", "tt"), "func.txt"), ["time", "vdet"])
-    pts = pattern.read_pwl(os.path.join(ROOT, "benches", "func_pattern.inc"))
+    pts = pattern.read_pwl(os.path.join(ROOT, "tests", "cases", "func_pattern.inc"))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot([p[0] * 1e6 for p in pts], [p[1] * 1e6 for p in pts], linewidth=0.5)
     top.set_ylabel("IIN (µA)")

@@ -269,3 +269,12 @@ def test_window_fit_uses_inner_range(tmp_path):
     result = subprocess.run([sys.executable, POST, "window"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True, check=True)
     assert "sq_err_pct = 0.0000" in result.stdout
+
+
+def test_committed_pattern_is_current():
+    committed = pattern.read_pwl(os.path.join(HERE, "cases", "func_pattern.inc"))
+    fresh = pattern.points()
+    assert len(committed) == len(fresh)
+    for (t_old, i_old), (t_new, i_new) in zip(committed, fresh):
+        assert t_old == pytest.approx(t_new, abs=1e-15)
+        assert i_old == pytest.approx(i_new, abs=1e-12)
