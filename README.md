@@ -57,6 +57,8 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make sim` | runs the whole circuit at tt with the function pattern and prints the detected against the applied mean square |
 | `make check` | runs the tests of the measurement scripts and `signoff run` on every configuration in `signoff/` |
 | `make pattern` | writes the function bench's input pattern again |
+| `make headroom` | prints VDS − Vdsat of the core and splitter at ss_cold, fs_cold, sf_cold and ff_hot |
+| `make plots` | reruns the benches behind the datasheet plots and draws them |
 
 `.ci/run` installs what the checks need and calls `make check`.
 
@@ -80,7 +82,8 @@ The trim LSB is 0.774 %FS, and the codes run from −31 to +31.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE file per block and the top cell `lusca_power.spice` |
-| `benches/` | ngspice benches, the trim bench and the measurement scripts |
+| `benches/` | ngspice benches, the trim bench, the headroom deck and the measurement scripts |
+| `scripts/` | corner headers for stand-alone decks and the datasheet plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurement scripts and the planted faults |
+| `tests/` | tests of the measurement scripts, the function pattern (`tests/cases/`) and the planted faults |
 | `doc/` | datasheet, design notes and the design review |
