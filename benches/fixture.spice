@@ -2,12 +2,13 @@
 
 * Pins of the specification's bench conditions. Vidd sits in series with the IP's VDD pin,
 * so the IREF current from the supply is not counted as supply current.
-.subckt lusca_fixture VDD VSS IIN VOUT VREF params: vref=0.95 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-Vidd VDD vdd_pin 0
+.subckt lusca_pins VDD VSS IIN VOUT VREF VDD_PIN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ params: vref=0.95 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+Vidd VDD VDD_PIN 0
 
 * reference current and pin load
-Iref VDD iref 5u
-Ciref iref VSS 1p
+Iref VDD IREF 5u
+Ciref IREF VSS 1p
 
 * front-end capacitance
 Ciin IIN VSS 0.5p
@@ -33,6 +34,18 @@ Et0 t0_src VSS VDD VSS {t0}
 * output load
 Cout VOUT VSS 5p
 Rout VOUT VSS 1meg
+.ends lusca_pins
 
-Xdut vdd_pin VSS IIN iref VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT lusca_power
+* the whole IP on its bench pins
+.subckt lusca_fixture VDD VSS IIN VOUT VREF params: vref=0.95 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins
++ vref={vref} t5={t5} t4={t4} t3={t3} t2={t2} t1={t1} t0={t0}
+Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT lusca_power
 .ends lusca_fixture
+
+* the chain of lusca_power on its bench pins, TRIM = 000000, with the core's output, the
+* summing node and the op-amp output brought out for the benches to join
+.subckt lusca_fixture_open VDD VSS IIN VOUT VREF CORE SUM AMP
+Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins
+Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT CORE SUM AMP lusca_chain
+.ends lusca_fixture_open

@@ -1,28 +1,15 @@
 lusca-power squarer second-harmonic bandwidth
 .include ../cells/lusca_power.spice
+.include fixture.spice
 .param fin=1e6
 
-* supply and the specification's pin conditions
 Vdd vdd 0 {vdd}
-Iref vdd iref 5u
-Ciref iref 0 1p
-Vref vref_src 0 0.95
-Rref vref_src vref 1k
-Rt5 trim5 0 1k
-Rt4 trim4 0 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
-Cout vout 0 5p
-Rout vout 0 1meg
 
-* 5 uA-peak sine through the front-end model
+* 5 uA-peak sine into the bench pins
 Iin 0 iin dc 0 sin(0 5u {fin})
-Ciin iin 0 0.5p
 
 * the chain of lusca_power, with an ammeter in the core's output
-Xchain vdd 0 iin iref vref trim5 trim4 trim3 trim2 trim1 trim0 vout core_out sum vout lusca_chain
+Xfix vdd 0 iin vout vref core_out sum vout lusca_fixture_open
 Vam core_out sum 0
 
 .control

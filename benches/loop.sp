@@ -1,29 +1,12 @@
 lusca-power averaging loop gain and phase margin
 .include ../cells/lusca_power.spice
+.include fixture.spice
 
-* supply and bench pins
 Vdd vdd 0 {vdd}
-Iref vdd iref 5u
-Ciref iref 0 1p
 Iin 0 iin dc 0
-Ciin iin 0 0.5p
-Vref vref_src 0 0.95
-Rref vref_src vref 1k
-
-* trim code 000000
-Rt5 t5 0 1k
-Rt4 t4 0 1k
-Rt3 t3 0 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
-
-* output load
-Cout vout 0 5p
-Rout vout 0 1meg
 
 * the chain of lusca_power, opened at the op-amp output
-Xchain vdd 0 iin iref vref t5 t4 t3 t2 t1 t0 vout sum sum amp lusca_chain
+Xfix vdd 0 iin vout vref sum sum amp lusca_fixture_open
 
 * loop break at the op-amp output (Tian's method: series voltage and shunt current injection)
 Vx vout amp dc 0 ac 1

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 
 LEVEL = 7.07e-6
@@ -23,6 +24,7 @@ WINDOWS = (
     ("nrz", 70e-6, 90e-6),
 )
 STOP_S = 90e-6
+PATTERN_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "func_pattern.inc")
 
 
 def prbs7(count, state=0x7F):

@@ -133,33 +133,44 @@ def function_figures(t, vdet, pts):
     return gain_error, track, k, means
 
 
+def sweep_fit(path, span=None):
+    """Square-law fit of a DC sweep file, over |Iin| <= span when given."""
+    iin, vdet = read_table(path, ["i-sweep", "vdet"])
+    if span is not None:
+        inside = np.abs(iin) <= span + 1e-12
+        iin, vdet = iin[inside], vdet[inside]
+    return fit_square_law(iin, vdet)
+
+
+def hd2_records(folder):
+    """Input frequencies and 2f amplitudes of every hd2 record in a run folder."""
+    freqs, amplitudes = [], []
+    index = 0
+    while os.path.isfile(os.path.join(folder, f"hd2_{index}.txt")):
+        t, iout, fin = read_table(os.path.join(folder, f"hd2_{index}.txt"), ["time", "iout", "fin_hz"])
+        freqs.append(float(fin[0]))
+        amplitudes.append(tone_amplitude(t, iout, 2 * freqs[-1], 8))
+        index += 1
+    if index < 3:
+        raise MeasureError(f"{folder}: {index} hd2 records, need at least 3")
+    return freqs, amplitudes
+
+
 def run_core_dc(folder):
-    (iin, vdet) = read_table(os.path.join(folder, "core_dc.txt"), ["i-sweep", "vdet"])
-    k, error = fit_square_law(iin, vdet)
+    k, error = sweep_fit(os.path.join(folder, "core_dc.txt"))
     print(f"gain_mv_ua2 = {k * 1e-9:.5f}")
     print(f"sq_err_pct = {error:.4f}")
 
 
 def run_window(folder):
-    (iin, vdet) = read_table(os.path.join(folder, "window.txt"), ["i-sweep", "vdet"])
-    inside = np.abs(iin) <= 8e-6 + 1e-12
-    _, error = fit_square_law(iin[inside], vdet[inside])
+    _, error = sweep_fit(os.path.join(folder, "window.txt"), span=8e-6)
     print(f"sq_err_pct = {error:.4f}")
 
 
 def run_hd2(folder):
-    freqs, amplitudes = [], []
-    index = 0
-    while os.path.isfile(os.path.join(folder, f"hd2_{index}.txt")):
-        t, iout, fin = read_table(os.path.join(folder, f"hd2_{index}.txt"), ["time", "iout", "fin_hz"])
-        freq = float(fin[0])
-        amplitude = tone_amplitude(t, iout, 2 * freq, 8)
+    freqs, amplitudes = hd2_records(folder)
+    for freq, amplitude in zip(freqs, amplitudes):
         print(f"hd2: {freq / 1e6:8.3f} MHz input, 2f amplitude {amplitude * 1e9:8.3f} nA")
-        freqs.append(freq)
-        amplitudes.append(amplitude)
-        index += 1
-    if index < 3:
-        raise MeasureError(f"{folder}: {index} hd2 records, need at least 3")
     print(f"bw_mhz = {bandwidth(freqs, amplitudes) / 1e6:.3f}")
 
 
@@ -172,8 +183,7 @@ def run_power(folder):
 
 def run_func(folder):
     t, vdet = read_table(os.path.join(folder, "func.txt"), ["time", "vdet"])
-    here = os.path.dirname(os.path.abspath(__file__))
-    pts = pattern.read_pwl(os.path.join(here, "..", "tests", "cases", "func_pattern.inc"))
+    pts = pattern.read_pwl(pattern.PATTERN_FILE)
     gain_error, track, k, means = function_figures(t, vdet, pts)
     print("func: window   mean Vdet   applied <Iin^2>   detected <Iin^2> at 5 mV/uA^2")
     for name, t0, t1 in pattern.WINDOWS:

@@ -11,12 +11,12 @@ Xfix vdd 0 iin vout vref lusca_fixture
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vout) v(vref) v.xfix.vidd#branch
+save v(vdd) v(vout) v(vref) v.xfix.xpins.vidd#branch
 tran 20n 60u 0 50n uic
 
 * hand supply, Vdet and pin current to the post-processing
 let vdet = v(vout) - v(vref)
-let idd = v.xfix.vidd#branch
+let idd = v.xfix.xpins.vidd#branch
 wrdata power.txt v(vdd) vdet idd
 .endc
 .end

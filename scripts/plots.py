@@ -45,14 +45,7 @@ def transfer():
 def second_harmonic():
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
-        folder = run_folder("hd2", corner)
-        freqs, amplitudes = [], []
-        index = 0
-        while os.path.isfile(os.path.join(folder, f"hd2_{index}.txt")):
-            t, iout, fin = post.read_table(os.path.join(folder, f"hd2_{index}.txt"), ["time", "iout", "fin_hz"])
-            freqs.append(fin[0])
-            amplitudes.append(post.tone_amplitude(t, iout, 2 * fin[0], 8))
-            index += 1
+        freqs, amplitudes = post.hd2_records(run_folder("hd2", corner))
         amplitudes = np.array(amplitudes)
         axis.semilogx(np.array(freqs) / 1e6, 20 * np.log10(amplitudes / amplitudes[0]), "o-", label=corner)
     axis.axhline(-3, color="k", linestyle=":")
@@ -67,7 +60,7 @@ def second_harmonic():
 
 def function():
     t, vdet = post.read_table(os.path.join(run_folder("func", "tt"), "func.txt"), ["time", "vdet"])
-    pts = pattern.read_pwl(os.path.join(ROOT, "tests", "cases", "func_pattern.inc"))
+    pts = pattern.read_pwl(pattern.PATTERN_FILE)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot([p[0] * 1e6 for p in pts], [p[1] * 1e6 for p in pts], linewidth=0.5)
     top.set_ylabel("IIN (µA)")

@@ -272,7 +272,7 @@ def test_window_fit_uses_inner_range(tmp_path):
 
 
 def test_committed_pattern_is_current():
-    committed = pattern.read_pwl(os.path.join(HERE, "cases", "func_pattern.inc"))
+    committed = pattern.read_pwl(pattern.PATTERN_FILE)
     fresh = pattern.points()
     assert len(committed) == len(fresh)
     for (t_old, i_old), (t_new, i_new) in zip(committed, fresh):
