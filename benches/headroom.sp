@@ -21,16 +21,16 @@ foreach iin -10u 0 10u
   alter Iin dc=$iin
   op
   echo "input $iin"
-  let margin = (abs(@m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-  echo "margin xc.XM1" $&margin
-  let margin = (abs(@m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-  echo "margin xc.XM2" $&margin
-  let margin = (abs(@m.xc.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-  echo "margin xc.XM3" $&margin
-  let margin = (abs(@m.xc.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-  echo "margin xc.XM4" $&margin
-  let margin = (abs(@m.xc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-  echo "margin xc.XM5" $&margin
+  let margin = (abs(@m.xc.xm1_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+  echo "margin xc.XM1_1" $&margin
+  let margin = (abs(@m.xc.xm2_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+  echo "margin xc.XM2_1" $&margin
+  let margin = (abs(@m.xc.xm3_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm3_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+  echo "margin xc.XM3_1" $&margin
+  let margin = (abs(@m.xc.xm4_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm4_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+  echo "margin xc.XM4_1" $&margin
+  let margin = (abs(@m.xc.xm5_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc.xm5_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+  echo "margin xc.XM5_1" $&margin
   let margin = (abs(@m.xc.xn1.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xc.xn1.msky130_fd_pr__nfet_05v0_nvt[vdsat])) * 1000
   echo "margin xc.XN1" $&margin
   let margin = (abs(@m.xc.xn3.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xc.xn3.msky130_fd_pr__nfet_05v0_nvt[vdsat])) * 1000
@@ -41,22 +41,22 @@ foreach iin -10u 0 10u
   echo "margin xc.XN2" $&margin
   let margin = (abs(@m.xc.xn6.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xc.xn6.msky130_fd_pr__nfet_03v3_nvt[vdsat])) * 1000
   echo "margin xc.XN6" $&margin
-  let margin = (abs(@m.xc.xp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xp0.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XP0" $&margin
-  let margin = (abs(@m.xc.xpf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpf.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XPF" $&margin
-  let margin = (abs(@m.xc.xpk1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpk1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XPK1" $&margin
-  let margin = (abs(@m.xc.xpk2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpk2.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XPK2" $&margin
-  let margin = (abs(@m.xc.xc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xc0.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XC0" $&margin
-  let margin = (abs(@m.xc.xcf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xcf.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XCF" $&margin
-  let margin = (abs(@m.xc.xck1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xck1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XCK1" $&margin
-  let margin = (abs(@m.xc.xck2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xck2.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  echo "margin xc.XCK2" $&margin
+  let margin = (abs(@m.xc.xp0_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xp0_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XP0_1" $&margin
+  let margin = (abs(@m.xc.xpf_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpf_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XPF_1" $&margin
+  let margin = (abs(@m.xc.xpk1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpk1_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XPK1_1" $&margin
+  let margin = (abs(@m.xc.xpk2_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpk2_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XPK2_1" $&margin
+  let margin = (abs(@m.xc.xc0_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xc0_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XC0_1" $&margin
+  let margin = (abs(@m.xc.xcf_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xcf_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XCF_1" $&margin
+  let margin = (abs(@m.xc.xck1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xck1_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XCK1_1" $&margin
+  let margin = (abs(@m.xc.xck2_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xck2_1.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "margin xc.XCK2_1" $&margin
   let margin = (abs(@m.xc.xpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc.xpb.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
   echo "margin xc.XPB" $&margin
   let margin = (abs(@m.xc.xnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xc.xnb.msky130_fd_pr__nfet_01v8[vdsat])) * 1000

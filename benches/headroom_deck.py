@@ -8,16 +8,23 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 CELLS = os.path.join(HERE, "..", "cells")
 DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w+)")
+FINGER = re.compile(r"_(\d+)$")
 
 
 def devices(path, instance):
-    """Kit MOSFETs of a cell file, as (instance, device, model)."""
+    """Kit MOSFETs of a cell file, as (instance, device, model), first finger only."""
     found = []
     with open(path) as handle:
         for line in handle:
             match = DEVICE.match(line)
-            if match and "fet" in match.group(2):
-                found.append((instance, match.group(1), match.group(2)))
+            if not match or "fet" not in match.group(2):
+                continue
+
+            # skip the other fingers, which sit at the same bias as the first
+            finger = FINGER.search(match.group(1))
+            if finger and finger.group(1) != "1":
+                continue
+            found.append((instance, match.group(1), match.group(2)))
     if not found:
         raise SystemExit(f"headroom_deck.py: no devices in {path}")
     return found
