@@ -7,7 +7,12 @@ FUNC_LOG := build/signoff/lusca_power.sim.func/spec/func/tt/post.log
 
 HEADROOM_CORNERS := ss_cold fs_cold sf_cold ff_hot
 
-.PHONY: all deps sim check test signoff pattern headroom plots lock clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/lusca_core.gds
+
+.PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
+	crossings hd2-junction offset-samples
 
 all: check
 
@@ -15,12 +20,25 @@ all: check
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
+# draw lusca_core in batch Magic; the script exits non-zero on any error
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT_GDS)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lusca_core.tcl \
+		> magic.log 2>&1 < /dev/null || { tail -20 magic.log; echo "layout: magic failed"; exit 1; }
+	@test -s $(LAYOUT_GDS) || { echo "layout: $(LAYOUT_GDS) not written"; exit 1; }
+	@echo "layout: wrote $(LAYOUT_GDS)"
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT_GDS) doc/plots/lusca_core_layout.png
+
 # regenerate the function bench's input pattern
 pattern:
 	$(PYTHON) benches/pattern.py tests/cases/func_pattern.inc
 
 # whole circuit at tt: detected against ideal mean square
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
 	@cat $(FUNC_LOG)
 
@@ -35,12 +53,31 @@ headroom:
 		echo "headroom at $$corner"; grep -E "^(input|margin)" build/headroom/$$corner/run.log; \
 	done
 
-# datasheet plots from schematic runs at tt, ss_cold and ff_hot
-plots:
+# datasheet plots at tt, ss_cold and ff_hot, on the extracted core
+plots: layout
 	$(SIGNOFF) sim $(CONFIG) core_dc --samples 0
 	$(SIGNOFF) sim $(CONFIG) hd2 --samples 0
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --samples 0
 	$(PYTHON) scripts/plots.py
+
+# runs outside sign-off, recorded in doc/crossings.md and doc/datasheet.md
+EXTRACTED := build/extracted/lusca_core.spice
+JOBS ?= 4
+
+$(EXTRACTED): layout
+	$(SIGNOFF) extract signoff/lusca_core.toml lusca_core
+
+# every block's short bench at the crossings, on the extracted core
+crossings: $(EXTRACTED)
+	$(PYTHON) scripts/crossings.py crossings -j $(JOBS)
+
+# hd2 at ff_hot with the pw2dn junction of B's and X's p-wells, measured in the GDS
+hd2-junction: $(EXTRACTED)
+	$(PYTHON) scripts/crossings.py hd2-junction
+
+# offset at tt over 200 mismatch samples
+offset-samples: layout
+	$(PYTHON) scripts/crossings.py offset-samples --samples 200 -j $(JOBS)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +89,7 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+check: layout test signoff
 
 lock:
 	$(SIGNOFF) lock
