@@ -88,7 +88,8 @@ Plan review
        cancellation.
      - minor
      - The feed sits in lusca_core with the cancellation.
-     - layout of lusca_core (not drawn yet, listed in ``signoff/pending``)
+     - ``layout/lusca_core.tcl`` places the feed's units among the cancellation's in one
+       common-centroid row pair; lvs of ``signoff/lusca_core.toml``
 
 Second review
 -------------
@@ -128,3 +129,60 @@ simulation.
      - The full-scale DC transfer (±10 µA) is run at VREF = 0.90 V and 1.00 V at every corner,
        with the kit's high resistor at ss_cold. The published window is 0.90 to 1.00 V.
      - own rows vref_window and vref_window_square_law
+
+Review of the layout and model plan
+-----------------------------------
+
+A reading of the plan for the drawn core and the real-number model found five more cases,
+again without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The kit's cap_mim_m3_1 generator takes at most 30 µm a side and clamps a larger value
+       with only a message. XCa drawn as one 31.5 × 31.5 µm capacitor would come out 9.3 %
+       small, beyond LVS's size tolerance, so lusca_core could never pass LVS.
+     - serious
+     - XCa is four units of 15.75 × 15.75 µm in a 2 × 2 array with their top plates on A,
+       listed as four instances in the schematic. hd2 was rerun for the units' extra edge.
+     - lvs of ``signoff/lusca_core.toml``; bandwidth
+   * - 16
+     - The model's squarer polynomial came from a sweep against IIN, so it already holds α²,
+       yet the plan applied α to the input again: 8.6 %FS against the 2 %FS row at 10 µA. α
+       itself came from a deck that is not in the project.
+     - serious
+     - The polynomial is fitted against IIN and the model has no separate α. Where α is
+       quoted, a kept bench measures it at each corner.
+     - model_agreement at every corner (the model is not built yet; listed in
+       ``signoff/pending``)
+   * - 17
+     - Splitting M1, M3 and M5 into 2.5 µm fingers while M2 and M4 stay single 5 µm devices
+       puts them in other model bins, with about 1 % less β: an odd square-law term of up to
+       0.8 %FS. M2 and M4, in separate wells, were neither common-centroid nor given dummies.
+     - minor
+     - Every loop device is drawn as two 2.5/5 fingers, and the schematic lists the fingers as
+       drawn. M2 and M4 sit in four p-wells of one deep n-well, crossed as M2a M4a over
+       M4b M2b, each p-well tapped to its own source and given end dummies tied to it.
+     - square_law on the extracted core at every corner; offset; the layout fault
+       ``layout_deep_nwell`` (lvs)
+   * - 18
+     - The model's long records swept sines up to 100 µA² of mean square, a 14.1 µA peak
+       beyond the ±10 µA input range and the range of the fit.
+     - minor
+     - Sines stop at 10 µA peak (50 µA²), and the ±10 µA NRZ pattern reaches full scale.
+     - ``make records`` (not built yet; the model is listed in ``signoff/pending``)
+   * - 19
+     - Magic extracts the junction of an isolated p-well to the deep n-well as area
+       capacitance only, at about a third of the kit's pw2dn model, which adds sidewall
+       capacitance as well. The extracted hd2 figure then overstates the margin on X.
+     - minor
+     - Outside CI, hd2 runs at ff_hot with the kit's pw2dn diode added on B and X, its area
+       and perimeter measured in the GDS, and the datasheet quotes the lower bandwidth.
+     - ``make hd2-junction``, recorded in ``doc/datasheet.md``

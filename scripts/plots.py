@@ -35,7 +35,7 @@ def transfer():
     axis.plot(ideal, 5 * ideal ** 2, "k:", label="5 mV/µA²")
     axis.set_xlabel("IIN (µA)")
     axis.set_ylabel("Vdet (mV)")
-    axis.set_title("DC transfer, schematic, TRIM = 0")
+    axis.set_title("DC transfer, extracted core, TRIM = 0")
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -51,7 +51,7 @@ def second_harmonic():
     axis.axhline(-3, color="k", linestyle=":")
     axis.set_xlabel("input frequency (MHz)")
     axis.set_ylabel("2f output (dB)")
-    axis.set_title("Squarer 2nd harmonic, 5 µA-peak sine, schematic")
+    axis.set_title("2nd harmonic, 5 µA peak, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -64,7 +64,7 @@ def function():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot([p[0] * 1e6 for p in pts], [p[1] * 1e6 for p in pts], linewidth=0.5)
     top.set_ylabel("IIN (µA)")
-    top.set_title("Function pattern at tt, schematic")
+    top.set_title("Function pattern at tt, extracted core")
     bottom.plot(t * 1e6, vdet * 1e3, linewidth=0.8)
 
     # mark each window's mean

@@ -17,48 +17,62 @@ at a mean-square input of 100 µA².
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from one
-`signoff run signoff/lusca_power.toml` on a clean clone of this revision. Its last line is
-`SIGNOFF OPEN`, because the model row is open (see `signoff/pending`). Worst means the worst
-corner of tt, ss_cold and ff_hot, or the worst of the mismatch samples where the row has them.
+lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted. Every figure
+below comes from one `signoff run signoff/lusca_power.toml`, the run that `make check` (and so
+`.ci/run`) makes on a clean clone of this revision. In that run every bench simulates the
+extracted core with the other blocks from their schematics, and mismatch samples draw on both.
+Its last line is `SIGNOFF OPEN`, because the model row is open (see `signoff/pending`). Worst
+means the worst corner of tt, ss_cold and ff_hot, or the worst of the mismatch samples where
+the row has them.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.73 %FS | ss_cold | met (schematic) |
-| offset | zero-input offset, TRIM = 0 | ±5 %FS | 0.059 %FS | ff_hot | met |
-| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.90 %FS | tt | met |
-| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.90 %FS | tt | missed (stretch, gates nothing) |
-| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.047 %FS | ss_cold | met |
-| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.093 %FS | tt | met |
-| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.4 MHz | ff_hot | met (schematic) |
-| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.6 dB | ss_cold | met |
+| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.78 %FS | ss_cold | met |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | −0.083 %FS | ss_cold | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.65 %FS | tt | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.65 %FS | tt | missed (stretch, gates nothing) |
+| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.066 %FS | ss_cold | met |
+| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.18 %FS | tt | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.2 MHz | ff_hot | met |
+| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | met |
 | opamp_pm | loop phase margin | ≥ 55° | 72.2° | ff_hot | met |
-| supply_current | VDD-pin current | ≤ 180 µA | 104.4 µA | tt | met |
+| supply_current | VDD-pin current | ≤ 180 µA | 104.3 µA | tt | met |
 | startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | met |
-| function_typical | gain error of the 1 MHz sine | ±10 % | −0.62 % | tt | met |
-| function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ff_hot | met |
+| function_typical | gain error of the 1 MHz sine | ±10 % | −2.00 % | tt | met |
+| function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | met |
 | model_agreement | model against transistors | ≤ 2 %FS | none | | open, the model is not built yet |
 
+`signoff run signoff/lusca_core.toml` judges the drawn core alone and ends in `SIGNOFF PASS`:
+zero DRC errors in the KLayout deck and in Magic, an LVS match, and a square-law error of at
+most 0.78 %FS on the extracted core at every corner. Its bounding box is 101.4 × 80.2 µm
+(8128 µm², the run's figure lusca_core.area_um2).
+
 The project adds its own rows for the VREF window and the trim. At VREF = 0.90 V and 1.00 V the
-summing node stays within 0.15 mV of VREF over ±10 µA and the square-law error is at most
-0.97 %FS. The trim spans at least 24.55 %FS each way at every corner and 25.05 %FS on 30
-mismatch samples, its steps lie between 0.93 and 1.21 LSB, and it leaves at most 0.42 %FS
-after trimming. `doc/datasheet.md` has the curves.
+summing node stays within 0.14 mV of VREF over ±10 µA and the square-law error is at most
+1.16 %FS. The trim spans at least 24.55 %FS each way at every corner and 24.97 %FS on 30
+mismatch samples, its steps lie between 0.99 and 1.27 LSB, and it leaves at most 0.40 %FS
+after trimming. `doc/datasheet.md` has the curves, the layout and the runs made outside CI.
 
 ## Using it
 
-You need the tools of the machine image: ngspice 45, the SKY130A PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command, which is a required tool.
+You need the tools of the machine image: ngspice 45, Magic 8.3, the SKY130A PDK under
+`$PDK_ROOT`, Python 3 with NumPy, Matplotlib and pytest, KLayout's Python module (for the
+layout picture only), and `signoff`, the sign-off command, which is a required tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items, `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the whole circuit at tt with the function pattern and prints the detected against the applied mean square |
-| `make check` | runs the tests of the measurement scripts and `signoff run` on every configuration in `signoff/` |
+| `make sim` | draws the core, runs the whole circuit at tt with the function pattern on its extraction, and prints the detected against the applied mean square |
+| `make check` | draws the core, runs the tests of the measurement scripts and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws lusca_core in batch Magic into `build/layout/lusca_core.gds` |
+| `make layout-png` | draws `doc/plots/lusca_core_layout.png` from that GDS |
 | `make pattern` | writes the function bench's input pattern again |
 | `make headroom` | prints VDS − Vdsat of the core and splitter at ss_cold, fs_cold, sf_cold and ff_hot |
 | `make plots` | reruns the benches behind the datasheet plots and draws them |
+| `make crossings` | runs every block's short bench at the seven crossings on the extracted core and writes `doc/crossings.md` (outside CI) |
+| `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction added on the core's isolated p-wells (outside CI) |
+| `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
 
 `.ci/run` installs what the checks need and calls `make check`.
 
@@ -82,8 +96,9 @@ The trim LSB is 0.774 %FS, and the codes run from −31 to +31.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE file per block and the top cell `lusca_power.spice` |
+| `layout/` | the Magic script that draws lusca_core |
 | `benches/` | ngspice benches, the trim bench, the headroom deck and the measurement scripts |
-| `scripts/` | corner headers for stand-alone decks and the datasheet plots |
+| `scripts/` | corner headers for stand-alone decks, the datasheet plots, the layout picture and the runs outside CI |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement scripts, the function pattern (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, design notes and the design review |
+| `doc/` | datasheet, crossings, design notes and the design review |

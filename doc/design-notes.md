@@ -85,9 +85,52 @@ at VOUT = 1.525 V (Vdet = +0.575 V), where the loop gain drops to 51 dB, and to 
 The error at the summing node stays below 0.36 mV (0.07 %FS). A device twice as wide reached
 only 49 dB and raised the systematic offset to 0.3 mV, so the 48 µm device was kept.
 
+## Layout of lusca_core
+
+These entries were met while `layout/lusca_core.tcl` was written. DRC and LVS refer to
+`signoff run signoff/lusca_core.toml --only drc,lvs`.
+
+**MIM capacitor drawn small.** The kit's cap_mim_m3_1 generator clamps each side at 30 µm
+and says so only in a message, so one 31.5 × 31.5 µm XCa would have been drawn 9.3 % small.
+XCa is four 15.75 × 15.75 µm units in a 2 × 2 array, and the schematic lists the four.
+
+**Estimated capacitors refused by LVS.** The schematic held hand estimates of the well and
+wire capacitance on B, X, A, Y and G2, which have no device in the layout. They were removed;
+the extracted netlist now carries the real ones.
+
+**Devices placed off their mark.** The device generators align the lower-left corner of the
+new cell with the box, not the device's centre. Each placement passes the offset of that
+corner from the device origin for its style.
+
+**Latch-up spacing in the mirror rows.** Ten 15 µm PMOS fingers in a row with one n-tap at
+the end left the middle p-diffusion too far from a tap. N-tap columns after fingers 1, 4 and 7
+keep every p-diffusion within 15 µm of one.
+
+**Thick-oxide marker of the natives.** Magic regrows the thick-oxide marker from the native
+diffusion and bridges gaps under 0.69 µm, so a tap ring drawn close split the marker into
+pieces. The rings sit 0.38 µm from the diffusion, inside one marker per pair.
+
+**MIM top-plate landing.** The A wire under the array broke capm.2b until it was kept 1.2 µm
+below the bottom plate.
+
+**Large p-wells on X.** With 2.5/5 end dummies, each M4 p-well was about twice as long as its
+two fingers need, and its junction loads X. The dummies are 2.5/1, which keeps them as
+edge dummies of the same width while keeping each p-well at 50.9 µm².
+
+**Bandwidth on the extracted core.** With the estimated capacitors gone, the schematic gives
+18.5 MHz of hd2 bandwidth at tt and the extracted core 16.7 MHz. The DC figures (gain and
+square-law error) are the same on both, as they should be.
+
+**Messages that are not errors.** Magic writes 19 "CIF error ... layer HVI: parent and child
+disagree" feedback entries when the top cell is written. Both DRC decks (KLayout and Magic)
+report zero errors, so the entries were left alone.
+
 ## Simulation traps
 
 - A `.param ln=...` shadows ngspice's `ln()` and breaks the kit's nfet models with
   "Undefined parameter swx_nrds".
 - `1j` is not imaginary in ngspice control expressions. Use `j()`.
 - A second `.option seed` after a header's own seed line has no effect. Replace the line.
+- A deck that lists the drawn fingers (XM1_1, XM1_2, ...) prints each finger's headroom.
+  `benches/headroom_deck.py` keeps the first finger of each device, since the fingers of one
+  device sit at the same bias.
