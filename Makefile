@@ -71,7 +71,7 @@ $(EXTRACTED): layout
 crossings: $(EXTRACTED)
 	$(PYTHON) scripts/crossings.py crossings -j $(JOBS)
 
-# hd2 at ff_hot with the pw2dn junction of B's and X's p-wells, measured in the GDS
+# hd2 at ff_hot with the pw2dn junction capacitance of B's and X's p-wells, measured in the GDS
 hd2-junction: $(EXTRACTED)
 	$(PYTHON) scripts/crossings.py hd2-junction
 

@@ -16,6 +16,8 @@ IDD_WINDOW_S = 5e-6
 SINE_IDEAL_V = 0.25
 LEVEL_SQUARE = 50e-12
 IDEAL_GAIN = 5e9
+# largest change of a 2f amplitude between its last two input periods, as a share of the reference
+HD2_DRIFT_SHARE = 0.02
 
 
 class MeasureError(Exception):
@@ -142,17 +144,33 @@ def sweep_fit(path, span=None):
     return fit_square_law(iin, vdet)
 
 
+def period_drift(t, y, freq):
+    """Change of the 2f amplitude from the input period before the last to the last."""
+    last = tone_amplitude(t, y, 2 * freq, 2)
+    keep = t <= t[-1] - 1 / freq
+    before = tone_amplitude(t[keep], y[keep], 2 * freq, 2)
+    return abs(last - before)
+
+
 def hd2_records(folder):
     """Input frequencies and 2f amplitudes of every hd2 record in a run folder."""
-    freqs, amplitudes = [], []
+    freqs, amplitudes, drifts = [], [], []
     index = 0
     while os.path.isfile(os.path.join(folder, f"hd2_{index}.txt")):
         t, iout, fin = read_table(os.path.join(folder, f"hd2_{index}.txt"), ["time", "iout", "fin_hz"])
         freqs.append(float(fin[0]))
         amplitudes.append(tone_amplitude(t, iout, 2 * freqs[-1], 8))
+        drifts.append(period_drift(t, iout, freqs[-1]))
         index += 1
     if index < 3:
         raise MeasureError(f"{folder}: {index} hd2 records, need at least 3")
+
+    # reject a record that has not settled to a periodic response
+    reference = amplitudes[int(np.argmin(freqs))]
+    for freq, drift in zip(freqs, drifts):
+        if drift > HD2_DRIFT_SHARE * reference:
+            raise MeasureError(f"{folder}: the 2f output at {freq / 1e6:g} MHz moves {drift * 1e9:.1f} nA "
+                               f"between its last two input periods, more than {HD2_DRIFT_SHARE:.0%} of the reference")
     return freqs, amplitudes
 
 

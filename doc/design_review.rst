@@ -183,6 +183,7 @@ again without simulation.
        capacitance only, at about a third of the kit's pw2dn model, which adds sidewall
        capacitance as well. The extracted hd2 figure then overstates the margin on X.
      - minor
-     - Outside CI, hd2 runs at ff_hot with the kit's pw2dn diode added on B and X, its area
-       and perimeter measured in the GDS, and the datasheet quotes the lower bandwidth.
+     - Outside CI, hd2 runs at ff_hot with the kit's pw2dn junction capacitance added on B
+       and X, from the area and perimeter measured in the GDS, and the datasheet quotes the
+       lower bandwidth (14.4 MHz against 15.2 MHz).
      - ``make hd2-junction``, recorded in ``doc/datasheet.md``

@@ -82,15 +82,20 @@ def well_nets(text):
 
 
 def add_junctions(text, wells):
-    """The core netlist with a pw2dn diode from each isolated p-well to VDD, before .ends."""
+    """The core netlist with each p-well's junction to VDD as a capacitor, before .ends."""
     block = core_block(text)
     vdd = check_ports(text)[PORTS.index("VDD")]
     ends = block[-1][0]
     lines = text.splitlines()
-    added = ["* pw2dn junction of each isolated p-well to the deep n-well, tied to VDD"]
-    for label, (net, area, perimeter) in zip(("b", "x"), wells):
-        added.append(f"Xpw_{label} {net} {vdd} {JUNCTION_MODEL} area={area:g} perim={perimeter:g}")
+    added = [f"* {JUNCTION_MODEL} capacitance of each isolated p-well to the deep n-well, tied to VDD"]
+    for label, (net, farads) in zip(("b", "x"), wells):
+        added.append(f"Cpw_{label} {net} {vdd} {farads * 1e15:.4g}f")
     return "\n".join(lines[:ends] + added + lines[ends:]) + "\n"
+
+
+def junction_farads(area_um2, perimeter_um, cj_area_af_um2, cj_perim_af_um):
+    """A well's junction capacitance from its area and perimeter."""
+    return (area_um2 * cj_area_af_um2 + perimeter_um * cj_perim_af_um) * 1e-18
 
 
 def core_netlist(schematic):
@@ -181,6 +186,24 @@ def measured_wells(args):
     return values, source
 
 
+def junction_density(kind):
+    """Area and perimeter capacitance of the kit's pw2dn junction at ff_hot, from the pw2dn bench."""
+    folder = os.path.join(WORK, "hd2_junction", f"{kind}_pw2dn")
+    command = [signoff(), "sim", "benches/hd2_junction.toml", "pw2dn", "--corner", "ff_hot", "--samples", "0",
+               "-j", "1", "-D", f"core={EXTRACTED}", "--out", folder]
+    status = run_signoff(command, os.path.join(WORK, "hd2_junction", f"{kind}_pw2dn.log"))
+    text = crossings_report.run_text(folder, "pw2dn", "ff_hot")
+    if status or text is None:
+        raise RunError(f"the pw2dn run failed (exit {status}); see {folder}")
+    try:
+        figures = parse_figures(text, ["cj_area_af_um2", "cj_perim_af_um"])
+    except FigureError as error:
+        raise RunError(f"pw2dn: {error}")
+    if any(len(values) != 1 for values in figures.values()):
+        raise RunError(f"pw2dn printed {figures}, one value of each expected")
+    return figures["cj_area_af_um2"][0], figures["cj_perim_af_um"][0]
+
+
 def run_hd2_junction(args):
     netlist = core_netlist(args.schematic)
     kind = "schematic" if args.schematic else "extracted"
@@ -188,15 +211,22 @@ def run_hd2_junction(args):
     with open(netlist) as handle:
         text = handle.read()
     b_net, x_net = well_nets(text)
+    os.makedirs(os.path.join(WORK, "hd2_junction"), exist_ok=True)
+
+    # the kit's diode stops ngspice inside the core, so its capacitance at the corner goes in
+    area_af, perim_af = junction_density(kind)
+    b_farads = junction_farads(b_area, b_perim, area_af, perim_af)
+    x_farads = junction_farads(x_area, x_perim, area_af, perim_af)
 
     # the core with its junctions goes beside the out folder, which signoff empties
     core_folder = os.path.join(WORK, "hd2_junction", f"{kind}_core")
     os.makedirs(core_folder, exist_ok=True)
     core = os.path.join(core_folder, "lusca_core_pw2dn.spice")
     with open(core, "w") as handle:
-        handle.write(add_junctions(text, [(b_net, b_area, b_perim), (x_net, x_area, x_perim)]))
-    print(f"hd2-junction: {JUNCTION_MODEL} on {b_net} ({b_area:g} um2, {b_perim:g} um) and "
-          f"{x_net} ({x_area:g} um2, {x_perim:g} um), {source}, into {core}")
+        handle.write(add_junctions(text, [(b_net, b_farads), (x_net, x_farads)]))
+    print(f"hd2-junction: {JUNCTION_MODEL} at 1.0 V reverse, {area_af:.1f} aF/um2 and {perim_af:.1f} aF/um: "
+          f"{b_farads * 1e15:.1f} fF on {b_net} ({b_area:g} um2, {b_perim:g} um) and "
+          f"{x_farads * 1e15:.1f} fF on {x_net} ({x_area:g} um2, {x_perim:g} um), {source}, into {core}")
 
     folder = os.path.join(WORK, "hd2_junction", kind)
     command = [signoff(), "sim", "benches/hd2_junction.toml", "hd2", "--corner", "ff_hot", "--samples", "0",

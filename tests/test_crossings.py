@@ -132,12 +132,44 @@ def test_core_without_well_on_x_fails():
 
 
 def test_junctions_go_inside_the_core():
-    print("diodes placed before .ends")
-    text = crossings.add_junctions(CORE, [("B", 60, 40), ("X", 61, 41)])
+    print("junction capacitors placed before .ends")
+    text = crossings.add_junctions(CORE, [("B", 37.3e-15), ("X", 12e-15)])
     lines = text.splitlines()
     ends = lines.index(".ends lusca_core")
-    assert lines[ends - 2].startswith("Xpw_b B VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=40")
-    assert lines[ends - 1] == "Xpw_x X VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=61 perim=41"
+    assert lines[ends - 2] == "Cpw_b B VDD 37.3f"
+    assert lines[ends - 1] == "Cpw_x X VDD 12f"
+
+
+def test_junction_from_area_and_perimeter():
+    print("area and perimeter parts add, in farads")
+    assert crossings.junction_farads(100, 40, 220, 234) == pytest.approx(31.36e-15, rel=1e-9)
+    assert crossings.junction_farads(100, 0, 220, 234) == pytest.approx(22e-15, rel=1e-9)
+    assert crossings.junction_farads(0, 40, 220, 234) == pytest.approx(9.36e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [None, "cj_area_af_um2 = 220.7\n", "cj_area_af_um2 = 220.7\ncj_perim_af_um = x\n",
+                                  "cj_area_af_um2 = 1\ncj_area_af_um2 = 2\ncj_perim_af_um = 3\n"])
+def test_junction_density_needs_both_figures_once(monkeypatch, text):
+    print("a missing, garbled or repeated pw2dn figure fails")
+    monkeypatch.setattr(crossings, "run_signoff", lambda command, log: 0)
+    monkeypatch.setattr(crossings.crossings_report, "run_text", lambda folder, bench, corner: text)
+    with pytest.raises(crossings.RunError):
+        crossings.junction_density("extracted")
+
+
+def test_junction_density_reads_figures(monkeypatch):
+    monkeypatch.setattr(crossings, "run_signoff", lambda command, log: 0)
+    monkeypatch.setattr(crossings.crossings_report, "run_text",
+                        lambda folder, bench, corner: "cj_area_af_um2      =  2.207027e+02\ncj_perim_af_um = 233.9\n")
+    assert crossings.junction_density("extracted") == (pytest.approx(220.7027), pytest.approx(233.9))
+
+
+def test_junction_density_failed_run(monkeypatch):
+    monkeypatch.setattr(crossings, "run_signoff", lambda command, log: 1)
+    monkeypatch.setattr(crossings.crossings_report, "run_text",
+                        lambda folder, bench, corner: "cj_area_af_um2 = 220\ncj_perim_af_um = 233\n")
+    with pytest.raises(crossings.RunError, match="failed"):
+        crossings.junction_density("extracted")
 
 
 # trim at the corner's own point

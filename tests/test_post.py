@@ -90,6 +90,36 @@ def test_tone_record_too_short():
         post.tone_amplitude(t, t, 2e6, 8)
 
 
+def write_hd2(folder, freqs, grow):
+    """hd2 records of six input periods whose 2f tone grows by `grow` each period."""
+    for index, freq in enumerate(freqs):
+        t = np.linspace(0, 6 / freq, 1201)
+        amplitude = 300e-9 * (1 + grow) ** (t * freq)
+        write_table(os.path.join(folder, f"hd2_{index}.txt"), ["time", "iout", "fin_hz"],
+                    [t, -2e-7 + amplitude * np.cos(2 * math.pi * 2 * freq * t), np.full_like(t, freq)])
+
+
+def test_hd2_records_steady(tmp_path):
+    write_hd2(tmp_path, [1e6, 2e6, 3e6], 0)
+    freqs, amplitudes = post.hd2_records(str(tmp_path))
+    assert freqs == [1e6, 2e6, 3e6]
+    assert amplitudes == pytest.approx([300e-9] * 3, rel=1e-3)
+
+
+def test_hd2_records_growing_tone_fails(tmp_path):
+    write_hd2(tmp_path, [1e6, 2e6, 3e6], 0.05)
+    with pytest.raises(post.MeasureError, match="last two input periods"):
+        post.hd2_records(str(tmp_path))
+
+
+def test_hd2_drift_of_one_record():
+    t = np.linspace(0, 6e-6, 2401)
+    steady = np.cos(2 * math.pi * 2e6 * t)
+    stepped = steady * np.where(t > 5e-6, 1.1, 1.0)
+    assert post.period_drift(t, steady, 1e6) == pytest.approx(0, abs=1e-3)
+    assert post.period_drift(t, stepped, 1e6) == pytest.approx(0.1, rel=0.02)
+
+
 def single_pole(freqs, corner):
     return [1 / math.sqrt(1 + (f / corner) ** 2) for f in freqs]
 

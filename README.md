@@ -52,6 +52,11 @@ summing node stays within 0.14 mV of VREF over ±10 µA and the square-law error
 1.16 %FS. The trim spans at least 24.55 %FS each way at every corner and 24.97 %FS on 30
 mismatch samples, its steps lie between 0.99 and 1.27 LSB, and it leaves at most 0.40 %FS
 after trimming. `doc/datasheet.md` has the curves, the layout and the runs made outside CI.
+Of those, `make hd2-junction` adds the kit's p-well junction capacitance, which Magic leaves
+out, on B and X of the extracted core; the bandwidth at ff_hot is then 14.4 MHz, and that is
+the figure to design against. `make crossings` finds every row met at the supply and
+temperature crossings except the trim span at ss, 1.71 V, 85 °C (23.4 %FS against 24), which
+`signoff/pending` lists.
 
 ## Using it
 
@@ -71,7 +76,7 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make headroom` | prints VDS − Vdsat of the core and splitter at ss_cold, fs_cold, sf_cold and ff_hot |
 | `make plots` | reruns the benches behind the datasheet plots and draws them |
 | `make crossings` | runs every block's short bench at the seven crossings on the extracted core and writes `doc/crossings.md` (outside CI) |
-| `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction added on the core's isolated p-wells (outside CI) |
+| `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction capacitance added on the core's isolated p-wells (outside CI) |
 | `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
 
 `.ci/run` installs what the checks need and calls `make check`.

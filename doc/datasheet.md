@@ -51,10 +51,15 @@ The squarer's second-harmonic output falls 3 dB at 16.7 MHz at tt, 17.6 MHz at s
 15.2 MHz at ff_hot for a 5 µA-peak sine, on the extracted core.
 
 Magic extracts the junction of the isolated p-wells to the deep n-well as area capacitance
-only. `make hd2-junction` adds the kit's pw2dn diode on B and on X, with the area and
-perimeter of their p-wells measured in the GDS (two wells each, 101.8 µm² and 63.4 µm in all),
-and runs hd2 at ff_hot: the bandwidth is then HD2J MHz. That lower figure is the one to design
-against; it is still above the 10 MHz limit.
+only. `make hd2-junction` adds the kit's pw2dn junction on B and on X, with the area and
+perimeter of their p-wells measured in the GDS (two wells each, 101.8 µm² and 63.4 µm in all).
+A small bench (benches/pw2dn.sp) takes the junction's capacitance from the kit's model at
+ff_hot and 1.0 V of reverse bias, less than the 1.2 V or more that B and X see there:
+220.7 aF/µm² and 233.9 aF/µm, so 37.3 fF on each net. That capacitance goes on B and on X as
+a capacitor to VDD, and hd2 at ff_hot then gives 14.4 MHz (run of 2026-12-25). That lower
+figure is the one to design against, and it is still above the 10 MHz limit. The capacitor
+stands in for the kit's diode because the diode instanced in the core stops ngspice (see
+doc/design-notes.md).
 
 ![Second harmonic](plots/hd2.png)
 

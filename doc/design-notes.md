@@ -121,6 +121,15 @@ edge dummies of the same width while keeping each p-well at 50.9 µm².
 18.5 MHz of hd2 bandwidth at tt and the extracted core 16.7 MHz. The DC figures (gain and
 square-law error) are the same on both, as they should be.
 
+**The kit's junction diode inside the core.** The first junction-added hd2 run placed the
+kit's pw2dn diode on B and X. ngspice then found a DC solution with 1.9 µA at the core's
+output and B 60 mV below X, and the hd2 records never settled, so the post printed 21.0 MHz
+from noise. The power bench on the same netlist stopped with "timestep too small" 0.35 µs
+into the supply ramp. A plain 35 fF capacitor in the same places gives the normal operating
+point and starts up in 3.6 µs, so the run now adds the junction as the capacitance the kit's
+model gives at the corner. The hd2 post now also fails a record whose 2f amplitude changes
+by more than 2 % of the reference between its last two input periods.
+
 **Messages that are not errors.** Magic writes 19 "CIF error ... layer HVI: parent and child
 disagree" feedback entries when the top cell is written. Both DRC decks (KLayout and Magic)
 report zero errors, so the entries were left alone.
