@@ -78,7 +78,7 @@ def check_point(words, supply, temp):
     return vdet
 
 
-def parse_log(text, messages=""):
+def parse_log(text, messages="", supply=PICK_SUPPLY, temp=PICK_TEMP):
     """Sweep, picked code and held points from the ngspice output and its messages."""
     for mark in FAILED_OP_MARKS:
         if mark in text or mark in messages:
@@ -98,7 +98,7 @@ def parse_log(text, messages=""):
             code = int(float(words[1]))
             if code in sweep:
                 raise MeasureError(f"code {code} swept twice")
-            sweep[code] = check_point(words[2:], PICK_SUPPLY, PICK_TEMP)
+            sweep[code] = check_point(words[2:], supply, temp)
         elif words[0] == "trim_pick":
             if len(words) != 2:
                 raise MeasureError(f"garbled pick line: {line}")
@@ -118,20 +118,16 @@ def parse_log(text, messages=""):
     return sweep, picked, held
 
 
-def figures(sweep, picked, held):
-    """The bench's figures, checking ngspice's pick against the sweep."""
+def sweep_figures(sweep, picked):
+    """Code, residue, spans and steps of a sweep, checking ngspice's pick against it."""
     code = nearest_code(sweep)
     if code != picked:
         # echo keeps six digits, so a near tie may print as a tie the other way
         if picked not in sweep or abs(abs(sweep[picked]) - abs(sweep[code])) > ECHO_RESOLUTION_V:
-            raise MeasureError(f"ngspice held code {picked}, the sweep says {code}")
+            raise MeasureError(f"ngspice picked code {picked}, the sweep says {code}")
         code = picked
-    reference = held.get((PICK_SUPPLY, PICK_TEMP))
-    if reference is None or abs(reference - sweep[code]) > REPEAT_TOLERANCE_V:
-        raise MeasureError("the held code does not repeat its swept Vdet at 1.8 V, 27 C")
     steps = steps_lsb(sweep)
     return {
-        "drift_pct": drift_pct(held),
         "code": code,
         "resid_pct": abs(pct(sweep[code])),
         "span_pos_pct": pct(sweep[31] - sweep[0]),
@@ -139,6 +135,15 @@ def figures(sweep, picked, held):
         "step_min_lsb": min(steps),
         "step_max_lsb": max(steps),
     }
+
+
+def figures(sweep, picked, held):
+    """The bench's figures: the sweep's, and the drift of the held code."""
+    found = sweep_figures(sweep, picked)
+    reference = held.get((PICK_SUPPLY, PICK_TEMP))
+    if reference is None or abs(reference - sweep[found["code"]]) > REPEAT_TOLERANCE_V:
+        raise MeasureError("the held code does not repeat its swept Vdet at 1.8 V, 27 C")
+    return {"drift_pct": drift_pct(held), **found}
 
 
 def point_lines(tag, extra):
@@ -158,17 +163,20 @@ def set_code_lines(bits):
     return [f"alterparam b{5 - index} = {bit}" for index, bit in enumerate(bits)]
 
 
-def deck(header, netlist, root):
-    """One ngspice session: sweep every code, pick the nearest, hold it over supply and temperature."""
+def sweep_lines(title, header, netlist, root, supply, temp=None, params=()):
+    """Deck head and control lines that sweep every code and pick the nearest in the session.
+
+    supply is the Vdd value, a number or a parameter's name; temp, where given, is set at every code.
+    """
     lines = [
-        "* lusca-power trim sweep and drift",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, 'cells', 'lusca_power.spice')}",
         f".include {os.path.join(root, 'benches', 'fixture.spice')}",
-        f".param supply={PICK_SUPPLY}",
+        *params,
         ".param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0",
-        "Vdd vdd 0 {supply}",
+        f"Vdd vdd 0 {{{supply}}}",
         "Iin 0 iin dc 0",
         "Xfix vdd 0 iin vout vref lusca_fixture t5={b5} t4={b4} t3={b3} t2={b2} t1={b1} t0={b0}",
         "* circuit temperature as a node voltage, to check every point",
@@ -181,7 +189,9 @@ def deck(header, netlist, root):
     ]
     for index, code in enumerate(CODES):
         lines += set_code_lines(code_bits(code))
-        lines += ["reset", f"set temp = {PICK_TEMP:g}"]
+        lines.append("reset")
+        if temp is not None:
+            lines.append(f"set temp = {temp:g}")
         lines += point_lines("trim_sweep", str(code))
         lines.append(f"let sweep[{index}] = vdet")
 
@@ -198,6 +208,13 @@ def deck(header, netlist, root):
         f"let picked = best - {-CODES[0]}",
         'echo "trim_pick $&picked"',
     ]
+    return lines
+
+
+def deck(header, netlist, root):
+    """One ngspice session: sweep every code, pick the nearest, hold it over supply and temperature."""
+    lines = sweep_lines("* lusca-power trim sweep and drift", header, netlist, root, "supply", PICK_TEMP,
+                        [f".param supply={PICK_SUPPLY}"])
     for bit in range(6):
         column = [code_bits(code)[bit] for code in CODES]
         lines.append(f"compose pick{5 - bit} values " + " ".join(str(value) for value in column))
@@ -210,6 +227,22 @@ def deck(header, netlist, root):
             lines += point_lines("trim_hold", f"{supply} {temp:g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_ngspice(text, work, name):
+    """Write the deck into work, run it, keep its log; returns ngspice's output and messages."""
+    deck_path = os.path.join(work, f"{name}.sp")
+    log_path = os.path.join(work, f"{name}.log")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck_path], cwd=work,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with open(log_path, "w") as handle:
+        handle.write(result.stdout)
+        handle.write(result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return result.stdout, result.stderr
 
 
 def environment():
@@ -227,24 +260,12 @@ def environment():
 def main():
     try:
         header, netlist, work = environment()
-        root = os.getcwd()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         seed = os.environ.get("SIGNOFF_SEED", "?")
-        deck_path = os.path.join(work, "trim.sp")
-        log_path = os.path.join(work, "trim.log")
-        with open(deck_path, "w") as handle:
-            handle.write(deck(header, netlist, root))
-
         print(f"trim: {corner}, seed {seed}: 63 codes at 1.8 V, 27 C, then 9 held points", file=sys.stderr)
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=work,
-                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        with open(log_path, "w") as handle:
-            handle.write(result.stdout)
-            handle.write(result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
+        output, messages = run_ngspice(deck(header, netlist, os.getcwd()), work, "trim")
 
-        sweep, picked, held = parse_log(result.stdout, result.stderr)
+        sweep, picked, held = parse_log(output, messages)
         print(f"trim: code {picked} picked, drift read at {len(held)} points", file=sys.stderr)
         for name, value in figures(sweep, picked, held).items():
             print(f"{name} = {value:.6g}")
