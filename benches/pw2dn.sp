@@ -1,6 +1,6 @@
 lusca-power p-well junction capacitance
 * The kit's pw2dn diode at the corner, reverse-biased by 1.0 V. B and X sit
-* near 0.6 V under a deep n-well at VDD, so they see 1.1 V or more; the
+* near 0.6 V under a deep n-well at VDD, so they see 1.2 V or more; the
 * capacitance at 1.0 V is on the high side.
 .param vrev=1.0
 

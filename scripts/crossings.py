@@ -186,22 +186,31 @@ def measured_wells(args):
     return values, source
 
 
-def junction_density(kind):
+def one_each(folder, bench, corner, names):
+    """The one value of each named figure that a run printed."""
+    text = crossings_report.run_text(folder, bench, corner)
+    if text is None:
+        raise FigureError(f"no log of {bench} at {corner} in {folder}")
+    found = parse_figures(text, names)
+    repeated = [name for name, values in found.items() if len(values) != 1]
+    if repeated:
+        raise FigureError(f"{', '.join(repeated)} printed more than once")
+    return {name: values[0] for name, values in found.items()}
+
+
+def junction_density(kind, netlist):
     """Area and perimeter capacitance of the kit's pw2dn junction at ff_hot, from the pw2dn bench."""
     folder = os.path.join(WORK, "hd2_junction", f"{kind}_pw2dn")
     command = [signoff(), "sim", "benches/hd2_junction.toml", "pw2dn", "--corner", "ff_hot", "--samples", "0",
-               "-j", "1", "-D", f"core={EXTRACTED}", "--out", folder]
+               "-j", "1", "-D", f"core={netlist}", "--out", folder]
     status = run_signoff(command, os.path.join(WORK, "hd2_junction", f"{kind}_pw2dn.log"))
-    text = crossings_report.run_text(folder, "pw2dn", "ff_hot")
-    if status or text is None:
+    if status:
         raise RunError(f"the pw2dn run failed (exit {status}); see {folder}")
     try:
-        figures = parse_figures(text, ["cj_area_af_um2", "cj_perim_af_um"])
+        figures = one_each(folder, "pw2dn", "ff_hot", ["cj_area_af_um2", "cj_perim_af_um"])
     except FigureError as error:
         raise RunError(f"pw2dn: {error}")
-    if any(len(values) != 1 for values in figures.values()):
-        raise RunError(f"pw2dn printed {figures}, one value of each expected")
-    return figures["cj_area_af_um2"][0], figures["cj_perim_af_um"][0]
+    return figures["cj_area_af_um2"], figures["cj_perim_af_um"]
 
 
 def run_hd2_junction(args):
@@ -214,7 +223,7 @@ def run_hd2_junction(args):
     os.makedirs(os.path.join(WORK, "hd2_junction"), exist_ok=True)
 
     # the kit's diode stops ngspice inside the core, so its capacitance at the corner goes in
-    area_af, perim_af = junction_density(kind)
+    area_af, perim_af = junction_density(kind, netlist)
     b_farads = junction_farads(b_area, b_perim, area_af, perim_af)
     x_farads = junction_farads(x_area, x_perim, area_af, perim_af)
 
@@ -234,16 +243,11 @@ def run_hd2_junction(args):
     started = now()
     status = run_signoff(command, os.path.join(WORK, "hd2_junction", f"{kind}.log"))
     record(folder, command, netlist, args.schematic, status, started)
-    text = crossings_report.run_text(folder, "hd2", "ff_hot")
-    if text is None:
-        raise RunError(f"the hd2 run left no log in {folder}")
     try:
-        bandwidth = parse_figures(text, ["bw_mhz"])["bw_mhz"]
+        bandwidth = one_each(folder, "hd2", "ff_hot", ["bw_mhz"])["bw_mhz"]
     except FigureError as error:
         raise RunError(f"hd2: {error}")
-    if len(bandwidth) != 1:
-        raise RunError(f"hd2 printed {len(bandwidth)} bandwidths")
-    print(f"hd2-junction: bw_mhz = {bandwidth[0]:.3f} at ff_hot on the {kind} core with the pw2dn junction")
+    print(f"hd2-junction: bw_mhz = {bandwidth:.3f} at ff_hot on the {kind} core with the pw2dn junction")
     return 0
 
 
@@ -260,14 +264,8 @@ def run_offset_samples(args):
 
     values, failed = [], []
     for sample in range(1, args.samples + 1):
-        text = crossings_report.run_text(folder, "offset", f"tt_sample_{sample}")
         try:
-            if text is None:
-                raise FigureError("no log")
-            found = parse_figures(text, ["offset_pct"])["offset_pct"]
-            if len(found) != 1:
-                raise FigureError(f"{len(found)} offsets printed")
-            values.append(found[0])
+            values.append(one_each(folder, "offset", f"tt_sample_{sample}", ["offset_pct"])["offset_pct"])
         except FigureError as error:
             failed.append(f"sample {sample}: {error}")
     for line in failed:

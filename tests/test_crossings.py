@@ -154,14 +154,15 @@ def test_junction_density_needs_both_figures_once(monkeypatch, text):
     monkeypatch.setattr(crossings, "run_signoff", lambda command, log: 0)
     monkeypatch.setattr(crossings.crossings_report, "run_text", lambda folder, bench, corner: text)
     with pytest.raises(crossings.RunError):
-        crossings.junction_density("extracted")
+        crossings.junction_density("extracted", "build/extracted/lusca_core.spice")
 
 
 def test_junction_density_reads_figures(monkeypatch):
     monkeypatch.setattr(crossings, "run_signoff", lambda command, log: 0)
     monkeypatch.setattr(crossings.crossings_report, "run_text",
                         lambda folder, bench, corner: "cj_area_af_um2      =  2.207027e+02\ncj_perim_af_um = 233.9\n")
-    assert crossings.junction_density("extracted") == (pytest.approx(220.7027), pytest.approx(233.9))
+    found = crossings.junction_density("extracted", "build/extracted/lusca_core.spice")
+    assert found == (pytest.approx(220.7027), pytest.approx(233.9))
 
 
 def test_junction_density_failed_run(monkeypatch):
@@ -169,7 +170,7 @@ def test_junction_density_failed_run(monkeypatch):
     monkeypatch.setattr(crossings.crossings_report, "run_text",
                         lambda folder, bench, corner: "cj_area_af_um2 = 220\ncj_perim_af_um = 233\n")
     with pytest.raises(crossings.RunError, match="failed"):
-        crossings.junction_density("extracted")
+        crossings.junction_density("extracted", "build/extracted/lusca_core.spice")
 
 
 # trim at the corner's own point
