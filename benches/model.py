@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+"""lusca-power model bench"""
+
+import concurrent.futures
+import math
+import os
+import sys
+import threading
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import fit  # noqa: E402
+import params  # noqa: E402
+import post  # noqa: E402
+import run  # noqa: E402
+import trim  # noqa: E402
+
+FULL_SCALE_V = 0.5
+CODES = trim.CODES
+SUM_V = 0.95
+IIN_STEP = 0.25e-6
+IIN_POINTS = 81
+IIN_SWEEP = np.linspace(-10e-6, 10e-6, IIN_POINTS)
+SINE_PEAK = 5e-6
+POLE_FREQS = (1e6, 15e6)
+SETTLE_PERIODS = 2
+MEASURE_PERIODS = 2
+STEPS_PER_PERIOD = 200
+TEST_STEP = 0.2e-6
+TEST_POINTS = 81
+TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
+# test current of the AC run, near mid-scale
+AC_TEST = 1.25e-6
+AC_POINTS_PER_DECADE = 20
+JOBS = 3
+SIMULATORS = ("icarus", "verilator")
+# largest gap between a swept input and its grid point
+GRID_TOLERANCE = 1e-12
+
+BenchErrors = (trim.MeasureError, post.MeasureError, fit.FitError, params.ParamError)
+
+
+class MeasureError(trim.MeasureError):
+    pass
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def pct(volts):
+    return volts / FULL_SCALE_V * 100
+
+
+# decks
+
+def head(title, header, netlist):
+    return [
+        f"* lusca-power model bench: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'cells', 'lusca_power.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        "",
+        "Vdd vdd 0 {vdd}",
+    ]
+
+
+def blocks(iin_source, split_x="x", core_x="x", core_sum="sum_core", trim_sum="sum_trim"):
+    """The bench pins and every block, joined here rather than through lusca_chain.
+
+    Each bias line drives its own block, which then also loads it. The op-amp closes its loop
+    through lusca_fb onto SUM, and the deck decides what else reaches SUM.
+    """
+    return [
+        "",
+        "* bench pins",
+        ".param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0",
+        iin_source,
+        "Xpins vdd 0 iin vout vref vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins",
+        "+ t5={b5} t4={b4} t3={b3} t2={b2} t1={b1} t0={b0}",
+        "",
+        "* blocks",
+        "Xbias vdd_pin 0 iref ibc ibs ibo ibt lusca_bias",
+        f"Xsplit vdd_pin 0 ibs iin {split_x} lusca_split",
+        f"Xcore vdd_pin 0 ibc {core_x} {core_sum} lusca_core",
+        f"Xtrim vdd_pin 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 {trim_sum} lusca_trim",
+        "Xota vdd_pin 0 ibo vref sum vout lusca_ota",
+        "Xfb vout sum 0 lusca_fb",
+    ]
+
+
+def held(node, name):
+    return [f"V{name} {node} 0 {SUM_V}"]
+
+
+def control(lines):
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines,
+            ".endc", ".end", ""]
+
+
+def squarer_lines():
+    """Splitter into the core, with ammeters at X and at the core's output into SUM held at VREF."""
+    return [
+        "",
+        "* ammeters into the core's X and out of its output",
+        "Vix x_split x_core 0",
+        "Viq sum_core sum_held 0",
+        *held("sum_held", "sum"),
+        *held("sum_trim", "trim"),
+    ]
+
+
+def squarer_deck(header, netlist):
+    lines = head("squarer DC transfer", header, netlist)
+    lines += blocks("Iin 0 iin dc 0", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(vix) i(viq)",
+        f"dc Iin {IIN_SWEEP[0]:g} {IIN_SWEEP[-1]:g} {IIN_STEP:g}",
+        "let ix = i(vix)",
+        "let isq = -i(viq)",
+        "wrdata squarer.txt ix isq",
+    ])
+    return "\n".join(lines)
+
+
+def pole_deck(header, netlist, freq):
+    period = 1 / freq
+    step = period / STEPS_PER_PERIOD
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    lines = head(f"squarer at {freq / 1e6:g} MHz", header, netlist)
+    lines += blocks(f"Iin 0 iin dc 0 sin(0 {SINE_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(viq)",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "let isq = -i(viq)",
+        f"wrdata {pole_name(freq)}.txt isq",
+    ])
+    return "\n".join(lines)
+
+
+def pole_name(freq):
+    return f"pole_{freq / 1e6:g}mhz"
+
+
+def opamp_deck(header, netlist):
+    lines = head("op-amp with its R and C", header, netlist)
+    lines += blocks("Iin 0 iin dc 0")
+    lines += [
+        "",
+        "* the core and the trim held apart from SUM",
+        *held("sum_core", "core"),
+        *held("sum_trim", "trim"),
+        "",
+        "* test current sunk from SUM in place of the core's",
+        "Itest sum 0 dc 0 ac 1",
+    ]
+    lines += control([
+        "save v(vout) v(vref)",
+        f"dc Itest {TEST_SWEEP[0]:g} {TEST_SWEEP[-1]:g} {TEST_STEP:g}",
+        "let vdet = v(vout) - v(vref)",
+        "wrdata opamp_dc.txt vdet",
+        f"alter Itest dc = {AC_TEST:g}",
+        f"ac dec {AC_POINTS_PER_DECADE} 1k 100meg",
+        "let zdet = mag(v(vout) - v(vref))",
+        "wrdata opamp_ac.txt zdet",
+    ])
+    return "\n".join(lines)
+
+
+def trim_deck(header, netlist):
+    lines = head("trim currents", header, netlist)
+    lines += blocks("Iin 0 iin dc 0")
+    lines += [
+        "",
+        "* the core held apart from SUM, the trim into SUM held at VREF through an ammeter",
+        *held("sum_core", "core"),
+        "Vit sum_trim sum_held 0",
+        *held("sum_held", "sum"),
+    ]
+    steps = []
+    for code in CODES:
+        steps += trim.set_code_lines(trim.code_bits(code))
+        steps += ["reset", "op", "let itrim = -i(vit)", f'echo "trim_op {code} $&itrim"']
+    lines += control(["save i(vit)", *steps])
+    return "\n".join(lines)
+
+
+def chain_deck(header, netlist):
+    lines = head("whole circuit DC transfer", header, netlist)
+    lines += [
+        "Iin 0 iin dc 0",
+        "Xfix vdd 0 iin vout vref lusca_fixture",
+    ]
+    lines += control([
+        "save v(vout) v(vref)",
+        f"dc Iin {IIN_SWEEP[0]:g} {IIN_SWEEP[-1]:g} {IIN_STEP:g}",
+        "let vdet = v(vout) - v(vref)",
+        "wrdata chain.txt vdet",
+    ])
+    return "\n".join(lines)
+
+
+# outputs
+
+def check_messages(output, messages):
+    """Fail on an ngspice error or an operating point that fell back to a transient."""
+    for mark in trim.FAILED_OP_MARKS:
+        if mark in output or mark in messages:
+            raise MeasureError(f"an operating point did not converge ({mark})")
+    for line in (output + "\n" + messages).splitlines():
+        if line.strip().lower().startswith("error"):
+            raise MeasureError(f"ngspice reported: {line.strip()}")
+
+
+def read_sweep(path, names, grid):
+    """Columns of a DC sweep whose swept source must step exactly over grid."""
+    columns = post.read_table(path, ["i-sweep", *names])
+    swept = columns[0]
+    if len(swept) != len(grid) or np.max(np.abs(swept - grid)) > GRID_TOLERANCE:
+        raise MeasureError(f"{path}: the sweep does not cover the {len(grid)} points "
+                           f"{grid[0]:g}..{grid[-1]:g} A")
+    return columns[1:]
+
+
+def read_tran(path, freq):
+    """Time and core current of a pole run, which must reach its last period."""
+    t, isq = post.read_table(path, ["time", "isq"])
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) / freq
+    if abs(t[-1] - stop) > 1e-3 / freq or t[0] != 0:
+        raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{stop:g} s")
+    return t, isq
+
+
+def read_ac(path):
+    freqs, zdet = post.read_table(path, ["frequency", "zdet"])
+    if freqs[0] > 1e3 * (1 + 1e-9) or freqs[-1] < 1e8 * (1 - 1e-9):
+        raise MeasureError(f"{path}: runs {freqs[0]:g}..{freqs[-1]:g} Hz, not 1 kHz..100 MHz")
+    return freqs, zdet
+
+
+def parse_trim(text):
+    """Trim current of every code, sunk from SUM, from the echoed operating points."""
+    currents = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "trim_op":
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            code, current = int(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"garbled trim line: {line}")
+        if code not in CODES:
+            raise MeasureError(f"trim code {code} outside -31..31")
+        if code in currents:
+            raise MeasureError(f"trim code {code} given twice")
+        if not math.isfinite(current):
+            raise MeasureError(f"trim code {code}: current is not finite")
+        currents[code] = current
+    missing = [code for code in CODES if code not in currents]
+    if missing:
+        raise MeasureError(f"no trim current for codes {missing}")
+    return currents
+
+
+# block figures
+
+def squarer_figures(iin, ix, isq):
+    coefficients, resid = fit.cubic(iin, isq)
+    alpha = fit.split_gain(iin, ix)
+    return {
+        "coefficients": coefficients,
+        "alpha": alpha,
+        "g_loop": fit.loop_gain(coefficients[2], alpha),
+        "fit_resid_pct": resid,
+    }
+
+
+def pole_amplitude(t, isq, freq):
+    """2f amplitude over the measured periods, checked to have settled."""
+    amplitude = post.tone_amplitude(t, isq, 2 * freq, 2 * MEASURE_PERIODS)
+    drift = post.period_drift(t, isq, freq)
+    if drift > post.HD2_DRIFT_SHARE * amplitude:
+        raise MeasureError(f"the 2f output at {freq / 1e6:g} MHz moves {drift * 1e9:.2f} nA between "
+                           f"its last two input periods")
+    return amplitude
+
+
+def opamp_figures(itest, vdet, freqs, zdet):
+    r, vos = fit.transimpedance(itest, vdet)
+    vmin, vmax = fit.output_range(itest, vdet, r)
+    tau = 1 / (2 * math.pi * fit.corner_frequency(freqs, zdet))
+    return {"r_ohm": r, "vos_v": vos, "vdet_min_v": vmin, "vdet_max_v": vmax, "tau_s": tau}
+
+
+def parameters(squarer, fp, opamp, trim_currents):
+    a0, a1, a2, a3 = squarer["coefficients"]
+    values = {"fp_hz": fp, "a0_a": a0, "a1": a1, "a2_per_a": a2, "a3_per_a2": a3, **opamp}
+    values.update({params.trim_key(code): trim_currents[code] for code in CODES})
+    return params.check(values)
+
+
+# model figures
+
+def worst_dc_error(reference, model_runs):
+    """Largest |model - transistors| over the sweep in %FS, the worse simulator."""
+    reference = np.asarray(reference, dtype=float)
+    errors = []
+    for simulator, vdet in model_runs.items():
+        vdet = np.asarray(vdet, dtype=float)
+        if vdet.shape != reference.shape:
+            raise MeasureError(f"{simulator}: {vdet.size} model points against {reference.size}")
+        errors.append(float(np.max(np.abs(pct(vdet - reference)))))
+    if not errors:
+        raise MeasureError("no model runs")
+    return max(errors)
+
+
+def simulator_gap(first, second):
+    """Largest |first - second| over matching runs, %FS."""
+    gaps = []
+    for a, b in zip(first, second, strict=True):
+        a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+        if a.shape != b.shape:
+            raise MeasureError(f"runs of {a.size} and {b.size} points")
+        gaps.append(float(np.max(np.abs(pct(a - b)))))
+    return max(gaps)
+
+
+def trim_steps(code_runs):
+    """Smallest and largest step between adjacent signed codes in LSB, the worse simulator for each."""
+    smallest, largest = [], []
+    for simulator, vdet in code_runs.items():
+        if len(vdet) != len(CODES):
+            raise MeasureError(f"{simulator}: {len(vdet)} codes held, not {len(CODES)}")
+        steps = trim.steps_lsb(dict(zip(CODES, vdet)))
+        smallest.append(min(steps))
+        largest.append(max(steps))
+    if not smallest:
+        raise MeasureError("no model runs")
+    return min(smallest), max(largest)
+
+
+# runs
+
+class Slots:
+    """Job slots shared by the ngspice runs and the model builds, some of which take more than one.
+
+    Jobs start in the order of their tickets, so that a build needing two slots is not passed over.
+    """
+
+    def __init__(self, count):
+        self.free = count
+        self.issued = 0
+        self.next = 0
+        self.stopped = False
+        self.condition = threading.Condition()
+
+    def ticket(self):
+        self.issued += 1
+        return self.issued - 1
+
+    def stop(self):
+        with self.condition:
+            self.stopped = True
+            self.condition.notify_all()
+
+    def run(self, ticket, weight, job, *args):
+        with self.condition:
+            self.condition.wait_for(lambda: self.stopped or (self.next == ticket and self.free >= weight))
+            if self.stopped:
+                raise MeasureError("not started after an earlier failure")
+            self.free -= weight
+            self.next += 1
+            self.condition.notify_all()
+        try:
+            return job(*args)
+        finally:
+            with self.condition:
+                self.free += weight
+                self.condition.notify_all()
+
+
+def run_jobs(jobs, slots):
+    """Run (weight, function, arguments...) jobs through the slots; returns their results by name."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(slots.run, slots.ticket(), *job) for name, job in jobs.items()}
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception:
+                slots.stop()
+                raise
+    return results
+
+
+def spice(text, work, name):
+    """Run one deck and check its messages; returns ngspice's output."""
+    log(f"{name} started")
+    started = time.monotonic()
+    output, messages = trim.run_ngspice(text, work, name)
+    check_messages(output, messages)
+    log(f"{name} done in {time.monotonic() - started:.0f} s")
+    return output
+
+
+def transistor_runs(header, netlist, work, slots):
+    """The model builds and every deck of the bench; returns the runnables and ngspice's outputs."""
+    jobs = {
+        "build_verilator": (run.BUILD_JOBS, run.build, "verilator", work),
+        "build_icarus": (1, run.build, "icarus", work),
+        "chain": (1, spice, chain_deck(header, netlist), work, "chain"),
+        "trim": (1, spice, trim_deck(header, netlist), work, "trim"),
+        "opamp": (1, spice, opamp_deck(header, netlist), work, "opamp"),
+        "squarer": (1, spice, squarer_deck(header, netlist), work, "squarer"),
+    }
+    for freq in POLE_FREQS:
+        jobs[pole_name(freq)] = (1, spice, pole_deck(header, netlist, freq), work, pole_name(freq))
+    return run_jobs(jobs, slots)
+
+
+def block_figures(results, work):
+    """Squarer, pole, op-amp and trim figures and the whole circuit's sweep from the finished decks."""
+    iin = IIN_SWEEP
+    ix, isq = read_sweep(os.path.join(work, "squarer.txt"), ["ix", "isq"], iin)
+    squarer = squarer_figures(iin, ix, isq)
+
+    amplitudes = []
+    for freq in POLE_FREQS:
+        t, current = read_tran(os.path.join(work, f"{pole_name(freq)}.txt"), freq)
+        amplitudes.append(pole_amplitude(t, current, freq))
+    fp = fit.pole(POLE_FREQS[0], amplitudes[0], POLE_FREQS[1], amplitudes[1])
+
+    (vdet,) = read_sweep(os.path.join(work, "opamp_dc.txt"), ["vdet"], TEST_SWEEP)
+    freqs, zdet = read_ac(os.path.join(work, "opamp_ac.txt"))
+    opamp = opamp_figures(TEST_SWEEP, vdet, freqs, zdet)
+
+    trim_currents = parse_trim(results["trim"])
+    (chain,) = read_sweep(os.path.join(work, "chain.txt"), ["vdet"], iin)
+    return squarer, fp, opamp, trim_currents, chain
+
+
+def model_runs(runnables, params_path, work, slots):
+    """Vdet of each simulator held at every IIN at code 0, then at every code at IIN = 0."""
+    levels = [(float(value), 0) for value in IIN_SWEEP] + [(0.0, code) for code in CODES]
+    jobs = {simulator: (1, run.hold_levels, simulator, runnable, params_path, os.path.join(work, "holds"), levels)
+            for simulator, runnable in runnables.items()}
+    held = run_jobs(jobs, slots)
+    sweeps = {simulator: vdet[:IIN_POINTS] for simulator, vdet in held.items()}
+    codes = {simulator: vdet[IIN_POINTS:] for simulator, vdet in held.items()}
+    return sweeps, codes
+
+
+def main():
+    started = time.monotonic()
+    try:
+        header, netlist, work = trim.environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        log(f"{corner}: blocks, whole circuit and model builds, {JOBS} jobs at a time")
+        # run every deck and build the model
+        slots = Slots(JOBS)
+        results = transistor_runs(header, netlist, work, slots)
+        runnables = {simulator: results[f"build_{simulator}"] for simulator in SIMULATORS}
+
+        # fit the blocks and write the parameters
+        squarer, fp, opamp, trim_currents, chain = block_figures(results, work)
+        log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, fp {fp / 1e6:.2f} MHz, "
+            f"r {opamp['r_ohm'] / 1e3:.2f} kohm, tau {opamp['tau_s'] * 1e6:.3f} us, "
+            f"Vdet {opamp['vdet_min_v']:.3f}..{opamp['vdet_max_v']:.3f} V")
+        values = parameters(squarer, fp, opamp, trim_currents)
+        params_path = os.path.join(work, "lusca_power.params")
+        params.write(params_path, values, f"lusca-power model parameters at {corner}")
+        log(f"wrote {params_path}")
+
+        # hold the model at every input and code
+        sweeps, codes = model_runs(runnables, params_path, work, slots)
+        for simulator, vdet in sweeps.items():
+            worst = int(np.argmax(np.abs(vdet - chain)))
+            log(f"{simulator}: widest gap at IIN = {IIN_SWEEP[worst] * 1e6:g} uA, model {vdet[worst]:.5f} V, "
+                f"transistors {chain[worst]:.5f} V")
+        # compare with the transistors
+        figures = {
+            "dc_err_pct": worst_dc_error(chain, sweeps),
+            "sim_diff_pct": simulator_gap([sweeps["icarus"], codes["icarus"]],
+                                          [sweeps["verilator"], codes["verilator"]]),
+        }
+        figures["trim_step_min_lsb"], figures["trim_step_max_lsb"] = trim_steps(codes)
+        figures.update({
+            "alpha": squarer["alpha"],
+            "g_loop": squarer["g_loop"],
+            "fp_mhz": fp / 1e6,
+            "r_kohm": opamp["r_ohm"] / 1e3,
+            "tau_us": opamp["tau_s"] * 1e6,
+            "vos_mv": opamp["vos_v"] * 1e3,
+            "vdet_min_v": opamp["vdet_min_v"],
+            "vdet_max_v": opamp["vdet_max_v"],
+            "fit_resid_pct": squarer["fit_resid_pct"],
+        })
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    except (*BenchErrors, run.ModelError) as error:
+        log(str(error))
+        return 1
+    log(f"done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

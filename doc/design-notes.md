@@ -72,6 +72,29 @@ pfet_01v8_lvt (16/8), although that device is kept out of matched paths elsewher
 would need about 1.2 V of VSG and starve the buffer's input pair at 1.71 V. Their mismatch
 scales the LSB, not the zero-input offset, and the span and step rows on 30 samples cover it.
 
+**Trim span short at the ss_hot crossing.** At ss, 1.71 V, 85 °C the span searched at the
+crossing's own point is 23.45 %FS up and 23.40 %FS down, against 24 %FS. The unit follows the
+loop's gm, so the span in %FS falls by about 13 % from 0 to 85 °C, as the mismatch offset that
+it cancels does. Over the seven crossings the span runs from 23.40 to 27.72 %FS (ff_cold), a
+ratio of 1.185. Half an LSB is the span over 62, so a span of at least 24 %FS and a residue of
+at most 0.45 %FS at the widest point need a ratio of 1.1625 or less, which six bits cannot
+give while the unit tracks gm. Three attempts were run at the ss_hot and ff_cold crossings on
+the extracted core (`signoff sim benches/crossings.toml trim`, a copy of the project with only
+lusca_trim changed, 2026-12-25):
+
+| attempt | change | ss_hot span | ff_cold span | half LSB at ff_cold |
+|---|---|---|---|---|
+| 1 | top divider bar XR0 from l = 104 to 108.2 µm (V0 +3.3 %) | 24.15 %FS | 28.58 %FS | 0.461 %FS |
+| 2 | XR0 at l = 106.1 µm (V0 +1.6 %) | 23.78 %FS | 28.15 %FS | 0.454 %FS |
+| 3 | half of XR0 as n-diffusion (res_generic_nd) for a rising V0 over temperature | 23.17 %FS | 28.05 %FS | 0.452 %FS |
+
+A larger V0 lifts both ends together, and the diffusion's width follows the FET process
+corner, which widened the spread rather than closing it. A flatter span over temperature
+would also break the tracking that keeps trim_drift small. The design keeps V0 as drawn, and
+the miss stays listed in `signoff/pending` with its best figure (23.40 %FS). The sign-off
+rows judge the span at 1.8 V and 27 °C, where the trim code is chosen, and there it is at
+least 24.55 %FS at every corner.
+
 ## Op-amp
 
 **Input pair out of headroom.** The first input pair was nfet_01v8_lvt. pfet_01v8 has a
