@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
-	crossings hd2-junction offset-samples
+	crossings hd2-junction offset-samples records
 
 all: check
 
@@ -70,6 +70,12 @@ $(EXTRACTED): layout
 # every block's short bench at the crossings, on the extracted core
 crossings: $(EXTRACTED)
 	$(PYTHON) scripts/crossings.py crossings -j $(JOBS)
+
+# the model's 1 ms records with the parameters that the model bench measures at each corner,
+# and its speed against the transistors on the function pattern (outside CI)
+records: layout
+	$(SIGNOFF) sim $(CONFIG) model --samples 0
+	$(PYTHON) scripts/records.py --signoff $(SIGNOFF)
 
 # hd2 at ff_hot with the pw2dn junction capacitance of B's and X's p-wells, measured in the GDS
 hd2-junction: $(EXTRACTED)

@@ -47,7 +47,7 @@ XRS R1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=8 m=8 ad=0.87 as=0.87 pd=
 XSK IIN NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=26 m=26 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Split the input between X and the dump
-* 25 of 26 units drain to X (alpha 0.962 drawn, 0.956 measured), small for a fast X
+* 25 of 26 units drain to X (alpha 0.962 drawn, 0.955 in the model bench), small for a fast X
 XGX X VG IIN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 mult=25 m=25 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XGD DMP VG IIN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 

@@ -160,8 +160,8 @@ again without simulation.
      - serious
      - The polynomial is fitted against IIN and the model has no separate α. Where α is
        quoted, a kept bench measures it at each corner.
-     - model_agreement at every corner (the model is not built yet; listed in
-       ``signoff/pending``)
+     - model_agreement at every corner (0.26 %FS at worst, ff_hot); the model bench prints
+       α and G at each corner (model.alpha, model.g_loop)
    * - 17
      - Splitting M1, M3 and M5 into 2.5 µm fingers while M2 and M4 stay single 5 µm devices
        puts them in other model bins, with about 1 % less β: an odd square-law term of up to
@@ -177,7 +177,8 @@ again without simulation.
        beyond the ±10 µA input range and the range of the fit.
      - minor
      - Sines stop at 10 µA peak (50 µA²), and the ±10 µA NRZ pattern reaches full scale.
-     - ``make records`` (not built yet; the model is listed in ``signoff/pending``)
+     - ``make records``, recorded in ``doc/records.md``: sines of 5 to 50 µA² (at most 10 µA
+       peak) and NRZ patterns of 5 to 100 µA²
    * - 19
      - Magic extracts the junction of an isolated p-well to the deep n-well as area
        capacitance only, at about a third of the kit's pw2dn model, which adds sidewall

@@ -19,50 +19,54 @@ at a mean-square input of 100 µA².
 
 lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted. Every figure
 below comes from one `signoff run signoff/lusca_power.toml`, the run that `make check` (and so
-`.ci/run`) makes on a clean clone of this revision. In that run every bench simulates the
-extracted core with the other blocks from their schematics, and mismatch samples draw on both.
-Its last line is `SIGNOFF OPEN`, because the model row is open (see `signoff/pending`). Worst
-means the worst corner of tt, ss_cold and ff_hot, or the worst of the mismatch samples where
-the row has them.
+`.ci/run`) makes on a clean clone of this revision, and its last line is `SIGNOFF PASS`. In
+that run every transistor bench simulates the extracted core with the other blocks from their
+schematics, and mismatch samples draw on both. The model row compares the real-number model,
+whose parameters the same run measures on those blocks, with the whole circuit on
+transistors. Worst means the worst corner of tt, ss_cold and ff_hot, or the worst of the
+mismatch samples where the row has them.
 
-| row | figure | limit | worst | where | status |
-|---|---|---|---|---|---|
-| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.78 %FS | ss_cold | met |
-| offset | zero-input offset, TRIM = 0 | ±5 %FS | −0.083 %FS | ss_cold | met |
-| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.65 %FS | tt | met |
-| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.65 %FS | tt | missed (stretch, gates nothing) |
-| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.066 %FS | ss_cold | met |
-| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.18 %FS | tt | met |
-| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.2 MHz | ff_hot | met |
-| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | met |
-| opamp_pm | loop phase margin | ≥ 55° | 72.2° | ff_hot | met |
-| supply_current | VDD-pin current | ≤ 180 µA | 104.3 µA | tt | met |
-| startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | met |
-| function_typical | gain error of the 1 MHz sine | ±10 % | −2.00 % | tt | met |
-| function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | met |
-| model_agreement | model against transistors | ≤ 2 %FS | none | | open, the model is not built yet |
+| row | figure | limit | worst | where | source | status |
+|---|---|---|---|---|---|---|
+| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.78 %FS | ss_cold | extracted core | met |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | −0.083 %FS | ss_cold | extracted core | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.65 %FS | tt | extracted core | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.65 %FS | tt | extracted core | missed (stretch, gates nothing) |
+| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.066 %FS | ss_cold | extracted core | met |
+| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.18 %FS | tt | extracted core | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.2 MHz | ff_hot | extracted core | met |
+| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | extracted core | met |
+| opamp_pm | loop phase margin | ≥ 55° | 72.2° | ff_hot | extracted core | met |
+| supply_current | VDD-pin current | ≤ 180 µA | 104.3 µA | tt | extracted core | met |
+| startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | extracted core | met |
+| function_typical | gain error of the 1 MHz sine | ±10 % | −2.00 % | tt | extracted core | met |
+| function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | extracted core | met |
+| model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.26 %FS | ff_hot | model and extracted core | met |
 
 `signoff run signoff/lusca_core.toml` judges the drawn core alone and ends in `SIGNOFF PASS`:
 zero DRC errors in the KLayout deck and in Magic, an LVS match, and a square-law error of at
 most 0.78 %FS on the extracted core at every corner. Its bounding box is 101.4 × 80.2 µm
 (8128 µm², the run's figure lusca_core.area_um2).
 
-The project adds its own rows for the VREF window and the trim. At VREF = 0.90 V and 1.00 V the
-summing node stays within 0.14 mV of VREF over ±10 µA and the square-law error is at most
-1.16 %FS. The trim spans at least 24.55 %FS each way at every corner and 24.97 %FS on 30
-mismatch samples, its steps lie between 0.99 and 1.27 LSB, and it leaves at most 0.40 %FS
-after trimming. `doc/datasheet.md` has the curves, the layout and the runs made outside CI.
-Of those, `make hd2-junction` adds the kit's p-well junction capacitance, which Magic leaves
-out, on B and X of the extracted core; the bandwidth at ff_hot is then 14.4 MHz, and that is
-the figure to design against. `make crossings` finds every row met at the supply and
-temperature crossings except the trim span at ss, 1.71 V, 85 °C (23.4 %FS against 24), which
-`signoff/pending` lists.
+The project adds its own rows for the VREF window, the trim and the model. At VREF = 0.90 V
+and 1.00 V the summing node stays within 0.14 mV of VREF over ±10 µA and the square-law error
+is at most 1.16 %FS. The trim spans at least 24.55 %FS each way at every corner and 24.97 %FS
+on 30 mismatch samples, its steps lie between 0.99 and 1.27 LSB, and it leaves at most
+0.40 %FS after trimming. The model's own trim table, at each corner's supply and temperature,
+steps by 0.93 to 1.20 LSB, and Icarus and Verilator give the same model output to the last
+printed digit. `doc/datasheet.md` has the curves, the layout, the model and the runs made
+outside CI. Of those, `make hd2-junction` adds the kit's p-well junction capacitance, which
+Magic leaves out, on B and X of the extracted core; the bandwidth at ff_hot is then 14.4 MHz,
+and that is the figure to design against. `make crossings` finds every row met at the supply
+and temperature crossings except the trim span at ss, 1.71 V, 85 °C (23.4 %FS against 24),
+which `signoff/pending` lists as out of reach after three attempts. `make records` runs the
+model on 1 ms patterns at each corner and writes `doc/records.md`.
 
 ## Using it
 
-You need the tools of the machine image: ngspice 45, Magic 8.3, the SKY130A PDK under
-`$PDK_ROOT`, Python 3 with NumPy, Matplotlib and pytest, KLayout's Python module (for the
-layout picture only), and `signoff`, the sign-off command, which is a required tool.
+You need the tools of the machine image: ngspice 45, Magic 8.3, Icarus Verilog 13 and
+Verilator 5 (for the model), the SKY130A PDK under `$PDK_ROOT`, Python 3 with NumPy,
+Matplotlib and pytest, KLayout's Python module (for the layout picture only), and `signoff`, the sign-off command, which is a required tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items, `signoff/pending`.
 
@@ -78,8 +82,54 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make crossings` | runs every block's short bench at the seven crossings on the extracted core and writes `doc/crossings.md` (outside CI) |
 | `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction capacitance added on the core's isolated p-wells (outside CI) |
 | `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
+| `make records` | measures the model's parameters at every corner, runs the model on 1 ms patterns and writes `doc/records.md` and its plots (outside CI) |
 
 `.ci/run` installs what the checks need and calls `make check`.
+
+## Using the model
+
+`model/lusca_power.sv` is a real-number SystemVerilog model of the IP for system simulation,
+such as the laser-control loop. It runs in Icarus Verilog (`-g2012`) and in Verilator from one
+source. Its ports follow the pins:
+
+| port | type | function |
+|---|---|---|
+| IIN | real, A | input current, positive into the pin |
+| VREF | real, V | output zero |
+| TRIM[5:0] | logic | sign-magnitude trim code, TRIM[5] = 1 raises Vdet |
+| VOUT | real, V | VREF + Vdet |
+
+The model steps every `STEP_NS` (1 ns by default) with exact exponential updates:
+
+    ix    = IIN through one pole at fp
+    isq   = a0 + a1·ix + a2·ix² + a3·ix³
+    itrim = the measured trim current of the code
+    τ·dVdet/dt = R·(isq + itrim) + Vos − Vdet, clipped to the measured output range
+
+The polynomial is fitted against IIN, so it already holds the splitter's α. The model reads
+its parameters at time 0 from the file named by `+params=FILE` and stops with `$fatal` on a
+missing, repeated, unknown or garbled entry. The model bench writes one such file for each
+corner, measured on the blocks with the extracted core:
+
+    signoff sim signoff/lusca_power.toml model --corner tt --samples 0
+    # parameters: build/signoff/lusca_power.sim.model/spec/model/tt/lusca_power.params
+
+To run the model on a pattern of your own, write a pattern file of `t_s iin_a code` lines
+(seconds, amperes and the signed trim code from −31 to +31), with times rising from 0. IIN is
+linear between points, and the code changes at its point. The testbench `tb` writes
+`t_s vdet_v` lines every N steps:
+
+    iverilog -g2012 -s tb -o build/tb.vvp model/lusca_power.sv model/tb_lusca_power.sv
+    vvp -n build/tb.vvp +params=PARAMS +pattern=my.pattern +out=my.out +every=10
+
+    verilator --binary --top-module tb --Mdir build/tb_obj -o tb model/lusca_power.sv model/tb_lusca_power.sv
+    build/tb_obj/tb +params=PARAMS +pattern=my.pattern +out=my.out +every=10
+
+Set another step with `-Ptb.STEP_NS=0.5` (Icarus) or `-GSTEP_NS=0.5` (Verilator). From
+Python, `model/run.py` builds, runs and reads the model (`build`, `write_pattern`, `simulate`,
+`hold_levels`). The model leaves out start-up, noise, the supply and mismatch beyond the
+corner's own blocks, and its input pole is measured with SUM held, so it does not replace the
+transistor benches for the bandwidth.
 
 ## Ports
 
@@ -102,8 +152,9 @@ The trim LSB is 0.774 %FS, and the codes run from −31 to +31.
 |---|---|
 | `cells/` | one hand-written SPICE file per block and the top cell `lusca_power.spice` |
 | `layout/` | the Magic script that draws lusca_core |
-| `benches/` | ngspice benches, the trim bench, the headroom deck and the measurement scripts |
-| `scripts/` | corner headers for stand-alone decks, the datasheet plots, the layout picture and the runs outside CI |
+| `benches/` | ngspice benches, the trim and model benches, the headroom deck and the measurement scripts |
+| `model/` | the real-number model, its testbench, its parameter file reader and fitting, and the Python runner |
+| `scripts/` | corner headers for stand-alone decks, the datasheet plots, the layout picture, the model records and the runs outside CI |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement scripts, the function pattern (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, crossings, design notes and the design review |
+| `doc/` | datasheet, crossings, model records, design notes and the design review |

@@ -89,9 +89,15 @@ lusca_trim changed, 2026-12-25):
 | 3 | half of XR0 as n-diffusion (res_generic_nd) for a rising V0 over temperature | 23.17 %FS | 28.05 %FS | 0.452 %FS |
 
 A larger V0 lifts both ends together, and the diffusion's width follows the FET process
-corner, which widened the spread rather than closing it. A flatter span over temperature
+corner, which widened the spread rather than closing it. The model bench later showed the
+same at the ff_hot corner's own point (ff, 1.89 V, 85 °C, low resistor), where the trim's
+span is 22.41 %FS up and 22.37 %FS down. The trim run at that point on the extracted core
+gives the same figures, and 23.13 %FS with attempt 1. At the ss_cold corner's own point
+(1.71 V, 0 °C, high resistor) the span is 28.63 %FS, so the spread over the sign-off corners
+at their own points is a ratio of 1.28. A flatter span over temperature
 would also break the tracking that keeps trim_drift small. The design keeps V0 as drawn, and
-the miss stays listed in `signoff/pending` with its best figure (23.40 %FS). The sign-off
+both misses stay listed in `signoff/pending` with their best figures (23.40 %FS at ss_hot
+and 22.37 %FS at the ff_hot corner's own point). The sign-off
 rows judge the span at 1.8 V and 27 °C, where the trim code is chosen, and there it is at
 least 24.55 %FS at every corner.
 
