@@ -18,9 +18,11 @@ import numpy as np
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import crossings_report  # noqa: E402
 import pattern  # noqa: E402
 import post  # noqa: E402
 import params as model_params  # noqa: E402
+import trim  # noqa: E402
 
 SCRIPT = "scripts/records.py"
 COMMAND = "make records"
@@ -58,11 +60,11 @@ SINE_POWERS_UA2 = (5, 10, 20, 30, 40, 50)
 FULL_SCALE_V = post.FULL_SCALE_V
 IDEAL_GAIN = post.IDEAL_GAIN
 SETTLE_BAND_V = post.SETTLE_BAND_V
-LSB_PCT = 0.774
+LSB_PCT = trim.LSB_PCT
 CODES = model_params.CODES
 
 NGSPICE_TIME = re.compile(r"Total (?:elapsed|analysis) time.*?([0-9.]+(?:[eE][-+]?\d+)?)")
-FIGURE_LINE = re.compile(r"^\s*(gain_err_pct|track_err_pct)\s*=\s*(\S+)\s*$", re.M)
+FUNC_FIGURES = ("gain_err_pct", "track_err_pct")
 
 
 class RecordError(Exception):
@@ -254,8 +256,7 @@ def trim_levels(t, vdet, holds=None):
 
 def trim_steps(levels):
     """Step from each code to the next one up, in LSB."""
-    lsb = LSB_PCT / 100 * FULL_SCALE_V
-    return {code: (levels[code] - levels[code - 1]) / lsb for code in CODES[1:]}
+    return dict(zip(CODES[1:], trim.steps_lsb(levels)))
 
 
 # inputs
@@ -304,16 +305,20 @@ def ngspice_seconds(folder):
 
 
 def func_figures(folder):
-    """gain_err_pct and track_err_pct that the transistor run printed."""
+    """gain_err_pct and track_err_pct that the transistor run printed, once each."""
     path = os.path.join(folder, "post.log")
     if not os.path.isfile(path):
         raise RecordError(f"{path}: missing")
     with open(path, errors="replace") as handle:
-        found = dict(FIGURE_LINE.findall(handle.read()))
+        text = handle.read()
     try:
-        return {name: float(found[name]) for name in ("gain_err_pct", "track_err_pct")}
-    except (KeyError, ValueError):
-        raise RecordError(f"{path}: no gain_err_pct and track_err_pct figures")
+        found = crossings_report.parse_figures(text, FUNC_FIGURES)
+    except crossings_report.FigureError as error:
+        raise RecordError(f"{path}: {error}")
+    repeated = [name for name, values in found.items() if len(values) != 1]
+    if repeated:
+        raise RecordError(f"{path}: {', '.join(repeated)} printed more than once")
+    return {name: values[0] for name, values in found.items()}
 
 
 # model runs

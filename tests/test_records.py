@@ -352,6 +352,12 @@ def test_transistor_logs(tmp_path):
     (tmp_path / "post.log").write_text("gain_err_pct = -2.0O12\ntrack_err_pct = 0.4\n")
     with pytest.raises(RecordError):
         records.func_figures(str(tmp_path))
+    (tmp_path / "post.log").write_text("gain_err_pct = -2.0\ngain_err_pct = -1.0\ntrack_err_pct = 0.4\n")
+    with pytest.raises(RecordError, match="more than once"):
+        records.func_figures(str(tmp_path))
+    (tmp_path / "post.log").write_text("gain_err_pct = -2.0\n")
+    with pytest.raises(RecordError, match="track_err_pct"):
+        records.func_figures(str(tmp_path))
 
 
 # report
