@@ -274,13 +274,18 @@ def load_params(path):
         raise RecordError(str(error))
 
 
-def core_source(folder):
-    """Whether a signoff run folder simulated the drawn core's extraction or its schematic."""
-    path = os.path.join(folder, "cells.spice")
+def read_text(path):
+    """A run file's text; a missing file is an error."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: missing")
     with open(path, errors="replace") as handle:
-        text = handle.read()
+        return handle.read()
+
+
+def core_source(folder):
+    """Whether a signoff run folder simulated the drawn core's extraction or its schematic."""
+    path = os.path.join(folder, "cells.spice")
+    text = read_text(path)
     if not re.search(r"^\.subckt\s+lusca_core\b", text, re.M | re.I):
         raise RecordError(f"{path}: no lusca_core")
     return "extracted" if re.search(r"^\*\s*lusca_core, extracted", text, re.M) else "schematic"
@@ -296,21 +301,14 @@ def core_words(cores):
 
 def ngspice_seconds(folder):
     """ngspice's own run time from its log, or None when the log does not give one."""
-    path = os.path.join(folder, "run.log")
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: missing")
-    with open(path, errors="replace") as handle:
-        times = NGSPICE_TIME.findall(handle.read())
+    times = NGSPICE_TIME.findall(read_text(os.path.join(folder, "run.log")))
     return float(times[-1]) if times else None
 
 
 def func_figures(folder):
     """gain_err_pct and track_err_pct that the transistor run printed, once each."""
     path = os.path.join(folder, "post.log")
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: missing")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
+    text = read_text(path)
     try:
         found = crossings_report.parse_figures(text, FUNC_FIGURES)
     except crossings_report.FigureError as error:
