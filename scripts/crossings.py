@@ -143,8 +143,8 @@ def run_crossings(args):
     netlist = core_netlist(args.schematic)
     kind = "schematic" if args.schematic else "extracted"
     folder = os.path.join(WORK, "crossings", kind)
-    corners = ",".join(entry[0] for entry in crossings_report.CORNERS)
-    command = [signoff(), "sim", "benches/crossings.toml", *BENCHES, "--corner", corners, "--samples", "0",
+    corners = ",".join(corner["name"] for corner in crossings_report.read_config(crossings_report.CONFIG)[0])
+    command = [signoff(), "sim", crossings_report.CONFIG, *BENCHES, "--corner", corners, "--samples", "0",
                "-j", str(args.jobs), "-D", f"core={netlist}", "--out", folder]
     started = now()
     os.makedirs(os.path.dirname(folder), exist_ok=True)

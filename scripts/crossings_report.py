@@ -2,69 +2,18 @@
 """lusca-power crossings report"""
 
 import argparse
+import csv
 import json
 import math
 import os
 import re
 import sys
+import tomllib
 
 SCRIPT = "scripts/crossings_report.py"
-
-# name, process, supply, temperature, resistor and capacitor corner
-CORNERS = [
-    ("fs_cold", "fs", 1.71, 0, "typical"),
-    ("sf_cold", "sf", 1.71, 0, "typical"),
-    ("ss_hot", "ss", 1.71, 85, "typical"),
-    ("ff_cold", "ff", 1.71, 0, "typical"),
-    ("ff_hot_low", "ff", 1.71, 85, "typical"),
-    ("ff_res_high", "ff", 1.89, 85, "high"),
-    ("ss_res_low", "ss", 1.71, 0, "low"),
-]
-
-
-class Figure:
-    def __init__(self, row, bench, name, unit, minimum=None, maximum=None, note=""):
-        self.row = row
-        self.bench = bench
-        self.name = name
-        self.unit = unit
-        self.minimum = minimum
-        self.maximum = maximum
-        self.note = note
-
-    def margin(self, value):
-        """Distance inside the limit, negative when the value misses it."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
-
-    def met(self, value):
-        return self.margin(value) >= 0
-
-    def limit(self):
-        if self.minimum is not None and self.maximum is not None:
-            if self.minimum == -self.maximum:
-                return f"±{fmt(self.maximum)} {self.unit}"
-            return f"{fmt(self.minimum)} to {fmt(self.maximum)} {self.unit}"
-        if self.minimum is not None:
-            return f"≥ {fmt(self.minimum)} {self.unit}"
-        return f"≤ {fmt(self.maximum)} {self.unit}"
-
-
-FIGURES = [
-    Figure("square_law", "core_dc", "sq_err_pct", "%FS", maximum=3),
-    Figure("offset", "offset", "offset_pct", "%FS", minimum=-5, maximum=5),
-    Figure("opamp_gain", "loop", "gain_db", "dB", minimum=60),
-    Figure("opamp_pm", "loop", "pm_deg", "deg", minimum=55),
-    Figure("supply_current", "power", "idd_ua", "µA", maximum=180, note="typical corner only"),
-    Figure("startup", "power", "settle_us", "µs", maximum=20),
-    Figure("trim_residue", "trim", "resid_pct", "%FS", maximum=0.45),
-    Figure("trim_span_pos", "trim", "span_pos_pct", "%FS", minimum=24),
-    Figure("trim_span_neg", "trim", "span_neg_pct", "%FS", minimum=24),
-]
+CONFIG = "benches/crossings.toml"
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -100,13 +49,6 @@ def parse_figures(text, names):
     return found
 
 
-def worst(figure, values):
-    """The value with the least margin to the figure's limit."""
-    if not values:
-        raise FigureError(f"no value of {figure.name}")
-    return min(values, key=figure.margin)
-
-
 def run_text(folder, bench, corner):
     """What one run printed: a deck's run.log and post.log, or a command's command.log."""
     texts = []
@@ -118,34 +60,94 @@ def run_text(folder, bench, corner):
     return "\n".join(texts) if texts else None
 
 
-def collect(folder, corners=None):
-    """Result of every figure at every crossing: (value, met) or (None, reason)."""
-    results = {}
-    for corner in corners or [entry[0] for entry in CORNERS]:
-        for bench in sorted({figure.bench for figure in FIGURES}):
-            wanted = [figure for figure in FIGURES if figure.bench == bench]
-            text = run_text(folder, bench, corner)
-            if text is None:
-                for figure in wanted:
-                    results[(figure.row, corner)] = (None, "not run")
-                continue
+def read_config(path):
+    """Corners and rows of the crossings configuration: names and words only, no limits."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = config.get("corner", [])
+    rows = config.get("spec", [])
+    if not corners or not rows:
+        raise FigureError(f"{path} has no corners or no rows")
+    abouts = [row["about"] for row in rows]
+    if len(set(abouts)) != len(abouts):
+        raise FigureError(f"two rows of {path} share their words, so the table can't name them")
+    return corners, rows
+
+
+def read_table(path):
+    """Sign-off's table of rows, keyed by each row's words."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no sign-off table at {path}")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if len(lines) < 2 or split_row(lines[0]) != TABLE_COLUMNS:
+        raise FigureError(f"{path} does not start with the columns {' | '.join(TABLE_COLUMNS)}")
+    table = {}
+    for line in lines[2:]:
+        cells = split_row(line)
+        if len(cells) != len(TABLE_COLUMNS):
+            raise FigureError(f"garbled table line in {path}: {line}")
+        table[cells[0]] = dict(zip(TABLE_COLUMNS, cells))
+    return table
+
+
+def split_row(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_values(path):
+    """Every value of sign-off's run, keyed by row and corner."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no sign-off values at {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != VALUE_COLUMNS:
+            raise FigureError(f"{path} does not have the columns {','.join(VALUE_COLUMNS)}")
+        for entry in reader:
             try:
-                values = parse_figures(text, [figure.name for figure in wanted])
-            except FigureError as error:
-                for figure in wanted:
-                    results[(figure.row, corner)] = (None, f"failed ({error})")
-                continue
-            for figure in wanted:
-                value = worst(figure, values[figure.name])
-                results[(figure.row, corner)] = (value, figure.met(value))
-    return results
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise FigureError(f"garbled value in {path}: {entry}")
+            key = (entry["row"], entry["where"])
+            if key in values:
+                raise FigureError(f"{path} gives {entry['row']} at {entry['where']} twice")
+            values[key] = (value, entry["unit"], entry["netlist"])
+    return values
 
 
-def cell(result):
-    value, status = result
-    if value is None:
-        return status
-    return f"{fmt(value)} {'met' if status else 'missed'}"
+def collect(folder, config=CONFIG):
+    """Each row with sign-off's verdict and its value at every crossing (None where missing)."""
+    corners, rows = read_config(config)
+    table = read_table(os.path.join(folder, "spec", "table.md"))
+    values = read_values(os.path.join(folder, "spec", "values.csv"))
+    results = []
+    for row in rows:
+        verdict = table.get(row["about"])
+        entries = {corner["name"]: values.get((row["name"], corner["name"])) for corner in corners}
+        results.append({"row": row["name"], "verdict": verdict, "values": entries})
+    return corners, results
+
+
+def missing(results):
+    """(row, corner or None) of every verdict or value that the run did not give."""
+    gaps = []
+    for result in results:
+        if result["verdict"] is None:
+            gaps.append((result["row"], None))
+        gaps += [(result["row"], corner) for corner, entry in result["values"].items() if entry is None]
+    return gaps
+
+
+def not_met(results):
+    return [result for result in results
+            if result["verdict"] is not None and not result["verdict"]["Status"].startswith("met")]
+
+
+def value_cell(entry):
+    return "missing" if entry is None else fmt(entry[0])
 
 
 def read_record(folder):
@@ -156,8 +158,8 @@ def read_record(folder):
         return json.load(handle)
 
 
-def document(folder, results, record):
-    names = [entry[0] for entry in CORNERS]
+def document(folder, corners, results, record):
+    names = [corner["name"] for corner in corners]
     lines = [
         "# lusca-power at the crossings",
         "",
@@ -165,45 +167,50 @@ def document(folder, results, record):
         "",
         "lusca-power is signed off at tt, ss_cold and ff_hot. The specification's supply and",
         "temperature ranges also allow the crossings below, which those three corners do not reach.",
-        "`make crossings` runs the short bench of every block (core_dc, offset, loop, power and",
-        "the trim) at each crossing on the extracted core, build/extracted/lusca_core.spice, and",
-        "writes this page. The trim is searched at the crossing's own supply and temperature,",
-        "with no drift sweep. These runs gate nothing. A missed or missing figure is listed as",
-        "such, and you should rerun `make crossings` rather than edit the page.",
+        "`make crossings` runs five benches (core_dc, offset, loop, power and the trim at the",
+        "crossing's own supply and temperature) at each crossing on the extracted core, and writes",
+        "this page from sign-off's own table of that run (spec/table.md and spec/values.csv in the",
+        "run folder). The limits and verdicts are sign-off's, from benches/crossings.toml. These runs",
+        "gate nothing. Rerun `make crossings` rather than edit the page.",
         "",
         "## Corners",
         "",
         "| corner | process | VDD | temperature | resistor and capacitor |",
         "|---|---|---|---|---|",
     ]
-    for name, process, supply, temp, rescap in CORNERS:
-        lines.append(f"| {name} | {process} | {supply} V | {temp} °C | {rescap} |")
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} °C "
+                     f"| {corner.get('res', 'typical')} |")
 
     lines += [
         "",
         "## Results",
         "",
-        "Each entry is the figure and whether it meets the specification's limit.",
+        "Each row gives the value at every crossing, then sign-off's limit, worst value and verdict.",
         "",
-        "| row | limit | " + " | ".join(names) + " |",
-        "|---|---|" + "---|" * len(names),
+        "| row | " + " | ".join(names) + " | limit | worst | where | verdict |",
+        "|---|" + "---|" * len(names) + "---|---|---|---|",
     ]
-    for figure in FIGURES:
-        limit = figure.limit() + (f" ({figure.note})" if figure.note else "")
-        entries = [cell(results[(figure.row, corner)]) for corner in names]
-        lines.append(f"| {figure.row} | {limit} | " + " | ".join(entries) + " |")
+    for result in results:
+        verdict = result["verdict"]
+        entries = [value_cell(result["values"][name]) for name in names]
+        if verdict is None:
+            tail = ["missing"] * 4
+        else:
+            tail = [verdict["Limit"] + " " + verdict["Unit"], verdict["Worst"], verdict["Where"], verdict["Status"]]
+        lines.append(f"| {result['row']} | " + " | ".join(entries + tail) + " |")
 
-    misses = [(figure, corner, results[(figure.row, corner)]) for figure in FIGURES for corner in names
-              if results[(figure.row, corner)][0] is None or not results[(figure.row, corner)][1]]
-    lines += ["", "## Missed and missing figures", ""]
-    if not misses:
-        lines.append("Every figure was measured and meets its limit.")
-    else:
-        lines += ["| row | corner | result |", "|---|---|---|"]
-        for figure, corner, result in misses:
-            lines.append(f"| {figure.row} | {corner} | {cell(result)} |")
-        if any(figure.row == "supply_current" and result[0] is not None for figure, _, result in misses):
-            lines += ["", "The specification states supply current at tt only, so its entries here are for information."]
+    lines += ["", "## Rows not met and figures missing", ""]
+    short = not_met(results)
+    gaps = missing(results)
+    if not short and not gaps:
+        lines.append("Sign-off marks every row met, and every figure was measured.")
+    for result in short:
+        verdict = result["verdict"]
+        lines.append(f"- {result['row']}: {verdict['Status']}, worst {verdict['Worst']} {verdict['Unit']} "
+                     f"at {verdict['Where']} against {verdict['Limit']} {verdict['Unit']}.")
+    for row, corner in gaps:
+        lines.append(f"- {row}: no verdict in the table." if corner is None else f"- {row}: no value at {corner}.")
 
     lines += ["", "## Run", ""]
     if record is None:
@@ -222,36 +229,37 @@ def document(folder, results, record):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="write the crossings table from a run folder")
+    parser = argparse.ArgumentParser(description="write the crossings page from sign-off's table of a run")
     parser.add_argument("folder", help="signoff's out folder of the crossings run")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--output", default="doc/crossings.md")
     args = parser.parse_args(argv)
 
     print(f"crossings_report: reading {args.folder}")
-    results = collect(args.folder)
+    try:
+        corners, results = collect(args.folder, args.config)
+    except FigureError as error:
+        print(f"crossings_report: {error}", file=sys.stderr)
+        return 1
     record = read_record(args.folder)
     with open(args.output, "w") as handle:
-        handle.write(document(args.folder, results, record))
+        handle.write(document(args.folder, corners, results, record))
     print(f"crossings_report: wrote {args.output}")
 
     # summary on the console
-    missing = missed = 0
-    for figure in FIGURES:
-        for name, *_ in CORNERS:
-            value, status = results[(figure.row, name)]
-            if value is None:
-                missing += 1
-                print(f"crossings_report: {figure.row} at {name}: {status}")
-            elif not status:
-                missed += 1
-                print(f"crossings_report: {figure.row} at {name}: {fmt(value)} {figure.unit} missed ({figure.limit()})")
+    for result in not_met(results):
+        verdict = result["verdict"]
+        print(f"crossings_report: {result['row']}: {verdict['Status']}, worst {verdict['Worst']} at {verdict['Where']}")
+    gaps = missing(results)
+    for row, corner in gaps:
+        print(f"crossings_report: {row}: " + ("no verdict" if corner is None else f"no value at {corner}"))
     if record is None:
         print("crossings_report: no run record", file=sys.stderr)
         return 1
-    if missing:
-        print(f"crossings_report: {missing} figures missing", file=sys.stderr)
+    if gaps:
+        print(f"crossings_report: {len(gaps)} verdicts or values missing", file=sys.stderr)
         return 1
-    print(f"crossings_report: every figure measured, {missed} missed its limit")
+    print(f"crossings_report: every figure measured, {len(not_met(results))} rows not met")
     return 0
 
 

@@ -18,8 +18,6 @@ crossing_hz         =  3.156492e+06
 pm_deg              =  7.848863e+01
 """
 
-FIGURES = {figure.row: figure for figure in report.FIGURES}
-
 CORE = """* core
 .subckt lusca_core VDD VSS IBC X
 + SUM
@@ -34,6 +32,15 @@ def write_run(folder, bench, corner, text, name="run.log"):
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
     (path / name).write_text(text)
+
+
+def test_run_text_joins_logs(tmp_path):
+    print("a deck's run.log and post.log, and no log at all")
+    write_run(tmp_path, "core_dc", "fs_cold", "sq_err_pct = 0.7\n")
+    (tmp_path / "spec" / "core_dc" / "fs_cold" / "post.log").write_text("gain = 4.9\n")
+    text = report.run_text(str(tmp_path), "core_dc", "fs_cold")
+    assert "sq_err_pct = 0.7" in text and "gain = 4.9" in text
+    assert report.run_text(str(tmp_path), "core_dc", "ss_hot") is None
 
 
 # figure parsing
@@ -57,58 +64,133 @@ def test_garbled_figure_fails(line):
         report.parse_figures(LOOP_LOG + line + "\n", ["gain_db", "pm_deg"])
 
 
-# worst of several values
+# sign-off's table of a run
 
-@pytest.mark.parametrize("values", [[-4.0, 4.5], [4.5, -4.0]])
-def test_worst_offset_either_order(values):
-    print(f"offsets {values}")
-    assert report.worst(FIGURES["offset"], values) == 4.5
+CONFIG = """
+[[corner]]
+name = "fs_cold"
+process = "fs"
+vdd = 1.71
+temp = 0
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.71
+temp = 85
+
+[[spec]]
+name = "opamp_gain"
+figure = "loop.gain_db"
+min = 60
+about = "op-amp DC gain in its loop"
+
+[[spec]]
+name = "trim_span_neg"
+figure = "trim.span_neg_pct"
+min = 24
+about = "Vdet(0) - Vdet(-31)"
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| op-amp DC gain in its loop | at least 60 | 81.722 | dB | ss_hot | 81.722 | 83.17 | met on the netlist |
+| Vdet(0) - Vdet(-31) | at least 24 | 23.4 | %FS | ss_hot | 23.4 | 27.25 | missed on the netlist |
+"""
+
+VALUES = """row,where,value,unit,netlist
+opamp_gain,fs_cold,83.17025,dB,netlist
+opamp_gain,ss_hot,81.72239,dB,netlist
+trim_span_neg,fs_cold,27.25,%FS,netlist
+trim_span_neg,ss_hot,23.4,%FS,netlist
+"""
 
 
-@pytest.mark.parametrize("values", [[62.0, 81.0], [81.0, 62.0]])
-def test_worst_gain_either_order(values):
-    print(f"gains {values}")
-    assert report.worst(FIGURES["opamp_gain"], values) == 62.0
+def write_signoff_run(folder, table=TABLE, values=VALUES):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "spec" / "values.csv").write_text(values)
+    config = folder / "crossings.toml"
+    config.write_text(CONFIG)
+    return str(config)
 
 
-@pytest.mark.parametrize("values", [[0.7, 2.9], [2.9, 0.7]])
-def test_worst_square_law_either_order(values):
-    print(f"square-law errors {values}")
-    assert report.worst(FIGURES["square_law"], values) == 2.9
+def test_values_and_verdicts_from_signoff(tmp_path):
+    print("each crossing's value from values.csv, the verdict from table.md")
+    config = write_signoff_run(tmp_path)
+    corners, results = report.collect(str(tmp_path), config)
+    assert [corner["name"] for corner in corners] == ["fs_cold", "ss_hot"]
+    gain, span = results
+    assert gain["values"]["fs_cold"][0] == 83.17025 and gain["values"]["ss_hot"][0] == 81.72239
+    assert gain["verdict"]["Status"] == "met on the netlist"
+    assert span["verdict"]["Worst"] == "23.4" and span["verdict"]["Where"] == "ss_hot"
+    assert [result["row"] for result in report.not_met(results)] == ["trim_span_neg"]
+    assert report.missing(results) == []
 
 
-def test_limits():
-    print("met and missed at the limits")
-    assert FIGURES["offset"].met(-5.0) and not FIGURES["offset"].met(-5.01)
-    assert FIGURES["trim_span_neg"].met(24.0) and not FIGURES["trim_span_neg"].met(23.4)
-    assert not FIGURES["startup"].met(20.5)
-
-
-# run folders
-
-def test_collect_marks_every_case(tmp_path):
-    print("a run folder with a good, a failed and a missing run")
-    write_run(tmp_path, "loop", "fs_cold", LOOP_LOG)
-    write_run(tmp_path, "loop", "sf_cold", LOOP_LOG.replace("pm_deg              =  7.848863e+01", "pm_deg = x"))
-    write_run(tmp_path, "trim", "fs_cold", "resid_pct = 0.5\nspan_pos_pct = 25\nspan_neg_pct = 23\n", "command.log")
-    results = report.collect(str(tmp_path), ["fs_cold", "sf_cold", "ss_hot"])
-    assert results[("opamp_pm", "fs_cold")] == (78.48863, True)
-    assert results[("opamp_pm", "sf_cold")][0] is None
-    assert results[("opamp_pm", "sf_cold")][1].startswith("failed")
-    assert results[("opamp_gain", "ss_hot")] == (None, "not run")
-    assert results[("trim_residue", "fs_cold")] == (0.5, False)
-    assert results[("trim_span_neg", "fs_cold")] == (23.0, False)
-
-
-def test_document_lists_failures(tmp_path):
-    print("the page names missing figures and the script that wrote it")
-    write_run(tmp_path, "loop", "fs_cold", LOOP_LOG)
-    results = report.collect(str(tmp_path))
-    page = report.document(str(tmp_path), results, None)
+def test_page_lists_the_missed_row(tmp_path):
+    print("the page names the row sign-off did not mark met, and the script that wrote it")
+    config = write_signoff_run(tmp_path)
+    corners, results = report.collect(str(tmp_path), config)
+    page = report.document(str(tmp_path), corners, results, None)
     assert report.SCRIPT in page
-    assert "| opamp_gain | fs_cold |" not in page
-    assert "| opamp_gain | sf_cold | not run |" in page
+    assert "| trim_span_neg | 27.25 | 23.4 | at least 24 %FS | 23.4 | ss_hot | missed on the netlist |" in page
+    assert "- trim_span_neg: missed on the netlist, worst 23.4 %FS at ss_hot" in page
+    assert "- opamp_gain" not in page
     assert "No run is recorded" in page
+
+
+def test_missing_value_is_listed(tmp_path):
+    print("a crossing with no value and a row with no verdict")
+    values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("opamp_gain,ss_hot")) + "\n"
+    table = "\n".join(line for line in TABLE.splitlines() if "Vdet(0)" not in line) + "\n"
+    config = write_signoff_run(tmp_path, table, values)
+    corners, results = report.collect(str(tmp_path), config)
+    assert report.missing(results) == [("opamp_gain", "ss_hot"), ("trim_span_neg", None)]
+    assert "missing" in report.document(str(tmp_path), corners, results, None)
+
+
+def test_missing_value_fails_the_report(tmp_path):
+    values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("trim_span_neg,fs_cold")) + "\n"
+    config = write_signoff_run(tmp_path, values=values)
+    (tmp_path / "run.json").write_text("{}")
+    assert report.main([str(tmp_path), "--config", config, "--output", str(tmp_path / "page.md")]) == 1
+
+
+def test_complete_run_passes_the_report(tmp_path):
+    config = write_signoff_run(tmp_path)
+    (tmp_path / "run.json").write_text("{}")
+    assert report.main([str(tmp_path), "--config", config, "--output", str(tmp_path / "page.md")]) == 0
+
+
+@pytest.mark.parametrize("name, text", [
+    ("table.md", "| Row | Limit | Worst |\n|---|---|---|\n"),
+    ("table.md", TABLE + "| broken | row |\n"),
+    ("values.csv", "row,where,value\nopamp_gain,fs_cold,83\n"),
+    ("values.csv", VALUES + "opamp_gain,fs_cold,x,dB,netlist\n"),
+    ("values.csv", VALUES + "opamp_gain,fs_cold,83,dB,netlist\n"),
+])
+def test_garbled_signoff_files_fail(tmp_path, name, text):
+    print(f"garbled {name}")
+    config = write_signoff_run(tmp_path)
+    (tmp_path / "spec" / name).write_text(text)
+    with pytest.raises(FigureError):
+        report.collect(str(tmp_path), config)
+
+
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_signoff_file_fails(tmp_path, name):
+    config = write_signoff_run(tmp_path)
+    (tmp_path / "spec" / name).unlink()
+    with pytest.raises(FigureError, match="no sign-off"):
+        report.collect(str(tmp_path), config)
+
+
+def test_shipped_config_reads():
+    print("benches/crossings.toml gives seven corners and its rows")
+    corners, rows = report.read_config(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                    report.CONFIG))
+    assert len(corners) == 7 and {"square_law", "trim_span_pos"} <= {row["name"] for row in rows}
 
 
 # core netlist
