@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
-	crossings hd2-junction offset-samples records
+	crossings hd2-junction offset-samples records pins
 
 all: check
 
@@ -84,6 +84,11 @@ hd2-junction: $(EXTRACTED)
 # offset at tt over 200 mismatch samples
 offset-samples: layout
 	$(PYTHON) scripts/crossings.py offset-samples --samples 200 -j $(JOBS)
+
+# pin levels and the loop at the load limit, and the loop gain over the output range (outside CI)
+pins: layout
+	$(SIGNOFF) sim benches/pins.toml pins loop --samples 0 -j $(JOBS) --out build/work_pins/pins
+	$(SIGNOFF) sim benches/range.toml loop_range --samples 0 -j $(JOBS) --out build/work_pins/range
 
 test: deps
 	$(PYTHON) -m pytest -q tests

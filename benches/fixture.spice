@@ -45,7 +45,7 @@ Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT lusca_po
 
 * the chain of lusca_power on its bench pins, TRIM = 000000, with the core's output, the
 * summing node and the op-amp output brought out for the benches to join
-.subckt lusca_fixture_open VDD VSS IIN VOUT VREF CORE SUM AMP
-Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins
+.subckt lusca_fixture_open VDD VSS IIN VOUT VREF CORE SUM AMP params: vref=0.95
+Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins vref={vref}
 Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT CORE SUM AMP lusca_chain
 .ends lusca_fixture_open
