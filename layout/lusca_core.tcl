@@ -1,92 +1,105 @@
 # lusca_core layout
 
+# Paint a rectangle, each coordinate an expression in the caller's variables
+proc rect {layer x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [uplevel 1 [list expr [set $name]]]
+    }
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Paint a rectangle in quadrant coordinates (origin, x sign, y sign)
+proc qrect {transform layer x1 y1 x2 y2} {
+    lassign $transform qx qy sx sy
+    rect $layer [expr {$qx + $sx * $x1}] [expr {$qy + $sy * $y1}] \
+        [expr {$qx + $sx * $x2}] [expr {$qy + $sy * $y2}]
+}
+
+# Paint a square cut of 0.4 um at a centre
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Drop a via1 box with its metal1 and metal2 pads
+proc via_box {x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [uplevel 1 [list expr [set $name]]]
+    }
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.07}] [expr {$x2 + 0.05}] [expr {$y2 + 0.07}]
+    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.07}] [expr {$x2 + 0.05}] [expr {$y2 + 0.07}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# Drop a via1 at a centre onto a metal2 bus
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.23}] [expr {$y - 0.26}] [expr {$x + 0.23}] [expr {$y + 0.26}]
+    cut via1 $x $y
+}
+
+# Draw a tap ring with its contacts clear of the corners
+proc ring {x1 y1 x2 y2 width diff cont} {
+    set inset [expr {($width - 0.17) / 2.0}]
+    rect $diff $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $diff $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $diff $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $diff [expr {$x2 - $width}] $y1 $x2 $y2
+    set l1 [expr {$x1 + $inset}]
+    set b1 [expr {$y1 + $inset}]
+    set r1 [expr {$x2 - $inset}]
+    set t1 [expr {$y2 - $inset}]
+    rect locali $l1 $b1 $r1 [expr {$b1 + 0.17}]
+    rect locali $l1 [expr {$t1 - 0.17}] $r1 $t1
+    rect locali $l1 $b1 [expr {$l1 + 0.17}] $t1
+    rect locali [expr {$r1 - 0.17}] $b1 $r1 $t1
+    set clear 0.45
+    rect $cont [expr {$l1 + $clear}] $b1 [expr {$r1 - $clear}] [expr {$b1 + 0.17}]
+    rect $cont [expr {$l1 + $clear}] [expr {$t1 - 0.17}] [expr {$r1 - $clear}] $t1
+    rect $cont $l1 [expr {$b1 + $clear}] [expr {$l1 + 0.17}] [expr {$t1 - $clear}]
+    rect $cont [expr {$r1 - 0.17}] [expr {$b1 + $clear}] $r1 [expr {$t1 - $clear}]
+}
+
+# Place a generated device by its origin
+# The generator aligns the lower-left corner of the new cell with the box, so each
+# style passes the offset of that corner from the device origin.
+proc place {device name x y llx lly args} {
+    set p [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $args {dict set p $key $value}
+    set corner [list [format %.3fum [expr {$x + $llx}]] [format %.3fum [expr {$y + $lly}]]]
+    box {*}$corner {*}$corner
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$p
+}
+
+# Place a single-finger NMOS by its gate centre, gate contact up, or down when flipped
+proc place_gate {device name w l cx cy flip} {
+    set llx [expr {-($l / 2.0 + 0.29)}]
+    set lly [expr {$flip ? -($w / 2.0 + 0.44) : -($w / 2.0 + 0.13)}]
+    place $device $name $cx $cy $llx $lly w $w l $l nf 1 guard 0 topc 1 botc 0
+    if {$flip} {
+        select cell $name
+        upsidedown
+        select clear
+    }
+}
+
+# Label a port on a rectangle and remember it for the level above
+proc pin {cell net layer x1 y1 x2 y2 {number ""}} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [uplevel 1 [list expr [set $name]]]
+    }
+    set ::pins($cell,$net) [list $layer $x1 $y1 $x2 $y2]
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make {*}$number
+}
+
 proc lusca_core_loop {} {
     # Open the cell
     cellname create lusca_core_loop
     load lusca_core_loop
     box 0um 0um 0um 0um
 
-    # Paint a rectangle given as expressions in the caller's variables
-    set rect {{layer x1 y1 x2 y2} {
-        foreach v {x1 y1 x2 y2} {set $v [format %.3f [uplevel 1 [list expr [set $v]]]]}
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }}
-
-    # Paint a rectangle in quadrant coordinates (origin, x sign, y sign)
-    set qrect {{transform layer x1 y1 x2 y2} {
-        lassign $transform qx qy sx sy
-        set ax [expr {$qx + $sx * $x1}]
-        set bx [expr {$qx + $sx * $x2}]
-        set ay [expr {$qy + $sy * $y1}]
-        set by [expr {$qy + $sy * $y2}]
-        box [format %.3fum [expr {min($ax, $bx)}]] [format %.3fum [expr {min($ay, $by)}]] \
-            [format %.3fum [expr {max($ax, $bx)}]] [format %.3fum [expr {max($ay, $by)}]]
-        paint $layer
-    }}
-
-    # Draw a tap ring with its contacts clear of the corners
-    set ring {{x1 y1 x2 y2 width diff cont} {
-        set inset [expr {($width - 0.17) / 2.0}]
-        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                               $x1 [expr {$y2 - $width}] $x2 $y2 \
-                               $x1 $y1 [expr {$x1 + $width}] $y2 \
-                               [expr {$x2 - $width}] $y1 $x2 $y2] {
-            box [format %.3fum $a] [format %.3fum $b] [format %.3fum $c] [format %.3fum $d]
-            paint $diff
-        }
-        set l1 [expr {$x1 + $inset}]
-        set b1 [expr {$y1 + $inset}]
-        set r1 [expr {$x2 - $inset}]
-        set t1 [expr {$y2 - $inset}]
-        foreach {a b c d} [list $l1 $b1 $r1 [expr {$b1 + 0.17}] \
-                               $l1 [expr {$t1 - 0.17}] $r1 $t1 \
-                               $l1 $b1 [expr {$l1 + 0.17}] $t1 \
-                               [expr {$r1 - 0.17}] $b1 $r1 $t1] {
-            box [format %.3fum $a] [format %.3fum $b] [format %.3fum $c] [format %.3fum $d]
-            paint locali
-        }
-        set clear 0.45
-        foreach {a b c d} [list [expr {$l1 + $clear}] $b1 [expr {$r1 - $clear}] [expr {$b1 + 0.17}] \
-                               [expr {$l1 + $clear}] [expr {$t1 - 0.17}] [expr {$r1 - $clear}] $t1 \
-                               $l1 [expr {$b1 + $clear}] [expr {$l1 + 0.17}] [expr {$t1 - $clear}] \
-                               [expr {$r1 - 0.17}] [expr {$b1 + $clear}] $r1 [expr {$t1 - $clear}]] {
-            box [format %.3fum $a] [format %.3fum $b] [format %.3fum $c] [format %.3fum $d]
-            paint $cont
-        }
-    }}
-
-    # Place a generated device by its gate centre
-    set place {{gen name w l cx cy flip} {
-        set p [sky130::sky130_fd_pr__${gen}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf 1
-        dict set p guard 0
-        dict set p topc 1
-        dict set p botc 0
-        set hx [expr {$l / 2.0 + 0.29}]
-        set low [expr {$flip ? $w / 2.0 + 0.44 : $w / 2.0 + 0.13}]
-        box [format %.3fum [expr {$cx - $hx}]] [format %.3fum [expr {$cy - $low}]] \
-            [format %.3fum [expr {$cx - $hx}]] [format %.3fum [expr {$cy - $low}]]
-        magic::gencell sky130::sky130_fd_pr__${gen} $name {*}$p
-        if {$flip} {
-            select cell $name
-            upsidedown
-            select clear
-        }
-    }}
-
-    # Drop a via1 with its metal1 and metal2 pads
-    set via {{x1 y1 x2 y2} {
-        foreach v {x1 y1 x2 y2} {set $v [uplevel 1 [list expr [set $v]]]}
-        box [format %.3fum [expr {$x1 - 0.05}]] [format %.3fum [expr {$y1 - 0.07}]] \
-            [format %.3fum [expr {$x2 + 0.05}]] [format %.3fum [expr {$y2 + 0.07}]]
-        paint metal1
-        paint metal2
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint via1
-    }}
 
     # Set the row centre, row axis and deep n-well centre
     set xc 25.8
@@ -106,16 +119,16 @@ proc lusca_core_loop {} {
         XDUMMY_RIGHT 19.63 1 VSS
     }
     foreach {name offset length net} $row {
-        apply $place nfet_01v8_lvt $name 2.5 $length [expr {$xc + $offset}] $yr 0
+        place_gate nfet_01v8_lvt $name 2.5 $length [expr {$xc + $offset}] $yr 0
     }
 
     # Ring the row with substrate taps
-    apply $ring [expr {$xc - 20.93}] [expr {$yr - 1.76}] [expr {$xc + 20.93}] [expr {$yr + 2.12}] \
+    ring [expr {$xc - 20.93}] [expr {$yr - 1.76}] [expr {$xc + 20.93}] [expr {$yr + 2.12}] \
         0.17 psubdiff psubdiffcont
 
     # Tie the row dummies to the ring
-    apply $rect locali {$xc-20.93} {$yr-1.76} {$xc-18.87} {$yr+1.64}
-    apply $rect locali {$xc+18.87} {$yr-1.76} {$xc+20.93} {$yr+1.64}
+    rect locali {$xc-20.93} {$yr-1.76} {$xc-18.87} {$yr+1.64}
+    rect locali {$xc+18.87} {$yr-1.76} {$xc+20.93} {$yr+1.64}
 
     # Tie the row sources to the ring and bring the drains down
     set tracks {D1 -4.2 D3 -3.4 Y -2.6}
@@ -125,20 +138,20 @@ proc lusca_core_loop {} {
         set side [expr {$offset < 0 ? 1 : -1}]
         set source [expr {$cx - $side * 2.645}]
         set drain [expr {$cx + $side * 2.645}]
-        apply $rect locali {$source-0.085} {$yr-1.76} {$source+0.085} {$yr-1.25}
+        rect locali {$source-0.085} {$yr-1.76} {$source+0.085} {$yr-1.25}
         set ty [expr {$yr + [dict get $tracks $net]}]
-        apply $rect metal1 {$drain-0.115} {$ty} {$drain+0.115} {$yr-1.25}
-        apply $via {$drain-0.13} {$ty+0.07} {$drain+0.13} {$ty+0.33}
+        rect metal1 {$drain-0.115} {$ty} {$drain+0.115} {$yr-1.25}
+        via_box {$drain-0.13} {$ty+0.07} {$drain+0.13} {$ty+0.33}
     }
 
     # Join the M3 and M5 gates into the X bar
-    apply $rect metal1 {$xc-11.75} {$yr+1.41} {$xc+11.75} {$yr+1.64}
-    apply $rect metal1 {$xc-1.2} {$yr+1.41} {$xc-0.8} {$yr+1.81}
-    apply $via {$xc-1.13} {$yr+1.48} {$xc-0.87} {$yr+1.74}
+    rect metal1 {$xc-11.75} {$yr+1.41} {$xc+11.75} {$yr+1.64}
+    rect metal1 {$xc-1.2} {$yr+1.41} {$xc-0.8} {$yr+1.81}
+    via_box {$xc-1.13} {$yr+1.48} {$xc-0.87} {$yr+1.74}
 
     # Raise the M1 gates to the B line
     foreach offset {-15.45 15.45} {
-        apply $rect metal1 {$xc+$offset-0.2} {$yr+1.41} {$xc+$offset+0.2} {$yr+3.5}
+        rect metal1 {$xc+$offset-0.2} {$yr+1.41} {$xc+$offset+0.2} {$yr+3.5}
     }
 
     # Place the natives beside the row
@@ -147,50 +160,50 @@ proc lusca_core_loop {} {
     set x1 [expr {$xc - 23.36}]
     set xn [expr {$xc + 24.5}]
     set yn [expr {$yr + 0.3}]
-    apply $place nfet_05v0_nvt XN1 4 0.9 $x1 $yn 0
-    apply $place nfet_05v0_nvt XN3 4 0.9 [expr {$xn - 1.14}] $yn 0
-    apply $place nfet_05v0_nvt XN5 4 0.9 [expr {$xn + 1.14}] $yn 0
-    apply $ring [expr {$x1 - 1.41}] [expr {$yn - 2.67}] [expr {$x1 + 1.41}] [expr {$yn + 3.11}] \
+    place_gate nfet_05v0_nvt XN1 4 0.9 $x1 $yn 0
+    place_gate nfet_05v0_nvt XN3 4 0.9 [expr {$xn - 1.14}] $yn 0
+    place_gate nfet_05v0_nvt XN5 4 0.9 [expr {$xn + 1.14}] $yn 0
+    ring [expr {$x1 - 1.41}] [expr {$yn - 2.67}] [expr {$x1 + 1.41}] [expr {$yn + 3.11}] \
         0.29 mvpsubdiff mvpsubdiffcont
-    apply $ring [expr {$xn - 2.55}] [expr {$yn - 2.67}] [expr {$xn + 2.55}] [expr {$yn + 3.11}] \
+    ring [expr {$xn - 2.55}] [expr {$yn - 2.67}] [expr {$xn + 2.55}] [expr {$yn + 3.11}] \
         0.29 mvpsubdiff mvpsubdiffcont
 
     # Bridge the native rings to the row ring
-    apply $rect locali {$x1+1.2} {$yr-1.0} {$xc-20.8} {$yr-0.6}
-    apply $rect locali {$xc+20.8} {$yr-1.0} {$xn-2.3} {$yr-0.6}
+    rect locali {$x1+1.2} {$yr-1.0} {$xc-20.8} {$yr-0.6}
+    rect locali {$xc+20.8} {$yr-1.0} {$xn-2.3} {$yr-0.6}
 
     # Wire XN1 as the B diode on D1
-    apply $rect metal1 {$x1+0.43} {$yn+1.9} {$x1+0.71} {$yn+2.39}
-    apply $rect metal1 {$x1-0.2} {$yn+2.16} {$x1+0.2} {$yr+3.5}
-    apply $rect metal1 {$x1-0.71} {$yr-4.2} {$x1-0.48} {$yn-2.0}
-    apply $via {$x1-0.725} {$yr-4.13} {$x1-0.465} {$yr-3.87}
+    rect metal1 {$x1+0.43} {$yn+1.9} {$x1+0.71} {$yn+2.39}
+    rect metal1 {$x1-0.2} {$yn+2.16} {$x1+0.2} {$yr+3.5}
+    rect metal1 {$x1-0.71} {$yr-4.2} {$x1-0.48} {$yn-2.0}
+    via_box {$x1-0.725} {$yr-4.13} {$x1-0.465} {$yr-3.87}
 
     # Wire XN3 as the X diode on D3 and XN5 from Y to SUM
     set x3 [expr {$xn - 1.14}]
     set x5 [expr {$xn + 1.14}]
-    apply $rect metal1 {$x3-0.43} {$yn+2.16} {$x5+0.43} {$yn+2.39}
-    apply $rect metal1 {$x3+0.43} {$yn+1.9} {$x3+0.71} {$yn+2.39}
-    apply $rect metal1 {$xn-0.2} {$yn+2.16} {$xn+0.2} {$yn+2.56}
-    apply $via {$xn-0.13} {$yr+2.5} {$xn+0.13} {$yr+2.76}
-    apply $rect metal1 {$x3-0.71} {$yr-3.4} {$x3-0.48} {$yn-2.0}
-    apply $via {$x3-0.725} {$yr-3.33} {$x3-0.465} {$yr-3.07}
-    apply $rect metal1 {$x5-0.71} {$yr-2.6} {$x5-0.48} {$yn-2.0}
-    apply $via {$x5-0.725} {$yr-2.53} {$x5-0.465} {$yr-2.27}
-    apply $rect metal1 {$x5+0.48} {$yr-4.9} {$x5+0.71} {$yn-2.0}
-    apply $rect metal1 {$x5+0.48} {$yr-4.9} {$xc+28.0} {$yr-4.5}
+    rect metal1 {$x3-0.43} {$yn+2.16} {$x5+0.43} {$yn+2.39}
+    rect metal1 {$x3+0.43} {$yn+1.9} {$x3+0.71} {$yn+2.39}
+    rect metal1 {$xn-0.2} {$yn+2.16} {$xn+0.2} {$yn+2.56}
+    via_box {$xn-0.13} {$yr+2.5} {$xn+0.13} {$yr+2.76}
+    rect metal1 {$x3-0.71} {$yr-3.4} {$x3-0.48} {$yn-2.0}
+    via_box {$x3-0.725} {$yr-3.33} {$x3-0.465} {$yr-3.07}
+    rect metal1 {$x5-0.71} {$yr-2.6} {$x5-0.48} {$yn-2.0}
+    via_box {$x5-0.725} {$yr-2.53} {$x5-0.465} {$yr-2.27}
+    rect metal1 {$x5+0.48} {$yr-4.9} {$x5+0.71} {$yn-2.0}
+    rect metal1 {$x5+0.48} {$yr-4.9} {$xc+28.0} {$yr-4.5}
 
     # Run the D1, D3 and Y buses under the row
-    apply $rect metal2 {$x1-0.8} {$yr-4.2} {$xc+12.95} {$yr-3.8}
-    apply $rect metal2 {$xc-6.9} {$yr-3.4} {$x3-0.4} {$yr-3.0}
-    apply $rect metal2 {$xc-0.7} {$yr-2.6} {$x5-0.4} {$yr-2.2}
+    rect metal2 {$x1-0.8} {$yr-4.2} {$xc+12.95} {$yr-3.8}
+    rect metal2 {$xc-6.9} {$yr-3.4} {$x3-0.4} {$yr-3.0}
+    rect metal2 {$xc-0.7} {$yr-2.6} {$x5-0.4} {$yr-2.2}
 
     # Run the B line and the X line above the row
-    apply $rect metal1 {$x1-0.2} {$yr+3.1} {$xc+15.65} {$yr+3.5}
-    apply $rect metal2 {0} {$yr+2.35} {$xn+0.2} {$yr+2.85}
-    apply $rect metal2 {$xc-1.2} {$yr+1.41} {$xc-0.8} {$yc+0.2}
+    rect metal1 {$x1-0.2} {$yr+3.1} {$xc+15.65} {$yr+3.5}
+    rect metal2 {0} {$yr+2.35} {$xn+0.2} {$yr+2.85}
+    rect metal2 {$xc-1.2} {$yr+1.41} {$xc-0.8} {$yc+0.2}
 
     # Draw the deep n-well, its n-well ring and the four p-wells
-    apply $rect nwell {$xc-13.39} {$yc-6.51} {$xc+13.39} {$yc+6.51}
+    rect nwell {$xc-13.39} {$yc-6.51} {$xc+13.39} {$yc+6.51}
     foreach {sx sy} {-1 -1 1 -1 -1 1 1 1} {
         set ax [expr {$xc + $sx * 0.6}]
         set bx [expr {$xc + $sx * 11.96}]
@@ -200,8 +213,8 @@ proc lusca_core_loop {} {
             [format %.3fum [expr {max($ax, $bx)}]] [format %.3fum [expr {max($ay, $by)}]]
         erase nwell
     }
-    apply $rect dnwell {$xc-12.99} {$yc-6.11} {$xc+12.99} {$yc+6.11}
-    apply $ring [expr {$xc - 12.79}] [expr {$yc - 5.91}] [expr {$xc + 12.79}] [expr {$yc + 5.91}] \
+    rect dnwell {$xc-12.99} {$yc-6.11} {$xc+12.99} {$yc+6.11}
+    ring [expr {$xc - 12.79}] [expr {$yc - 5.91}] [expr {$xc + 12.79}] [expr {$yc + 5.91}] \
         0.17 nsubdiff nsubdiffcont
 
     # Place M2a M4a over M4b M2b, each with end dummies and its own tap ring
@@ -214,116 +227,116 @@ proc lusca_core_loop {} {
     foreach {name qx qy sx sy} $quadrants {
         set flip [expr {$sy < 0}]
         set transform [list $qx $qy $sx $sy]
-        apply $place nfet_01v8_lvt $name 2.5 5 $qx $qy $flip
-        apply $place nfet_01v8_lvt ${name}_DUMMY_INNER 2.5 1 [expr {$qx + $sx * 4.08}] $qy $flip
-        apply $place nfet_01v8_lvt ${name}_DUMMY_OUTER 2.5 1 [expr {$qx - $sx * 4.08}] $qy $flip
+        place_gate nfet_01v8_lvt $name 2.5 5 $qx $qy $flip
+        place_gate nfet_01v8_lvt ${name}_DUMMY_INNER 2.5 1 [expr {$qx + $sx * 4.08}] $qy $flip
+        place_gate nfet_01v8_lvt ${name}_DUMMY_OUTER 2.5 1 [expr {$qx - $sx * 4.08}] $qy $flip
         set ax [expr {$qx - 5.38}]
         set ay [expr {$sy > 0 ? $qy - 1.76 : $qy - 2.12}]
-        apply $ring $ax $ay [expr {$ax + 10.76}] [expr {$ay + 3.88}] 0.17 psubdiff psubdiffcont
+        ring $ax $ay [expr {$ax + 10.76}] [expr {$ay + 3.88}] 0.17 psubdiff psubdiffcont
 
         # Tie source and dummies to the tap ring
         foreach layer {locali metal1} {
-            apply $qrect $transform $layer 2.53 -1.25 5.48 1.25
-            apply $qrect $transform $layer 3.32 -1.25 4.84 1.64
+            qrect $transform $layer 2.53 -1.25 5.48 1.25
+            qrect $transform $layer 3.32 -1.25 4.84 1.64
         }
-        apply $qrect $transform locali -5.38 -1.25 -3.32 1.64
+        qrect $transform locali -5.38 -1.25 -3.32 1.64
 
         # Bring the gate to the A bus
-        apply $qrect $transform metal1 -0.3 1.41 0.3 3.22
+        qrect $transform metal1 -0.3 1.41 0.3 3.22
 
         # Bring the drain out past the n-well ring
         set drain [expr {$qx - $sx * 2.645}]
         if {$sy > 0} {
-            apply $rect metal1 {$drain-0.115} {$yr+4.2} {$drain+0.115} {$qy-1.25}
+            rect metal1 {$drain-0.115} {$yr+4.2} {$drain+0.115} {$qy-1.25}
         } elseif {$sx > 0} {
-            apply $rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+17.6}
+            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+17.6}
         } else {
-            apply $rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+16.96}
+            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+16.96}
         }
     }
 
     # Cross B under X and A through the middle of the deep n-well
-    apply $rect locali {$xc-1.07} {$yc-0.085} {$xc-0.9} {$yc+1.0}
-    apply $rect locali {$xc-1.07} {$yc-0.085} {$xc+1.07} {$yc+0.085}
-    apply $rect locali {$xc+0.9} {$yc-1.0} {$xc+1.07} {$yc+0.085}
+    rect locali {$xc-1.07} {$yc-0.085} {$xc-0.9} {$yc+1.0}
+    rect locali {$xc-1.07} {$yc-0.085} {$xc+1.07} {$yc+0.085}
+    rect locali {$xc+0.9} {$yc-1.0} {$xc+1.07} {$yc+0.085}
 
     # Run the A bus between the p-well rows
-    apply $rect metal1 {$xc-6.58} {$yc-0.2} {$xc+14.4} {$yc+0.2}
+    rect metal1 {$xc-6.58} {$yc-0.2} {$xc+14.4} {$yc+0.2}
 
     # Land X on both M4 wells
-    apply $via {$xc-1.13} {$yc-3.62} {$xc-0.87} {$yc-2.22}
-    apply $rect metal2 {$xc-1.2} {$yc-0.2} {$xc+1.2} {$yc+0.2}
-    apply $rect metal2 {$xc+0.8} {$yc-0.2} {$xc+1.2} {$yc+3.82}
-    apply $via {$xc+0.87} {$yc+2.22} {$xc+1.13} {$yc+3.62}
+    via_box {$xc-1.13} {$yc-3.62} {$xc-0.87} {$yc-2.22}
+    rect metal2 {$xc-1.2} {$yc-0.2} {$xc+1.2} {$yc+0.2}
+    rect metal2 {$xc+0.8} {$yc-0.2} {$xc+1.2} {$yc+3.82}
+    via_box {$xc+0.87} {$yc+2.22} {$xc+1.13} {$yc+3.62}
 
     # Land B on M2b from the B line
-    apply $rect metal2 {$xc+1.8} {$yr+3.1} {$xc+2.2} {$yc-2.52}
-    apply $via {$xc+1.87} {$yr+3.17} {$xc+2.13} {$yr+3.43}
-    apply $via {$xc+1.87} {$yc-4.02} {$xc+2.13} {$yc-2.62}
+    rect metal2 {$xc+1.8} {$yr+3.1} {$xc+2.2} {$yc-2.52}
+    via_box {$xc+1.87} {$yr+3.17} {$xc+2.13} {$yr+3.43}
+    via_box {$xc+1.87} {$yc-4.02} {$xc+2.13} {$yc-2.62}
 
     # Route SUM from M4b round the left side to the top track
-    apply $rect metal1 {$xc-14.4} {$yr+4.2} {$xc-8.81} {$yr+4.6}
-    apply $rect metal1 {$xc-14.4} {$yr+4.2} {$xc-14.0} {$yr+18.4}
-    apply $rect metal1 {$xc-14.4} {$yr+18.0} {$xc+28.0} {$yr+18.4}
-    apply $rect metal1 {$xc+27.6} {$yr-4.9} {$xc+28.0} {$yr+18.4}
+    rect metal1 {$xc-14.4} {$yr+4.2} {$xc-8.81} {$yr+4.6}
+    rect metal1 {$xc-14.4} {$yr+4.2} {$xc-14.0} {$yr+18.4}
+    rect metal1 {$xc-14.4} {$yr+18.0} {$xc+28.0} {$yr+18.4}
+    rect metal1 {$xc+27.6} {$yr-4.9} {$xc+28.0} {$yr+18.4}
 
     # Hop the M4a drain over the D2 track
-    apply $rect metal1 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+16.96}
-    apply $via {$xc+8.795} {$yr+16.63} {$xc+9.055} {$yr+16.89}
-    apply $rect metal2 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+18.4}
-    apply $via {$xc+8.795} {$yr+18.07} {$xc+9.055} {$yr+18.33}
+    rect metal1 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+16.96}
+    via_box {$xc+8.795} {$yr+16.63} {$xc+9.055} {$yr+16.89}
+    rect metal2 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+18.4}
+    via_box {$xc+8.795} {$yr+18.07} {$xc+9.055} {$yr+18.33}
 
     # Route D2 from M2a over the top and down the right side to M2b
-    apply $rect metal1 {$xc-9.04} {$yr+17.2} {$xc+15.6} {$yr+17.6}
-    apply $via {$xc+15.27} {$yr+17.27} {$xc+15.53} {$yr+17.53}
-    apply $rect metal2 {$xc+15.2} {$yr+4.2} {$xc+15.6} {$yr+17.6}
-    apply $rect metal1 {$xc+8.81} {$yr+4.2} {$xc+15.6} {$yr+4.6}
-    apply $via {$xc+15.27} {$yr+4.27} {$xc+15.53} {$yr+4.53}
+    rect metal1 {$xc-9.04} {$yr+17.2} {$xc+15.6} {$yr+17.6}
+    via_box {$xc+15.27} {$yr+17.27} {$xc+15.53} {$yr+17.53}
+    rect metal2 {$xc+15.2} {$yr+4.2} {$xc+15.6} {$yr+17.6}
+    rect metal1 {$xc+8.81} {$yr+4.2} {$xc+15.6} {$yr+4.6}
+    via_box {$xc+15.27} {$yr+4.27} {$xc+15.53} {$yr+4.53}
 
     # Place XN2 and XN6 in one thick-oxide ring right of the deep n-well
     set xg [expr {$xc + 21.0}]
     set yg $yc
     set x2 [expr {$xg - 1.14}]
     set x6 [expr {$xg + 1.14}]
-    apply $place nfet_03v3_nvt XN2 2 0.9 $x2 $yg 0
-    apply $place nfet_03v3_nvt XN6 2 0.9 $x6 $yg 0
-    apply $ring [expr {$xg - 2.55}] [expr {$yg - 1.67}] [expr {$xg + 2.55}] [expr {$yg + 2.11}] \
+    place_gate nfet_03v3_nvt XN2 2 0.9 $x2 $yg 0
+    place_gate nfet_03v3_nvt XN6 2 0.9 $x6 $yg 0
+    ring [expr {$xg - 2.55}] [expr {$yg - 1.67}] [expr {$xg + 2.55}] [expr {$yg + 2.11}] \
         0.29 mvpsubdiff mvpsubdiffcont
 
     # Tie that ring down to the XN3 and XN5 ring
-    apply $rect locali {$xc+22.8} {$yr+3.2} {$xc+23.2} {$yg-1.5}
+    rect locali {$xc+22.8} {$yr+3.2} {$xc+23.2} {$yg-1.5}
 
     # Wire XN6 as the G2 diode on SUM and XN2 from D2 to A
-    apply $rect metal1 {$x2-0.43} {$yg+1.16} {$x6+0.43} {$yg+1.39}
-    apply $rect metal1 {$x6-0.71} {$yg+0.9} {$x6-0.43} {$yg+1.39}
-    apply $rect metal1 {$xg-0.2} {$yg+1.16} {$xg+0.2} {$yg+1.56}
-    apply $via {$xg-0.13} {$yg+1.23} {$xg+0.13} {$yg+1.49}
-    apply $rect metal1 {$x2-0.71} {$yg-1.9} {$x2-0.48} {$yg-1.0}
-    apply $via {$x2-0.725} {$yg-1.83} {$x2-0.465} {$yg-1.57}
-    apply $rect metal2 {$xc+15.2} {$yg-1.9} {$x2-0.415} {$yg-1.5}
-    apply $rect metal1 {$x2+0.48} {$yg-2.6} {$x2+0.71} {$yg-1.0}
-    apply $rect metal1 {$xc+14.0} {$yg-2.6} {$x2+0.71} {$yg-2.2}
-    apply $rect metal1 {$x6+0.48} {$yg-2.6} {$x6+0.71} {$yg-1.0}
-    apply $rect metal1 {$x6+0.48} {$yg-2.6} {$xc+28.0} {$yg-2.2}
+    rect metal1 {$x2-0.43} {$yg+1.16} {$x6+0.43} {$yg+1.39}
+    rect metal1 {$x6-0.71} {$yg+0.9} {$x6-0.43} {$yg+1.39}
+    rect metal1 {$xg-0.2} {$yg+1.16} {$xg+0.2} {$yg+1.56}
+    via_box {$xg-0.13} {$yg+1.23} {$xg+0.13} {$yg+1.49}
+    rect metal1 {$x2-0.71} {$yg-1.9} {$x2-0.48} {$yg-1.0}
+    via_box {$x2-0.725} {$yg-1.83} {$x2-0.465} {$yg-1.57}
+    rect metal2 {$xc+15.2} {$yg-1.9} {$x2-0.415} {$yg-1.5}
+    rect metal1 {$x2+0.48} {$yg-2.6} {$x2+0.71} {$yg-1.0}
+    rect metal1 {$xc+14.0} {$yg-2.6} {$x2+0.71} {$yg-2.2}
+    rect metal1 {$x6+0.48} {$yg-2.6} {$x6+0.71} {$yg-1.0}
+    rect metal1 {$x6+0.48} {$yg-2.6} {$xc+28.0} {$yg-2.2}
 
     # Take A up from XN2 and the A bus
-    apply $rect metal2 {$xc+14.0} {$yg-2.6} {$xc+14.4} {$top}
-    apply $via {$xc+14.07} {$yg-2.53} {$xc+14.33} {$yg-2.27}
-    apply $via {$xc+14.07} {$yc-0.13} {$xc+14.33} {$yc+0.13}
+    rect metal2 {$xc+14.0} {$yg-2.6} {$xc+14.4} {$top}
+    via_box {$xc+14.07} {$yg-2.53} {$xc+14.33} {$yg-2.27}
+    via_box {$xc+14.07} {$yc-0.13} {$xc+14.33} {$yc+0.13}
 
     # Tie the n-well ring to VDD
-    apply $rect viali {$xc-4.3} {$yc+5.74} {$xc-3.7} {$yc+5.91}
-    apply $rect metal1 {$xc-4.5} {$yr+15.95} {$xc-3.5} {$yr+16.55}
-    apply $via {$xc-4.3} {$yr+16.2} {$xc-3.7} {$yr+16.46}
+    rect viali {$xc-4.3} {$yc+5.74} {$xc-3.7} {$yc+5.91}
+    rect metal1 {$xc-4.5} {$yr+15.95} {$xc-3.5} {$yr+16.55}
+    via_box {$xc-4.3} {$yr+16.2} {$xc-3.7} {$yr+16.46}
 
     # Tie the row ring to VSS
-    apply $rect locali {$xc-21.2} {$yr-0.8} {$xc-20.76} {$yr-0.2}
-    apply $rect viali {$xc-21.12} {$yr-0.7} {$xc-20.84} {$yr-0.3}
-    apply $via {$xc-21.11} {$yr-0.63} {$xc-20.85} {$yr-0.37}
-    apply $rect metal2 {0} {$yr-0.7} {$xc-20.75} {$yr-0.3}
+    rect locali {$xc-21.2} {$yr-0.8} {$xc-20.76} {$yr-0.2}
+    rect viali {$xc-21.12} {$yr-0.7} {$xc-20.84} {$yr-0.3}
+    via_box {$xc-21.11} {$yr-0.63} {$xc-20.85} {$yr-0.37}
+    rect metal2 {0} {$yr-0.7} {$xc-20.75} {$yr-0.3}
 
     # Draw the pin stubs
-    apply $via {$xc-12.63} {$yr+18.07} {$xc-12.37} {$yr+18.33}
+    via_box {$xc-12.63} {$yr+18.07} {$xc-12.37} {$yr+18.33}
     set pins [list \
         SUM [expr {$xc - 13.0}] [expr {$yr + 18.0}] [expr {$xc - 12.0}] $top \
         VDD [expr {$xc - 4.5}] [expr {$yr + 15.95}] [expr {$xc - 3.5}] $top \
@@ -332,7 +345,7 @@ proc lusca_core_loop {} {
         X 0 [expr {$yr + 2.1}] 1.0 [expr {$yr + 3.1}] \
         VSS 0 [expr {$yr - 1.0}] 1.0 [expr {$yr + 0.0}]]
     foreach {net ax ay bx by} $pins {
-        apply $rect metal2 {$ax} {$ay} {$bx} {$by}
+        rect metal2 {$ax} {$ay} {$bx} {$by}
         if {$net in {X VSS}} {
             box [format %.3fum $ax] [format %.3fum $ay] [format %.3fum $bx] [format %.3fum $by]
         } else {
@@ -350,30 +363,6 @@ proc lusca_core_mirror {} {
     cellname create lusca_core_mirror
     load lusca_core_mirror
     box 0um 0um 0um 0um
-
-    # Define drawing helpers
-    set rect {{layer x1 y1 x2 y2} {
-        box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-        paint $layer
-    }}
-    set via1 {{x y} {
-        foreach {layer dx dy} {metal1 0.23 0.26 via1 0.2 0.2} {
-            set corners [list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
-            box {*}[lmap value $corners {format %.3fum $value}]
-            paint $layer
-        }
-    }}
-
-    # Place a generated device by its origin
-    # The generator aligns the lower-left corner of the new cell with the box, so each
-    # style passes the offset of that corner from the device origin.
-    set place {{device name x y llx lly args} {
-        set p [sky130::sky130_fd_pr__${device}_defaults]
-        foreach {key value} $args {dict set p $key $value}
-        set corner [lmap value [list [expr {$x + $llx}] [expr {$y + $lly}]] {format %.3fum $value}]
-        box {*}$corner {*}$corner
-        magic::gencell sky130::sky130_fd_pr__$device $name {*}$p
-    }}
 
     # Set the floor plan
     # The n-tap columns after fingers 1, 4 and 7 keep every p-diff within 15 um of a tap.
@@ -413,15 +402,15 @@ proc lusca_core_mirror {} {
     # Place the mirror rows with their gates facing the IBC line between them
     set mirror {w 15 l 5 nf 1 guard 0}
     foreach name $upperRow x $column {
-        apply $place pfet_01v8 $name $x $yUpper -2.97 -7.82 {*}$mirror topc 0 botc 1
+        place pfet_01v8 $name $x $yUpper -2.97 -7.82 {*}$mirror topc 0 botc 1
     }
     foreach name $lowerRow x $column {
-        apply $place pfet_01v8 $name $x $yLower -2.97 -7.99 {*}$mirror topc 1 botc 0
+        place pfet_01v8 $name $x $yLower -2.97 -7.99 {*}$mirror topc 1 botc 0
     }
 
     # Place the cascode row with its gates facing up
     foreach name $cascodeRow x $column {
-        apply $place pfet_01v8 $name $x $yCascode -0.97 -5.49 \
+        place pfet_01v8 $name $x $yCascode -0.97 -5.49 \
             w 10 l 1 nf 1 guard 0 topc 1 botc 0
     }
 
@@ -431,9 +420,9 @@ proc lusca_core_mirror {} {
     set yNS 11.4
     set xPD [expr {$xBias + 6.0}]
     set yPD 13.5
-    apply $place nfet_01v8 XNB $xBias $yNB -2.29 -0.785 w 1 l 4 nf 1 guard 0 topc 1 botc 0
-    apply $place nfet_01v8 XNS $xBias $yNS -2.29 -0.785 w 1 l 4 nf 1 guard 0 topc 0 botc 1
-    apply $place pfet_01v8 XPD $xPD $yPD -2.47 -0.99 w 1 l 4 nf 1 guard 0 topc 1 botc 0
+    place nfet_01v8 XNB $xBias $yNB -2.29 -0.785 w 1 l 4 nf 1 guard 0 topc 1 botc 0
+    place nfet_01v8 XNS $xBias $yNS -2.29 -0.785 w 1 l 4 nf 1 guard 0 topc 0 botc 1
+    place pfet_01v8 XPD $xPD $yPD -2.47 -0.99 w 1 l 4 nf 1 guard 0 topc 1 botc 0
 
     # Place the MIM units
     set xCapLeft [expr {$x9 + 12.145}]
@@ -444,41 +433,41 @@ proc lusca_core_mirror {} {
     foreach y [list $yCapBottom $yCapTop] {
         foreach x [list $xCapLeft $xCapRight] {
             incr unit
-            apply $place cap_mim_m3_1 XCa_$unit $x $y -8.805 -8.075 w 15.75 l 15.75
+            place cap_mim_m3_1 XCa_$unit $x $y -8.805 -8.075 w 15.75 l 15.75
         }
     }
 
     # Tie the mirror n-well and draw its tap under the VDD bar
-    apply $rect nwell [expr {$x0 - 2.97}] 4.81 [expr {$x9 + 2.97}] 49.25
-    apply $rect nsubdiff 5.0 48.5 [expr {$x9 + 2.54}] 49.0
-    apply $rect nsubdiffcont 5.12 48.58 [expr {$x9 + 2.42}] 48.92
-    apply $rect locali 5.04 48.5 [expr {$x9 + 2.5}] 49.0
-    apply $rect viali 5.12 48.58 [expr {$x9 + 2.42}] 48.92
-    apply $rect metal1 0.3 48.3 [expr {$x9 + 2.76}] 49.1
+    rect nwell [expr {$x0 - 2.97}] 4.81 [expr {$x9 + 2.97}] 49.25
+    rect nsubdiff 5.0 48.5 [expr {$x9 + 2.54}] 49.0
+    rect nsubdiffcont 5.12 48.58 [expr {$x9 + 2.42}] 48.92
+    rect locali 5.04 48.5 [expr {$x9 + 2.5}] 49.0
+    rect viali 5.12 48.58 [expr {$x9 + 2.42}] 48.92
+    rect metal1 0.3 48.3 [expr {$x9 + 2.76}] 49.1
 
     # Draw the tap columns between the fingers
     foreach i $tapColumns {
         set x [lindex $column $i]
-        apply $rect nsubdiff [expr {$x + 3.06}] 5.0 [expr {$x + 3.47}] 48.6
-        apply $rect nsubdiffcont [expr {$x + 3.12}] 5.2 [expr {$x + 3.41}] 48.4
-        apply $rect locali [expr {$x + 3.09}] 5.12 [expr {$x + 3.44}] 48.6
+        rect nsubdiff [expr {$x + 3.06}] 5.0 [expr {$x + 3.47}] 48.6
+        rect nsubdiffcont [expr {$x + 3.12}] 5.2 [expr {$x + 3.41}] 48.4
+        rect locali [expr {$x + 3.09}] 5.12 [expr {$x + 3.44}] 48.6
     }
 
     # Join the upper sources and dummies to the VDD bar
     foreach name $upperRow x $column {
-        apply $rect metal1 [expr {$x - 2.76}] 48.0 [expr {$x - 2.53}] 48.4
+        rect metal1 [expr {$x - 2.76}] 48.0 [expr {$x - 2.53}] 48.4
         if {[string match XD* $name]} {
-            apply $rect metal1 [expr {$x + 2.53}] 48.0 [expr {$x + 2.76}] 48.4
+            rect metal1 [expr {$x + 2.53}] 48.0 [expr {$x + 2.76}] 48.4
         }
     }
 
     # Draw the IBC line between the mirror rows
-    apply $rect metal1 [expr {$x1 - 2.48}] 31.925 [expr {$x8 + 2.48}] 32.875
-    apply $rect metal1 [expr {$x8 + 2.48}] 31.925 [expr {$x9 + 2.48}] 32.155
+    rect metal1 [expr {$x1 - 2.48}] 31.925 [expr {$x8 + 2.48}] 32.875
+    rect metal1 [expr {$x8 + 2.48}] 31.925 [expr {$x9 + 2.48}] 32.155
 
     # Short the mirror dummies to their sources
-    apply $rect metal1 [expr {$x0 - 2.76}] 31.4 [expr {$x0 + 2.76}] 33.4
-    apply $rect metal1 [expr {$x9 - 2.76}] 32.645 [expr {$x9 + 2.76}] 33.4
+    rect metal1 [expr {$x0 - 2.76}] 31.4 [expr {$x0 + 2.76}] 33.4
+    rect metal1 [expr {$x9 - 2.76}] 32.645 [expr {$x9 + 2.76}] 33.4
 
     # Connect the mirror drains and lower sources to their buses
     set vias {}
@@ -499,7 +488,7 @@ proc lusca_core_mirror {} {
 
     # Short the cascode dummies and connect the cascode sources
     foreach x [list $x0 $x9] {
-        apply $rect metal1 [expr {$x - 0.76}] 14.9 [expr {$x + 0.76}] 15.555
+        rect metal1 [expr {$x - 0.76}] 14.9 [expr {$x + 0.76}] 15.555
         dict lappend vias cascode,VDD [expr {$x - 0.645}] [expr {$x + 0.645}]
     }
     foreach name $cascodeRow x $column {
@@ -513,8 +502,8 @@ proc lusca_core_mirror {} {
         if {[string match XD* $name]} continue
         set net [dict get $cascodeDrain [lindex [split $name _] 0]]
         set y [dict get $outputBus $net]
-        apply $rect metal1 [expr {$x + 0.53}] [expr {$y - 0.3}] [expr {$x + 0.76}] 5.2
-        apply $via1 [expr {$x + 0.645}] $y
+        rect metal1 [expr {$x + 0.53}] [expr {$y - 0.3}] [expr {$x + 0.76}] 5.2
+        via1 [expr {$x + 0.645}] $y
         dict lappend vias output,$net [expr {$x + 0.645}]
     }
 
@@ -524,7 +513,7 @@ proc lusca_core_mirror {} {
         SK2R {11.5 42.8} SK1R {10.1 40.8} IBCR {0.7 32.9} NBR {10.2 28.9}]
     dict for {name span} $reach {
         set x [dict get $track $name]
-        apply $rect metal1 $x [lindex $span 0] [expr {$x + 0.6}] [lindex $span 1]
+        rect metal1 $x [lindex $span 0] [expr {$x + 0.6}] [lindex $span 1]
     }
 
     # Tie each bus to its track
@@ -559,92 +548,92 @@ proc lusca_core_mirror {} {
             set pairs [list [list [lindex $xs 0] [lindex $xs end]]]
         }
         foreach pair $pairs {
-            apply $rect metal2 [expr {[lindex $pair 0] - 0.3}] [expr {$y - 0.3}] \
+            rect metal2 [expr {[lindex $pair 0] - 0.3}] [expr {$y - 0.3}] \
                 [expr {[lindex $pair 1] + 0.3}] [expr {$y + 0.3}]
         }
         foreach x $xs {
-            if {$row ne "output"} {apply $via1 $x $y}
+            if {$row ne "output"} {via1 $x $y}
         }
     }
-    apply $via1 [expr {[dict get $track IBCL] + 0.3}] [dict get $outputBus IBC]
-    apply $via1 [expr {[dict get $track IBCR] + 0.3}] [dict get $outputBus IBC]
+    via1 [expr {[dict get $track IBCL] + 0.3}] [dict get $outputBus IBC]
+    via1 [expr {[dict get $track IBCR] + 0.3}] [dict get $outputBus IBC]
 
     # Carry IBC from the line to both tracks and the left edge
-    apply $rect metal2 0.0 31.9 [expr {$x1 - 1.7}] 32.9
-    apply $via1 [expr {$x1 - 2.2}] 32.4
-    apply $via1 [expr {[dict get $track IBCL] + 0.3}] 32.4
-    apply $rect metal2 [expr {$x8 + 1.1}] 31.9 [expr {[dict get $track IBCR] + 0.6}] 32.9
-    apply $via1 [expr {$x8 + 1.6}] 32.4
-    apply $via1 [expr {[dict get $track IBCR] + 0.3}] 32.4
+    rect metal2 0.0 31.9 [expr {$x1 - 1.7}] 32.9
+    via1 [expr {$x1 - 2.2}] 32.4
+    via1 [expr {[dict get $track IBCL] + 0.3}] 32.4
+    rect metal2 [expr {$x8 + 1.1}] 31.9 [expr {[dict get $track IBCR] + 0.6}] 32.9
+    via1 [expr {$x8 + 1.6}] 32.4
+    via1 [expr {[dict get $track IBCR] + 0.3}] 32.4
 
     # Draw the PC line over the cascodes and jump to the bias devices
-    apply $rect metal1 [expr {$x1 - 0.48}] 15.325 [expr {$x8 + 0.48}] 15.855
-    apply $rect metal2 [expr {$x8 - 0.3}] 15.29 [expr {$xPD + 0.35}] 15.89
-    apply $via1 $x8 15.59
-    apply $rect metal1 [expr {$xBias + 2.03}] [expr {$yNS + 0.6}] [expr {$xBias + 2.26}] 15.6
-    apply $via1 [expr {$xBias + 2.145}] 15.59
-    apply $rect metal1 [expr {$xPD + 1.5}] [expr {$yPD + 0.1}] [expr {$xPD + 2.26}] [expr {$yPD + 0.755}]
-    apply $rect metal1 [expr {$xPD - 0.25}] [expr {$yPD + 0.6}] [expr {$xPD + 0.25}] 15.6
-    apply $via1 $xPD 15.59
+    rect metal1 [expr {$x1 - 0.48}] 15.325 [expr {$x8 + 0.48}] 15.855
+    rect metal2 [expr {$x8 - 0.3}] 15.29 [expr {$xPD + 0.35}] 15.89
+    via1 $x8 15.59
+    rect metal1 [expr {$xBias + 2.03}] [expr {$yNS + 0.6}] [expr {$xBias + 2.26}] 15.6
+    via1 [expr {$xBias + 2.145}] 15.59
+    rect metal1 [expr {$xPD + 1.5}] [expr {$yPD + 0.1}] [expr {$xPD + 2.26}] [expr {$yPD + 0.755}]
+    rect metal1 [expr {$xPD - 0.25}] [expr {$yPD + 0.6}] [expr {$xPD + 0.25}] 15.6
+    via1 $xPD 15.59
 
     # Tie XPD's own well and extend its source to the VDD bus
-    apply $rect nwell [expr {$xPD - 2.8}] 10.9 [expr {$xPD + 2.8}] 14.4
-    apply $rect nsubdiff [expr {$xPD - 1.6}] 11.2 [expr {$xPD + 1.8}] 11.7
-    apply $rect nsubdiffcont [expr {$xPD - 1.48}] 11.28 [expr {$xPD + 1.68}] 11.62
-    apply $rect locali [expr {$xPD - 1.56}] 11.2 [expr {$xPD + 1.76}] 11.7
-    apply $rect viali [expr {$xPD - 1.48}] 11.28 [expr {$xPD + 1.68}] 11.62
-    apply $rect metal1 [expr {$xPD - 2.26}] 11.2 [expr {$xPD + 1.8}] 11.7
-    apply $rect metal1 [expr {$xPD - 2.26}] 5.9 [expr {$xPD - 2.03}] [expr {$yPD - 0.6}]
+    rect nwell [expr {$xPD - 2.8}] 10.9 [expr {$xPD + 2.8}] 14.4
+    rect nsubdiff [expr {$xPD - 1.6}] 11.2 [expr {$xPD + 1.8}] 11.7
+    rect nsubdiffcont [expr {$xPD - 1.48}] 11.28 [expr {$xPD + 1.68}] 11.62
+    rect locali [expr {$xPD - 1.56}] 11.2 [expr {$xPD + 1.76}] 11.7
+    rect viali [expr {$xPD - 1.48}] 11.28 [expr {$xPD + 1.68}] 11.62
+    rect metal1 [expr {$xPD - 2.26}] 11.2 [expr {$xPD + 1.8}] 11.7
+    rect metal1 [expr {$xPD - 2.26}] 5.9 [expr {$xPD - 2.03}] [expr {$yPD - 0.6}]
 
     # Join the NMOS gates into NB and diode-connect XNB
-    apply $rect metal1 [expr {$xBias - 1.98}] [expr {$yNB + 0.505}] [expr {$xBias + 1.98}] [expr {$yNS - 0.505}]
-    apply $rect metal1 [expr {$xBias + 1.7}] [expr {$yNB + 0.2}] [expr {$xBias + 2.26}] [expr {$yNB + 0.735}]
-    apply $rect metal2 [dict get $track NBR] 10.15 [expr {$xBias - 1.3}] 10.75
-    apply $via1 [expr {[dict get $track NBR] + 0.3}] 10.45
-    apply $via1 [expr {$xBias - 1.6}] 10.45
+    rect metal1 [expr {$xBias - 1.98}] [expr {$yNB + 0.505}] [expr {$xBias + 1.98}] [expr {$yNS - 0.505}]
+    rect metal1 [expr {$xBias + 1.7}] [expr {$yNB + 0.2}] [expr {$xBias + 2.26}] [expr {$yNB + 0.735}]
+    rect metal2 [dict get $track NBR] 10.15 [expr {$xBias - 1.3}] 10.75
+    via1 [expr {[dict get $track NBR] + 0.3}] 10.45
+    via1 [expr {$xBias - 1.6}] 10.45
 
     # Tap the substrate to VSS beside the NMOS pair
     set xv [dict get $track VSS]
-    apply $rect psubdiff [expr {$xv + 0.05}] 8.4 [expr {$xv + 0.55}] 12.6
-    apply $rect psubdiffcont [expr {$xv + 0.13}] 8.52 [expr {$xv + 0.47}] 12.48
-    apply $rect locali [expr {$xv + 0.05}] 8.44 [expr {$xv + 0.55}] 12.56
-    apply $rect viali [expr {$xv + 0.13}] 8.52 [expr {$xv + 0.47}] 12.48
-    apply $rect metal1 $xv 0.5 [expr {$xv + 0.6}] 17.1
-    apply $rect metal1 $xv [expr {$yNB - 0.3}] [expr {$xBias - 2.03}] [expr {$yNB + 0.2}]
-    apply $rect metal1 $xv [expr {$yNS - 0.2}] [expr {$xBias - 2.03}] [expr {$yNS + 0.3}]
+    rect psubdiff [expr {$xv + 0.05}] 8.4 [expr {$xv + 0.55}] 12.6
+    rect psubdiffcont [expr {$xv + 0.13}] 8.52 [expr {$xv + 0.47}] 12.48
+    rect locali [expr {$xv + 0.05}] 8.44 [expr {$xv + 0.55}] 12.56
+    rect viali [expr {$xv + 0.13}] 8.52 [expr {$xv + 0.47}] 12.48
+    rect metal1 $xv 0.5 [expr {$xv + 0.6}] 17.1
+    rect metal1 $xv [expr {$yNB - 0.3}] [expr {$xBias - 2.03}] [expr {$yNB + 0.2}]
+    rect metal1 $xv [expr {$yNS - 0.2}] [expr {$xBias - 2.03}] [expr {$yNS + 0.3}]
 
     # Join the MIM bottom plates and tie them to VSS
     set xCapEdge [expr {$xCapLeft - 8.805}]
-    apply $rect metal3 $xCapEdge [expr {$yCapBottom - 8.075}] \
+    rect metal3 $xCapEdge [expr {$yCapBottom - 8.075}] \
         [expr {$xCapRight + 8.805}] [expr {$yCapTop + 8.075}]
-    apply $rect metal3 $xCapEdge 16.3 [expr {$xCapEdge + 1.2}] 17.6
-    apply $rect metal2 [expr {$xCapEdge + 0.2}] 16.3 [expr {$xv + 0.6}] 17.1
-    apply $rect via2 [expr {$xCapEdge + 0.4}] 16.5 [expr {$xCapEdge + 0.8}] 16.9
-    apply $via1 [expr {$xv + 0.3}] 16.7
+    rect metal3 $xCapEdge 16.3 [expr {$xCapEdge + 1.2}] 17.6
+    rect metal2 [expr {$xCapEdge + 0.2}] 16.3 [expr {$xv + 0.6}] 17.1
+    rect via2 [expr {$xCapEdge + 0.4}] 16.5 [expr {$xCapEdge + 0.8}] 16.9
+    via1 [expr {$xv + 0.3}] 16.7
 
     # Join the MIM top plates below the array
     # The A landing stays 1.2 um below the bottom plate, as capm.2b requires.
     set xa [expr {$xCapRight - 7.3}]
     foreach x [list $xCapLeft $xCapRight] {
-        apply $rect metal4 [expr {$x - 8.3}] [expr {$yCapBottom + 7.5}] [expr {$x + 6.8}] [expr {$yCapTop - 7.5}]
+        rect metal4 [expr {$x - 8.3}] [expr {$yCapBottom + 7.5}] [expr {$x + 6.8}] [expr {$yCapTop - 7.5}]
     }
-    apply $rect metal4 [expr {$xCapLeft - 8.4}] 15.1 [expr {$xCapLeft - 6.4}] 18.2
-    apply $rect metal4 [expr {$xCapRight - 8.1}] 15.1 [expr {$xCapRight - 6.1}] 18.2
-    apply $rect metal4 [expr {$xCapLeft - 8.4}] 15.1 [expr {$xa + 2.1}] 16.1
+    rect metal4 [expr {$xCapLeft - 8.4}] 15.1 [expr {$xCapLeft - 6.4}] 18.2
+    rect metal4 [expr {$xCapRight - 8.1}] 15.1 [expr {$xCapRight - 6.1}] 18.2
+    rect metal4 [expr {$xCapLeft - 8.4}] 15.1 [expr {$xa + 2.1}] 16.1
 
     # Bring A from the output bus up to the top plates
-    apply $rect metal2 [expr {[lindex $column 7] + 0.345}] 3.1 [expr {$xa + 0.5}] 3.7
-    apply $rect metal1 [expr {$xa - 0.3}] 3.1 [expr {$xa + 0.3}] 15.9
-    apply $via1 $xa 3.4
-    apply $via1 $xa 15.6
-    apply $rect metal2 [expr {$xa - 0.4}] 15.2 [expr {$xa + 1.0}] 16.0
-    apply $rect via2 [expr {$xa + 0.5}] 15.4 [expr {$xa + 0.9}] 15.8
-    apply $rect metal3 [expr {$xa + 0.3}] 15.1 [expr {$xa + 1.9}] 16.1
-    apply $rect via3 [expr {$xa + 1.4}] 15.4 [expr {$xa + 1.8}] 15.8
+    rect metal2 [expr {[lindex $column 7] + 0.345}] 3.1 [expr {$xa + 0.5}] 3.7
+    rect metal1 [expr {$xa - 0.3}] 3.1 [expr {$xa + 0.3}] 15.9
+    via1 $xa 3.4
+    via1 $xa 15.6
+    rect metal2 [expr {$xa - 0.4}] 15.2 [expr {$xa + 1.0}] 16.0
+    rect via2 [expr {$xa + 0.5}] 15.4 [expr {$xa + 0.9}] 15.8
+    rect metal3 [expr {$xa + 0.3}] 15.1 [expr {$xa + 1.9}] 16.1
+    rect via3 [expr {$xa + 1.4}] 15.4 [expr {$xa + 1.8}] 15.8
 
     # Draw the pin stubs and the VDD and VSS drops
-    apply $via1 [expr {[dict get $track VDD] + 0.3}] 0.9
-    apply $via1 [expr {$xv + 0.3}] 0.9
+    via1 [expr {[dict get $track VDD] + 0.3}] 0.9
+    via1 [expr {$xv + 0.3}] 0.9
     set xSum [expr {[lindex $column 3] + 0.845}]
     set xG2 [expr {([lindex $column 4] + [lindex $column 5]) / 2.0 + 0.645}]
     set pins [dict create \
@@ -655,7 +644,7 @@ proc lusca_core_mirror {} {
         A [list [expr {$xa - 0.5}] 0.0 [expr {$xa + 0.5}] 3.7] \
         IBC [list 0.0 31.9 1.0 32.9]]
     dict for {net area} $pins {
-        apply $rect metal2 {*}$area
+        rect metal2 {*}$area
         label $net c metal2
         port make
     }
@@ -670,21 +659,6 @@ proc lusca_core_top {} {
     load lusca_core
     box 0um 0um 0um 0um
 
-    # Define drawing helpers
-    set rect {{layer x1 y1 x2 y2} {
-        box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-        paint $layer
-    }}
-    set cut {{layer x y} {
-        box {*}[lmap value [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]] {format %.3fum $value}]
-        paint $layer
-    }}
-    set pin {{net number layer x1 y1 x2 y2} {
-        box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-        paint $layer
-        label $net c $layer
-        port make $number
-    }}
 
     # Place the loop below and the mirror above
     # The gap keeps the mirror's n-well 13 um from the deep n-well, and the channel
@@ -695,48 +669,48 @@ proc lusca_core_top {} {
     getcell lusca_core_mirror child 0 0
 
     # Run VDD on the lowest track
-    apply $rect metal2 41.3 24.9 42.3 26.3
-    apply $rect metal2 0.1 25.5 1.1 30.5
-    apply $rect metal3 0.1 25.5 42.3 26.3
-    apply $cut via2 41.8 25.9
-    apply $cut via2 0.6 25.9
+    rect metal2 41.3 24.9 42.3 26.3
+    rect metal2 0.1 25.5 1.1 30.5
+    rect metal3 0.1 25.5 42.3 26.3
+    cut via2 41.8 25.9
+    cut via2 0.6 25.9
 
     # Run SUM and A on the middle track
-    apply $rect metal2 32.8 24.9 33.8 27.9
-    apply $rect metal2 26.355 27.1 27.355 30.5
-    apply $rect metal3 26.355 27.1 33.8 27.9
-    apply $cut via2 33.3 27.5
-    apply $cut via2 26.855 27.5
-    apply $rect metal2 59.5 24.9 60.5 27.9
-    apply $rect metal2 84.785 27.1 85.785 30.5
-    apply $rect metal3 59.5 27.1 85.785 27.9
-    apply $cut via2 60.0 27.5
-    apply $cut via2 85.285 27.5
+    rect metal2 32.8 24.9 33.8 27.9
+    rect metal2 26.355 27.1 27.355 30.5
+    rect metal3 26.355 27.1 33.8 27.9
+    cut via2 33.3 27.5
+    cut via2 26.855 27.5
+    rect metal2 59.5 24.9 60.5 27.9
+    rect metal2 84.785 27.1 85.785 30.5
+    rect metal3 59.5 27.1 85.785 27.9
+    cut via2 60.0 27.5
+    cut via2 85.285 27.5
 
     # Run G2 on the top track
-    apply $rect metal2 66.3 24.9 67.3 29.5
-    apply $rect metal2 35.36 28.7 36.36 30.5
-    apply $rect metal3 35.36 28.7 67.3 29.5
-    apply $cut via2 66.8 29.1
-    apply $cut via2 35.86 29.1
+    rect metal2 66.3 24.9 67.3 29.5
+    rect metal2 35.36 28.7 36.36 30.5
+    rect metal3 35.36 28.7 67.3 29.5
+    cut via2 66.8 29.1
+    cut via2 35.86 29.1
 
     # Join VSS on metal4 over the channel
-    apply $rect metal3 20.0 4.5 21.0 5.5
-    apply $cut via2 20.5 5.0
-    apply $cut via3 20.5 5.0
-    apply $rect metal4 20.0 4.5 21.0 29.5
-    apply $rect metal4 20.0 28.7 71.37 29.5
-    apply $rect metal3 70.37 28.6 71.37 29.6
-    apply $cut via3 70.87 29.1
-    apply $cut via2 70.87 29.1
-    apply $rect metal2 70.37 28.6 71.37 30.5
+    rect metal3 20.0 4.5 21.0 5.5
+    cut via2 20.5 5.0
+    cut via3 20.5 5.0
+    rect metal4 20.0 4.5 21.0 29.5
+    rect metal4 20.0 28.7 71.37 29.5
+    rect metal3 70.37 28.6 71.37 29.6
+    cut via3 70.87 29.1
+    cut via2 70.87 29.1
+    rect metal2 70.37 28.6 71.37 30.5
 
     # Label the ports in the schematic's order
-    apply $pin VDD 1 metal3 0.1 25.5 1.1 26.3
-    apply $pin VSS 2 metal4 20.0 10.0 21.0 11.0
-    apply $pin IBC 3 metal2 0.0 62.4 1.0 63.4
-    apply $pin X 4 metal2 20.0 7.6 21.0 8.6
-    apply $pin SUM 5 metal3 28.0 27.1 29.0 27.9
+    pin lusca_core VDD metal3 0.1 25.5 1.1 26.3 1
+    pin lusca_core VSS metal4 20.0 10.0 21.0 11.0 2
+    pin lusca_core IBC metal2 0.0 62.4 1.0 63.4 3
+    pin lusca_core X metal2 20.0 7.6 21.0 8.6 4
+    pin lusca_core SUM metal3 28.0 27.1 29.0 27.9 5
 }
 
 if {[catch {
