@@ -100,12 +100,13 @@ proc lusca_core_loop {} {
     load lusca_core_loop
     box 0um 0um 0um 0um
 
-
     # Set the row centre, row axis and deep n-well centre
+    # The deep n-well's own n-well ends 6.3 um above the row's diffusion, clear of the
+    # well-proximity reach that the kit's models leave out.
     set xc 25.8
     set yr 5.5
-    set yc [expr {$yr + 10.31}]
-    set top [expr {$yr + 19.4}]
+    set yc [expr {$yr + 14.1}]
+    set top [expr {$yc + 9.09}]
 
     # Place the substrate row, D M1 M3 M5 M5 M3 M1 D
     set row {
@@ -130,8 +131,9 @@ proc lusca_core_loop {} {
     rect locali {$xc-20.93} {$yr-1.76} {$xc-18.87} {$yr+1.64}
     rect locali {$xc+18.87} {$yr-1.76} {$xc+20.93} {$yr+1.64}
 
-    # Tie the row sources to the ring and bring the drains down
-    set tracks {D1 -4.2 D3 -3.4 Y -2.6}
+    # Drop every row source onto the strap and bring the drains down to their buses
+    # Each source also keeps a stub to the tap ring, which ties the body.
+    set tracks {D1 -4.7 D3 -4.0 Y -3.3}
     foreach {name offset length net} $row {
         if {$net eq "VSS"} continue
         set cx [expr {$xc + $offset}]
@@ -139,10 +141,20 @@ proc lusca_core_loop {} {
         set source [expr {$cx - $side * 2.645}]
         set drain [expr {$cx + $side * 2.645}]
         rect locali {$source-0.085} {$yr-1.76} {$source+0.085} {$yr-1.25}
+        rect metal1 {$source-0.115} {$yr-2.2} {$source+0.115} {$yr-1.25}
+        via_box {$source-0.13} {$yr-2.13} {$source+0.13} {$yr-1.87}
         set ty [expr {$yr + [dict get $tracks $net]}]
         rect metal1 {$drain-0.115} {$ty} {$drain+0.115} {$yr-1.25}
         via_box {$drain-0.13} {$ty+0.07} {$drain+0.13} {$ty+0.33}
     }
+
+    # Run the source strap under the row
+    rect metal2 {$xc-21.6} {$yr-2.5} {$xc+21.6} {$yr-1.5}
+
+    # Tie both strap ends to VSS through the metal3 return
+    rect metal3 {0} {$yr-2.5} {$xc+21.6} {$yr-1.5}
+    cut via2 [expr {$xc - 21.2}] [expr {$yr - 2.0}]
+    cut via2 [expr {$xc + 21.2}] [expr {$yr - 2.0}]
 
     # Join the M3 and M5 gates into the X bar
     rect metal1 {$xc-11.75} {$yr+1.41} {$xc+11.75} {$yr+1.64}
@@ -173,10 +185,11 @@ proc lusca_core_loop {} {
     rect locali {$xc+20.8} {$yr-1.0} {$xn-2.3} {$yr-0.6}
 
     # Wire XN1 as the B diode on D1
+    set ty [expr {$yr + [dict get $tracks D1]}]
     rect metal1 {$x1+0.43} {$yn+1.9} {$x1+0.71} {$yn+2.39}
     rect metal1 {$x1-0.2} {$yn+2.16} {$x1+0.2} {$yr+3.5}
-    rect metal1 {$x1-0.71} {$yr-4.2} {$x1-0.48} {$yn-2.0}
-    via_box {$x1-0.725} {$yr-4.13} {$x1-0.465} {$yr-3.87}
+    rect metal1 {$x1-0.71} {$ty} {$x1-0.48} {$yn-2.0}
+    via_box {$x1-0.725} {$ty+0.07} {$x1-0.465} {$ty+0.33}
 
     # Wire XN3 as the X diode on D3 and XN5 from Y to SUM
     set x3 [expr {$xn - 1.14}]
@@ -185,22 +198,26 @@ proc lusca_core_loop {} {
     rect metal1 {$x3+0.43} {$yn+1.9} {$x3+0.71} {$yn+2.39}
     rect metal1 {$xn-0.2} {$yn+2.16} {$xn+0.2} {$yn+2.56}
     via_box {$xn-0.13} {$yr+2.5} {$xn+0.13} {$yr+2.76}
-    rect metal1 {$x3-0.71} {$yr-3.4} {$x3-0.48} {$yn-2.0}
-    via_box {$x3-0.725} {$yr-3.33} {$x3-0.465} {$yr-3.07}
-    rect metal1 {$x5-0.71} {$yr-2.6} {$x5-0.48} {$yn-2.0}
-    via_box {$x5-0.725} {$yr-2.53} {$x5-0.465} {$yr-2.27}
+    foreach {x net} [list $x3 D3 $x5 Y] {
+        set ty [expr {$yr + [dict get $tracks $net]}]
+        rect metal1 {$x-0.71} {$ty} {$x-0.48} {$yn-2.0}
+        via_box {$x-0.725} {$ty+0.07} {$x-0.465} {$ty+0.33}
+    }
     rect metal1 {$x5+0.48} {$yr-4.9} {$x5+0.71} {$yn-2.0}
     rect metal1 {$x5+0.48} {$yr-4.9} {$xc+28.0} {$yr-4.5}
 
-    # Run the D1, D3 and Y buses under the row
-    rect metal2 {$x1-0.8} {$yr-4.2} {$xc+12.95} {$yr-3.8}
-    rect metal2 {$xc-6.9} {$yr-3.4} {$x3-0.4} {$yr-3.0}
-    rect metal2 {$xc-0.7} {$yr-2.6} {$x5-0.4} {$yr-2.2}
+    # Run the D1, D3 and Y buses under the strap
+    foreach {net x1bus x2bus} [list D1 [expr {$x1 - 0.8}] [expr {$xc + 12.95}] \
+                                   D3 [expr {$xc - 6.9}] [expr {$x3 - 0.4}] \
+                                   Y [expr {$xc - 0.7}] [expr {$x5 - 0.4}]] {
+        set ty [expr {$yr + [dict get $tracks $net]}]
+        rect metal2 $x1bus $ty $x2bus [expr {$ty + 0.4}]
+    }
 
     # Run the B line and the X line above the row
     rect metal1 {$x1-0.2} {$yr+3.1} {$xc+15.65} {$yr+3.5}
     rect metal2 {0} {$yr+2.35} {$xn+0.2} {$yr+2.85}
-    rect metal2 {$xc-1.2} {$yr+1.41} {$xc-0.8} {$yc+0.2}
+    rect metal2 {$xc-1.4} {$yr+1.41} {$xc-0.6} {$yc+0.3}
 
     # Draw the deep n-well, its n-well ring and the four p-wells
     rect nwell {$xc-13.39} {$yc-6.51} {$xc+13.39} {$yc+6.51}
@@ -247,51 +264,49 @@ proc lusca_core_loop {} {
         # Bring the drain out past the n-well ring
         set drain [expr {$qx - $sx * 2.645}]
         if {$sy > 0} {
-            rect metal1 {$drain-0.115} {$yr+4.2} {$drain+0.115} {$qy-1.25}
+            rect metal1 {$drain-0.115} {$yc-6.11} {$drain+0.115} {$qy-1.25}
         } elseif {$sx > 0} {
-            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+17.6}
+            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yc+7.29}
         } else {
-            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yr+16.96}
+            rect metal1 {$drain-0.115} {$qy+1.25} {$drain+0.115} {$yc+6.65}
         }
     }
-
-    # Cross B under X and A through the middle of the deep n-well
-    rect locali {$xc-1.07} {$yc-0.085} {$xc-0.9} {$yc+1.0}
-    rect locali {$xc-1.07} {$yc-0.085} {$xc+1.07} {$yc+0.085}
-    rect locali {$xc+0.9} {$yc-1.0} {$xc+1.07} {$yc+0.085}
 
     # Run the A bus between the p-well rows
     rect metal1 {$xc-6.58} {$yc-0.2} {$xc+14.4} {$yc+0.2}
 
     # Land X on both M4 wells
     via_box {$xc-1.13} {$yc-3.62} {$xc-0.87} {$yc-2.22}
-    rect metal2 {$xc-1.2} {$yc-0.2} {$xc+1.2} {$yc+0.2}
-    rect metal2 {$xc+0.8} {$yc-0.2} {$xc+1.2} {$yc+3.82}
+    rect metal2 {$xc-1.4} {$yc-0.3} {$xc+1.4} {$yc+0.3}
+    rect metal2 {$xc+0.6} {$yc-0.3} {$xc+1.4} {$yc+3.82}
     via_box {$xc+0.87} {$yc+2.22} {$xc+1.13} {$yc+3.62}
 
-    # Land B on M2b from the B line
-    rect metal2 {$xc+1.8} {$yr+3.1} {$xc+2.2} {$yc-2.52}
-    via_box {$xc+1.87} {$yr+3.17} {$xc+2.13} {$yr+3.43}
-    via_box {$xc+1.87} {$yc-4.02} {$xc+2.13} {$yc-2.62}
+    # Land B on both M2 wells from the B line
+    foreach {x y1 y2} [list [expr {$xc + 2.0}] [expr {$yc - 4.02}] [expr {$yc - 2.62}] \
+                           [expr {$xc - 2.0}] [expr {$yc + 2.62}] [expr {$yc + 4.02}]] {
+        rect metal2 {$x-0.2} {$yr+3.1} {$x+0.2} {$y2+0.07}
+        via_box {$x-0.13} {$yr+3.17} {$x+0.13} {$yr+3.43}
+        via_box {$x-0.13} {$y1} {$x+0.13} {$y2}
+    }
 
     # Route SUM from M4b round the left side to the top track
-    rect metal1 {$xc-14.4} {$yr+4.2} {$xc-8.81} {$yr+4.6}
-    rect metal1 {$xc-14.4} {$yr+4.2} {$xc-14.0} {$yr+18.4}
-    rect metal1 {$xc-14.4} {$yr+18.0} {$xc+28.0} {$yr+18.4}
-    rect metal1 {$xc+27.6} {$yr-4.9} {$xc+28.0} {$yr+18.4}
+    rect metal1 {$xc-14.4} {$yc-6.11} {$xc-8.81} {$yc-5.71}
+    rect metal1 {$xc-14.4} {$yc-6.11} {$xc-14.0} {$yc+8.09}
+    rect metal1 {$xc-14.4} {$yc+7.69} {$xc+28.0} {$yc+8.09}
+    rect metal1 {$xc+27.6} {$yr-4.9} {$xc+28.0} {$yc+8.09}
 
     # Hop the M4a drain over the D2 track
-    rect metal1 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+16.96}
-    via_box {$xc+8.795} {$yr+16.63} {$xc+9.055} {$yr+16.89}
-    rect metal2 {$xc+8.745} {$yr+16.56} {$xc+9.105} {$yr+18.4}
-    via_box {$xc+8.795} {$yr+18.07} {$xc+9.055} {$yr+18.33}
+    rect metal1 {$xc+8.745} {$yc+6.25} {$xc+9.105} {$yc+6.65}
+    via_box {$xc+8.795} {$yc+6.32} {$xc+9.055} {$yc+6.58}
+    rect metal2 {$xc+8.745} {$yc+6.25} {$xc+9.105} {$yc+8.09}
+    via_box {$xc+8.795} {$yc+7.76} {$xc+9.055} {$yc+8.02}
 
     # Route D2 from M2a over the top and down the right side to M2b
-    rect metal1 {$xc-9.04} {$yr+17.2} {$xc+15.6} {$yr+17.6}
-    via_box {$xc+15.27} {$yr+17.27} {$xc+15.53} {$yr+17.53}
-    rect metal2 {$xc+15.2} {$yr+4.2} {$xc+15.6} {$yr+17.6}
-    rect metal1 {$xc+8.81} {$yr+4.2} {$xc+15.6} {$yr+4.6}
-    via_box {$xc+15.27} {$yr+4.27} {$xc+15.53} {$yr+4.53}
+    rect metal1 {$xc-9.04} {$yc+6.89} {$xc+15.6} {$yc+7.29}
+    via_box {$xc+15.27} {$yc+6.96} {$xc+15.53} {$yc+7.22}
+    rect metal2 {$xc+15.2} {$yc-6.11} {$xc+15.6} {$yc+7.29}
+    rect metal1 {$xc+8.81} {$yc-6.11} {$xc+15.6} {$yc-5.71}
+    via_box {$xc+15.27} {$yc-6.04} {$xc+15.53} {$yc-5.78}
 
     # Place XN2 and XN6 in one thick-oxide ring right of the deep n-well
     set xg [expr {$xc + 21.0}]
@@ -326,34 +341,26 @@ proc lusca_core_loop {} {
 
     # Tie the n-well ring to VDD
     rect viali {$xc-4.3} {$yc+5.74} {$xc-3.7} {$yc+5.91}
-    rect metal1 {$xc-4.5} {$yr+15.95} {$xc-3.5} {$yr+16.55}
-    via_box {$xc-4.3} {$yr+16.2} {$xc-3.7} {$yr+16.46}
+    rect metal1 {$xc-4.5} {$yc+5.64} {$xc-3.5} {$yc+6.24}
+    via_box {$xc-4.3} {$yc+5.89} {$xc-3.7} {$yc+6.15}
 
-    # Tie the row ring to VSS
+    # Tie the row ring to VSS beside the strap
     rect locali {$xc-21.2} {$yr-0.8} {$xc-20.76} {$yr-0.2}
     rect viali {$xc-21.12} {$yr-0.7} {$xc-20.84} {$yr-0.3}
     via_box {$xc-21.11} {$yr-0.63} {$xc-20.85} {$yr-0.37}
     rect metal2 {0} {$yr-0.7} {$xc-20.75} {$yr-0.3}
+    rect metal2 {0} {$yr-0.9} {1.2} {$yr-0.1}
+    rect metal3 {0} {$yr-2.5} {1.2} {$yr}
+    cut via2 0.6 [expr {$yr - 0.5}]
 
-    # Draw the pin stubs
-    via_box {$xc-12.63} {$yr+18.07} {$xc-12.37} {$yr+18.33}
-    set pins [list \
-        SUM [expr {$xc - 13.0}] [expr {$yr + 18.0}] [expr {$xc - 12.0}] $top \
-        VDD [expr {$xc - 4.5}] [expr {$yr + 15.95}] [expr {$xc - 3.5}] $top \
-        A [expr {$xc + 13.7}] [expr {$yr + 18.6}] [expr {$xc + 14.7}] $top \
-        G2 [expr {$xg - 0.5}] [expr {$yg + 1.16}] [expr {$xg + 0.5}] $top \
-        X 0 [expr {$yr + 2.1}] 1.0 [expr {$yr + 3.1}] \
-        VSS 0 [expr {$yr - 1.0}] 1.0 [expr {$yr + 0.0}]]
-    foreach {net ax ay bx by} $pins {
-        rect metal2 {$ax} {$ay} {$bx} {$by}
-        if {$net in {X VSS}} {
-            box [format %.3fum $ax] [format %.3fum $ay] [format %.3fum $bx] [format %.3fum $by]
-        } else {
-            box [format %.3fum $ax] [format %.3fum [expr {$top - 1.0}]] [format %.3fum $bx] [format %.3fum $top]
-        }
-        label $net c metal2
-        port make
-    }
+    # Draw the pins
+    via_box {$xc-12.63} {$yc+7.76} {$xc-12.37} {$yc+8.02}
+    pin lusca_core_loop SUM metal2 {$xc-13.0} {$yc+7.69} {$xc-12.0} {$top}
+    pin lusca_core_loop VDD metal2 {$xc-4.5} {$yc+5.64} {$xc-3.5} {$top}
+    pin lusca_core_loop A metal2 {$xc+13.7} {$yc+8.29} {$xc+14.7} {$top}
+    pin lusca_core_loop G2 metal2 {$xg-0.5} {$yg+1.16} {$xg+0.5} {$top}
+    pin lusca_core_loop X metal2 {0} {$yr+2.1} {1.0} {$yr+3.1}
+    pin lusca_core_loop VSS metal3 {0} {$yr-2.5} {1.2} {$yr}
     select clear
 }
 
@@ -544,8 +551,13 @@ proc lusca_core_mirror {} {
         if {$row eq "output" && $net eq "IBC"} {
             # Split IBC into one short escape per XC0 drain to keep it away from SUM.
             set pairs [list [lrange $xs 0 1] [lrange $xs 2 3]]
-        } else {
+        } elseif {$row eq "output"} {
             set pairs [list [list [lindex $xs 0] [lindex $xs end]]]
+        } else {
+            # Run every bus over the gates across all ten columns, so each finger of a
+            # row sees the same metal2 over its gate.
+            set pairs [list [list [expr {min([lindex $xs 0], $x0 - 2.67)}] \
+                                  [expr {max([lindex $xs end], $x9 + 2.67)}]]]
         }
         foreach pair $pairs {
             rect metal2 [expr {[lindex $pair 0] - 0.3}] [expr {$y - 0.3}] \
@@ -631,26 +643,52 @@ proc lusca_core_mirror {} {
     rect metal3 [expr {$xa + 0.3}] 15.1 [expr {$xa + 1.9}] 16.1
     rect via3 [expr {$xa + 1.4}] 15.4 [expr {$xa + 1.8}] 15.8
 
+    # Tie the VDD bar, the lower source bus and the cascode bus to VDD at both ends
+    # Both ends of each bus sit on a metal3 column, so the drops along the rows are
+    # symmetric and the common-centroid order cancels them.
+    set xVddRight [expr {$x9 + 1.1}]
+    foreach x [list [expr {[dict get $track VDD] + 0.3}] $xVddRight] {
+        rect metal3 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 49.1
+        via1 $x 48.7
+        rect metal2 [expr {$x - 0.3}] 48.3 [expr {$x + 0.3}] 49.1
+        foreach y [list 48.7 [dict get $lowerBus VDD] [dict get $cascodeBus VDD]] {
+            cut via2 $x $y
+        }
+    }
+    rect metal3 0.1 0.0 [expr {$xVddRight + 0.5}] 1.0
+
     # Draw the pin stubs and the VDD and VSS drops
     via1 [expr {[dict get $track VDD] + 0.3}] 0.9
+    cut via2 [expr {[dict get $track VDD] + 0.3}] 0.5
     via1 [expr {$xv + 0.3}] 0.9
     set xSum [expr {[lindex $column 3] + 0.845}]
     set xG2 [expr {([lindex $column 4] + [lindex $column 5]) / 2.0 + 0.645}]
-    set pins [dict create \
-        VDD [list 0.1 0.0 1.1 1.4] \
-        SUM [list [expr {$xSum - 0.5}] 0.0 [expr {$xSum + 0.5}] 2.5] \
-        G2 [list [expr {$xG2 - 0.5}] 0.0 [expr {$xG2 + 0.5}] 1.3] \
-        VSS [list [expr {$xv - 0.2}] 0.0 [expr {$xv + 0.8}] 1.4] \
-        A [list [expr {$xa - 0.5}] 0.0 [expr {$xa + 0.5}] 3.7] \
-        IBC [list 0.0 31.9 1.0 32.9]]
-    dict for {net area} $pins {
-        rect metal2 {*}$area
-        label $net c metal2
-        port make
-    }
+    pin lusca_core_mirror VDD metal2 0.1 0.0 1.1 1.4
+    pin lusca_core_mirror SUM metal2 [expr {$xSum - 0.5}] 0.0 [expr {$xSum + 0.5}] 2.5
+    pin lusca_core_mirror G2 metal2 [expr {$xG2 - 0.5}] 0.0 [expr {$xG2 + 0.5}] 1.3
+    pin lusca_core_mirror VSS metal2 [expr {$xv - 0.2}] 0.0 [expr {$xv + 0.8}] 1.4
+    pin lusca_core_mirror A metal2 [expr {$xa - 0.5}] 0.0 [expr {$xa + 0.5}] 3.7
+    pin lusca_core_mirror IBC metal2 0.0 31.9 1.0 32.9
 
     select clear
     box 0um 0um 0um 0um
+}
+
+# Return a sub-cell pin's rectangle moved by a placement offset
+proc placed_pin {cell net dx dy} {
+    lassign $::pins($cell,$net) layer x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# Join a pin's top edge to another pin's bottom edge over a metal3 track at y
+proc join_pins {lower upper y} {
+    lassign $lower ax1 ay1 ax2 ay2
+    lassign $upper bx1 by1 bx2 by2
+    rect metal2 $ax1 $ay2 $ax2 [expr {$y + 0.4}]
+    rect metal2 $bx1 [expr {$y - 0.4}] $bx2 $by1
+    rect metal3 [expr {min($ax1, $bx1)}] [expr {$y - 0.4}] [expr {max($ax2, $bx2)}] [expr {$y + 0.4}]
+    cut via2 [expr {($ax1 + $ax2) / 2.0}] $y
+    cut via2 [expr {($bx1 + $bx2) / 2.0}] $y
 }
 
 proc lusca_core_top {} {
@@ -659,58 +697,54 @@ proc lusca_core_top {} {
     load lusca_core
     box 0um 0um 0um 0um
 
-
     # Place the loop below and the mirror above
     # The gap keeps the mirror's n-well 13 um from the deep n-well, and the channel
     # between the cells carries three metal3 tracks.
-    box 20um 0um 20um 0um
+    set loopX 20.0
+    set channel [lindex $::pins(lusca_core_loop,VDD) 4]
+    set mirrorY [expr {$channel + 5.6}]
+    box ${loopX}um 0um ${loopX}um 0um
     getcell lusca_core_loop child 0 0
-    box 0um 30.5um 0um 30.5um
+    box 0um ${mirrorY}um 0um ${mirrorY}um
     getcell lusca_core_mirror child 0 0
+    foreach net {VDD VSS SUM A G2 X} {
+        set loop($net) [placed_pin lusca_core_loop $net $loopX 0]
+    }
+    foreach net {VDD VSS SUM A G2 IBC} {
+        set mirror($net) [placed_pin lusca_core_mirror $net 0 $mirrorY]
+    }
 
-    # Run VDD on the lowest track
-    rect metal2 41.3 24.9 42.3 26.3
-    rect metal2 0.1 25.5 1.1 30.5
-    rect metal3 0.1 25.5 42.3 26.3
-    cut via2 41.8 25.9
-    cut via2 0.6 25.9
-
-    # Run SUM and A on the middle track
-    rect metal2 32.8 24.9 33.8 27.9
-    rect metal2 26.355 27.1 27.355 30.5
-    rect metal3 26.355 27.1 33.8 27.9
-    cut via2 33.3 27.5
-    cut via2 26.855 27.5
-    rect metal2 59.5 24.9 60.5 27.9
-    rect metal2 84.785 27.1 85.785 30.5
-    rect metal3 59.5 27.1 85.785 27.9
-    cut via2 60.0 27.5
-    cut via2 85.285 27.5
-
-    # Run G2 on the top track
-    rect metal2 66.3 24.9 67.3 29.5
-    rect metal2 35.36 28.7 36.36 30.5
-    rect metal3 35.36 28.7 67.3 29.5
-    cut via2 66.8 29.1
-    cut via2 35.86 29.1
+    # Run VDD on the lowest track, SUM and A on the middle one and G2 on the top one
+    set tracks [dict create VDD 1.0 SUM 2.6 A 2.6 G2 4.2]
+    dict for {net offset} $tracks {
+        join_pins $loop($net) $mirror($net) [expr {$channel + $offset}]
+    }
 
     # Join VSS on metal4 over the channel
-    rect metal3 20.0 4.5 21.0 5.5
-    cut via2 20.5 5.0
-    cut via3 20.5 5.0
-    rect metal4 20.0 4.5 21.0 29.5
-    rect metal4 20.0 28.7 71.37 29.5
-    rect metal3 70.37 28.6 71.37 29.6
-    cut via3 70.87 29.1
-    cut via2 70.87 29.1
-    rect metal2 70.37 28.6 71.37 30.5
+    lassign $loop(VSS) ax1 ay1 ax2 ay2
+    lassign $mirror(VSS) bx1 by1 bx2 by2
+    set ax [expr {($ax1 + $ax2) / 2.0}]
+    set ay [expr {($ay1 + $ay2) / 2.0}]
+    set bx [expr {($bx1 + $bx2) / 2.0}]
+    set y [expr {$channel + [dict get $tracks G2]}]
+    cut via3 $ax $ay
+    rect metal4 [expr {$ax - 0.5}] [expr {$ay - 0.5}] [expr {$ax + 0.5}] [expr {$y + 0.4}]
+    rect metal4 [expr {$ax - 0.5}] [expr {$y - 0.4}] [expr {$bx + 0.5}] [expr {$y + 0.4}]
+    rect metal3 [expr {$bx - 0.5}] [expr {$y - 0.5}] [expr {$bx + 0.5}] [expr {$y + 0.5}]
+    cut via3 $bx $y
+    cut via2 $bx $y
+    rect metal2 [expr {$bx - 0.5}] [expr {$y - 0.5}] [expr {$bx + 0.5}] $by1
 
     # Label the ports in the schematic's order
-    pin lusca_core VDD metal3 0.1 25.5 1.1 26.3 1
-    pin lusca_core VSS metal4 20.0 10.0 21.0 11.0 2
-    pin lusca_core IBC metal2 0.0 62.4 1.0 63.4 3
-    pin lusca_core X metal2 20.0 7.6 21.0 8.6 4
-    pin lusca_core SUM metal3 28.0 27.1 29.0 27.9 5
+    set vdd [expr {$channel + [dict get $tracks VDD]}]
+    set sum [expr {$channel + [dict get $tracks SUM]}]
+    lassign $mirror(VDD) x1 y1 x2 y2
+    pin lusca_core VDD metal3 $x1 [expr {$vdd - 0.4}] $x2 [expr {$vdd + 0.4}] 1
+    pin lusca_core VSS metal4 [expr {$ax - 0.5}] [expr {$ay + 5.0}] [expr {$ax + 0.5}] [expr {$ay + 6.0}] 2
+    pin lusca_core IBC metal2 {*}$mirror(IBC) 3
+    pin lusca_core X metal2 {*}$loop(X) 4
+    lassign $mirror(SUM) x1 y1 x2 y2
+    pin lusca_core SUM metal3 [expr {$x2 + 0.6}] [expr {$sum - 0.4}] [expr {$x2 + 1.6}] [expr {$sum + 0.4}] 5
 }
 
 if {[catch {
