@@ -172,3 +172,71 @@ report zero errors, so the entries were left alone.
 - A deck that lists the drawn fingers (XM1_1, XM1_2, ...) prints each finger's headroom.
   `benches/headroom_deck.py` keeps the first finger of each device, since the fingers of one
   device sit at the same bias.
+
+## Wire resistance in lusca_core
+
+Both sign-off configurations extract lusca_core with wire resistance
+(`parasitics = "rc"` on its `[[cell]]`), because its loop currents run in thin wires.
+The figures below come from `signoff sim` runs with `--samples 0` on the extracted core
+unless a line says otherwise.
+
+**Loop sources on a local-interconnect ring.** The first drawing passed every row with
+capacitance alone and missed square_law as soon as the resistance was extracted. The six
+sources of M1, M3 and M5 reached VSS through the 0.17 µm local-interconnect tap ring, which
+had one contact to VSS at its left corner (about 3 kΩ round the ring at 12.8 Ω/sq), and
+M2's first finger reached B through about 30 squares of local interconnect across the deep
+n-well. With resistance, core_dc gave 3.44 %FS at tt and 3.99 %FS at ss_cold against the
+limit of 3 (0.71 %FS with capacitance alone), the zero-input offset moved to −2.10 %FS at
+tt, and Vdet at +10 µA and −10 µA differed by 8 %FS (40 mV). A DC operating point of the
+same extraction at IIN = +8 µA and tt put the six loop sources 4.8 mV apart, with M1's
+sources 2.2 mV below M3's. Each 1 mV between M1 and M3 is about 2 %FS.
+
+The loop is now drawn as follows:
+
+- Every row source drops by its own metal1 stub and via onto a 1 µm metal2 strap under the
+  row. A metal3 return over the strap ties both ends to VSS, so the drop along the strap is
+  symmetric and the common-centroid order cancels it. The local-interconnect stubs to the
+  tap ring stay, and they only tie the body.
+- B reaches each M2 well by its own metal2 landing from the B line, and X reaches both M4
+  wells and the M3 and M5 gates on metal2. The local-interconnect crossing is gone.
+- The VDD bar of the upper mirror row, the lower row's source bus and the cascode row's VDD
+  bus are tied at both ends to metal3 columns that meet at the VDD pin.
+
+| figure, extracted core with resistance | before | after |
+|---|---|---|
+| square_law at tt, ss_cold, ff_hot | 3.44, 3.99, – %FS | 0.73, 0.80, 0.76 %FS |
+| zero-input offset at tt, ss_cold, ff_hot | −2.10 %FS at tt | +0.02, −0.06, +0.06 %FS |
+| Vdet(+8 µA) − Vdet(−8 µA) at tt | −33.5 mV | −6.6 mV (schematic −6.4 mV) |
+| spread of the six loop source terminals at tt, IIN = 0 and +8 µA | 2.5 and 4.8 mV | 11 and 112 µV |
+| spread of the four mirror units' mean source voltage at tt | – | 2 µV |
+
+Most of the 112 µV left at +8 µA is not wiring. Magic gives each finger's source about
+41 Ω to its own metal1 strip (eight diffusion contacts of 185 Ω and the diffusion), and at
++8 µA the M3 and M5 fingers carry about twice the current of the M1 fingers. That term is
+the same in every finger and was already in the loop before the strap was drawn. At zero
+input, where every finger carries the same current, the sources are within 11 µV. The mirror
+units' mean source voltages, which set the pedestal against the cancellation, agree within
+2 µV (0.1 mV would be about 0.27 %FS of offset). The source figures come from a DC operating
+point of the core_dc run's deck, printed at IIN = −8, 0 and +8 µA. This is a design aid and
+was not kept in the project.
+
+The planted fault `layout_source_strap` leaves the strap out. On a copy of the layout with
+that patch, core_dc gives 3.44 %FS at tt and 4.01 %FS at ss_cold, so the fault is caught
+by square_law on the extracted core.
+
+**Well proximity of the loop row.** The deep n-well's own n-well ring ended 2.6 µm above
+the loop row and covered M3 and M5 along their length but M1 only at one end. The kit's
+models have no well-proximity effect, so no simulation shows this. The deep n-well now sits
+3.8 µm higher, and its n-well ends 6.3 µm above the row's diffusion.
+
+**Metal over the mirror gates.** Each metal2 bus of the PMOS mirror ran only between its
+own first and last via, so it covered the gates of the fingers it passed by 8 to 20 %,
+unevenly between the feed and the cancellation. Every bus of the two mirror rows and the
+cascode row now runs across all ten columns. A KLayout count of metal over the 15/5 gates
+gives 16.0 % metal2 on each upper-row finger and 24.0 % on each lower-row finger, with no
+other metal over any unit finger. The new VDD column lies over column 9 only, which holds
+dummies and XPB.
+
+**Size.** The layout is 101.39 × 83.96 µm (8,512 µm², lusca_core.area_um2), 3.8 µm taller
+than before. The top cell's channel wiring is computed from the pins that the loop and the
+mirror record as they are drawn.
