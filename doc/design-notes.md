@@ -220,9 +220,10 @@ units' mean source voltages, which set the pedestal against the cancellation, ag
 point of the core_dc run's deck, printed at IIN = −8, 0 and +8 µA. This is a design aid and
 was not kept in the project.
 
-The planted fault `layout_source_strap` leaves the strap out. On a copy of the layout with
-that patch, core_dc gives 3.44 %FS at tt and 4.01 %FS at ss_cold, so the fault is caught
-by square_law on the extracted core.
+The planted fault `layout_source_strap` leaves the strap out. In the whole run of
+signoff/lusca_core.toml, square_law on that layout reads 3.44 %FS at tt, 4.01 %FS at ss_cold
+and 2.91 %FS at ff_hot, so the fault is caught at two corners. The same run passed with
+the strap in place (0.73, 0.80 and 0.76 %FS) and caught `layout_deep_nwell` by LVS.
 
 **Well proximity of the loop row.** The deep n-well's own n-well ring ended 2.6 µm above
 the loop row and covered M3 and M5 along their length but M1 only at one end. The kit's
