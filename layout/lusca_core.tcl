@@ -700,6 +700,7 @@ proc lusca_core_top {} {
     # Place the loop below and the mirror above
     # The gap keeps the mirror's n-well 13 um from the deep n-well, and the channel
     # between the cells carries three metal3 tracks.
+    # The loop's upper pins all end on its top edge, where the channel starts.
     set loopX 20.0
     set channel [lindex $::pins(lusca_core_loop,VDD) 4]
     set mirrorY [expr {$channel + 5.6}]
