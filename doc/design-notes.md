@@ -225,6 +225,24 @@ signoff/lusca_core.toml, square_law on that layout reads 3.44 %FS at tt, 4.01 %F
 and 2.91 %FS at ff_hot, so the fault is caught at two corners. The same run passed with
 the strap in place (0.73, 0.80 and 0.76 %FS) and caught `layout_deep_nwell` by LVS.
 
+The rows of signoff/lusca_power.toml that see the core were run on the same extraction
+with `signoff sim signoff/lusca_power.toml BENCH --corner CORNER --samples 0`, the other
+blocks from their schematics.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_dc, square-law error | 0.73 %FS | 0.80 %FS | 0.76 %FS |
+| offset at zero input | +0.02 %FS | −0.06 %FS | +0.06 %FS |
+| hd2, 3 dB bandwidth | 16.58 MHz | 17.51 MHz | 15.14 MHz |
+| loop, gain and phase margin | 83.8 dB, 77.6° | 81.5 dB, 82.3° | 84.3 dB, 72.2° |
+| power, supply current and settling | 104.3 µA, 6.3 µs | 103.5 µA, 8.8 µs | 105.6 µA, 3.6 µs |
+| func, gain error and tracking | −2.10 %, 0.48 %FS | +10.02 %, 0.48 %FS | −15.20 %, 0.47 %FS |
+| window, summing-node error at VREF = 0.90 and 1.00 V | 0.039, 0.048 mV | 0.068, 0.138 mV | 0.031, 0.032 mV |
+| window, square-law error at VREF = 0.90 and 1.00 V | 0.88, 0.73 %FS | 1.19, 0.78 %FS | 0.82, 0.78 %FS |
+
+The gain error is judged at tt only (function_typical); the other corners are listed for
+reference.
+
 **Well proximity of the loop row.** The deep n-well's own n-well ring ended 2.6 µm above
 the loop row and covered M3 and M5 along their length but M1 only at one end. The kit's
 models have no well-proximity effect, so no simulation shows this. The deep n-well now sits
