@@ -71,7 +71,8 @@ def well_nets(text):
     bodies = set()
     for _, words in core_block(text)[1:-1]:
         if words[0][0].lower() == "x" and len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
-            bodies.add(words[4])
+            # take a resistance extraction's NET__piece back to NET
+            bodies.add(words[4].split("__")[0])
     wells = {net for net in bodies if net.lower() not in SUBSTRATE_NETS}
     if x_net not in wells:
         raise RunError("no lvt device in lusca_core has its body on X (M4)")

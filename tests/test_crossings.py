@@ -201,6 +201,13 @@ def test_core_ports_and_wells():
     assert crossings.well_nets(CORE) == ("B", "X")
 
 
+def test_wells_of_a_resistance_extraction():
+    print("body nets split into NET__ pieces by the resistance extraction")
+    pieces = CORE.replace("VSS VSS sky130", "VSS VSS__label4xt6 sky130").replace("B B sky130", "B B__w_6768_4040t1 sky130")
+    pieces = pieces.replace("SUM A X X", "SUM A X X__label1xt0")
+    assert crossings.well_nets(pieces) == ("B", "X")
+
+
 def test_core_ports_out_of_order_fail():
     print("a core whose ports are not in lusca_chain's order")
     with pytest.raises(crossings.RunError):
