@@ -4,6 +4,7 @@
 import concurrent.futures
 import math
 import os
+import resource
 import sys
 import threading
 import time
@@ -37,10 +38,22 @@ TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
 # test current of the AC run, near mid-scale
 AC_TEST = 1.25e-6
 AC_POINTS_PER_DECADE = 20
-JOBS = 3
+# ngspice runs at a time; signoff already runs the corners side by side
+JOBS_VARIABLE = "LUSCA_MODEL_JOBS"
 SIMULATORS = ("icarus", "verilator")
 # largest gap between a swept input and its grid point
 GRID_TOLERANCE = 1e-12
+
+# waveforms through model and transistors, each settled over 8 tau and measured over whole periods
+WAVE_SETTLE_S = 8e-6
+WAVE_MEASURE_S = 2e-6
+WAVE_STEP_S = 1e-9
+SQUARE_EDGE_S = 10e-9
+MEAN_WAVES = ("sine_2p5mhz", "square_4mhz")
+RIPPLE_WAVE = "sine_1mhz"
+RIPPLE_HARMONICS = (1, 2)
+# samples per period when a nonuniform record is averaged
+MEAN_GRID = 1000
 
 BenchErrors = (trim.MeasureError, post.MeasureError, fit.FitError, params.ParamError)
 
@@ -55,6 +68,53 @@ def log(text):
 
 def pct(volts):
     return volts / FULL_SCALE_V * 100
+
+
+class Wave:
+    """A periodic input of the waveform comparison, a sine or a square with SQUARE_EDGE_S edges."""
+
+    def __init__(self, shape, freq, peak):
+        if shape not in ("sine", "square"):
+            raise MeasureError(f"unknown wave shape {shape!r}")
+        self.shape, self.freq, self.peak = shape, freq, peak
+
+    @property
+    def stop(self):
+        return WAVE_SETTLE_S + WAVE_MEASURE_S
+
+    @property
+    def periods(self):
+        """Whole periods inside the measuring window."""
+        return int(math.floor(WAVE_MEASURE_S * self.freq + 1e-9))
+
+    def source(self):
+        if self.shape == "sine":
+            return f"sin(0 {self.peak:g} {self.freq:g})"
+        period = 1 / self.freq
+        return (f"pulse({-self.peak:g} {self.peak:g} 0 {SQUARE_EDGE_S:g} {SQUARE_EDGE_S:g} "
+                f"{period / 2 - SQUARE_EDGE_S:.6g} {period:.6g})")
+
+    def points(self, step=WAVE_STEP_S):
+        """(t_s, iin_a, 0) pattern points that follow the ngspice source, linear between points."""
+        if self.shape == "sine":
+            count = int(round(self.stop / step))
+            times = np.arange(count + 1) * step
+            return [(float(t), float(self.peak * math.sin(2 * math.pi * self.freq * t)), 0) for t in times]
+        period = 1 / self.freq
+        points = []
+        for index in range(int(math.ceil(self.stop * self.freq)) + 1):
+            start = index * period
+            for offset, level in ((0, -1), (SQUARE_EDGE_S, 1), (period / 2, 1), (period / 2 + SQUARE_EDGE_S, -1)):
+                if start + offset <= self.stop * (1 + 1e-12):
+                    points.append((start + offset, level * self.peak, 0))
+        return points
+
+
+WAVES = {
+    "sine_2p5mhz": Wave("sine", 2.5e6, 10e-6),
+    "square_4mhz": Wave("square", 4e6, 7.07e-6),
+    "sine_1mhz": Wave("sine", 1e6, 10e-6),
+}
 
 
 # decks
@@ -208,6 +268,25 @@ def chain_deck(header, netlist):
     return "\n".join(lines)
 
 
+def wave_deck(header, netlist, name, wave):
+    """The whole circuit on its bench pins with a probe in the core's output."""
+    lines = head(f"whole circuit, {name}", header, netlist)
+    lines += [
+        f"Iin 0 iin dc 0 {wave.source()}",
+        "Xfix vdd 0 iin vout vref core sum vout lusca_fixture_open",
+        "* probe of the current the core sinks from SUM",
+        "Vic core sum 0",
+    ]
+    lines += control([
+        "save v(vout) v(vref) i(vic)",
+        f"tran {WAVE_STEP_S:g} {wave.stop:g} 0 {WAVE_STEP_S:g}",
+        "let vdet = v(vout) - v(vref)",
+        "let icore = -i(vic)",
+        f"wrdata {name}.txt vdet icore",
+    ])
+    return "\n".join(lines)
+
+
 # outputs
 
 def check_messages(output, messages):
@@ -270,6 +349,64 @@ def parse_trim(text):
     if missing:
         raise MeasureError(f"no trim current for codes {missing}")
     return currents
+
+
+def read_wave(path, wave):
+    """Time, Vdet and core current of a waveform run, which must reach its stop time."""
+    t, vdet, icore = post.read_table(path, ["time", "vdet", "icore"])
+    if t[0] != 0 or abs(t[-1] - wave.stop) > 1e-3 * WAVE_STEP_S:
+        raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{wave.stop:g} s")
+    return t, vdet, icore
+
+
+def period_mean(t, y, freq, periods):
+    """Mean over the last whole periods of a record, linear between samples."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if periods < 1:
+        raise MeasureError(f"{periods} periods to average")
+    span = periods / freq
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods")
+    count = MEAN_GRID * periods
+    grid = t[-1] - span + span * (np.arange(count) + 0.5) / count
+    return float(np.mean(np.interp(grid, t, y)))
+
+
+def wave_mean(t, vdet, wave):
+    return period_mean(t, vdet, wave.freq, wave.periods)
+
+
+def ripple(t, vdet, wave):
+    """Peak-to-peak Vdet at each of RIPPLE_HARMONICS of the input frequency."""
+    return [2 * post.tone_amplitude(t, vdet, harmonic * wave.freq, wave.periods) for harmonic in RIPPLE_HARMONICS]
+
+
+def worst_mean_error(reference, model_runs):
+    """Largest |model - transistors| of the waveform means in %FS over every wave and simulator."""
+    errors = []
+    for simulator, means in model_runs.items():
+        if set(means) != set(reference):
+            raise MeasureError(f"{simulator}: waves {sorted(means)} against {sorted(reference)}")
+        errors += [abs(pct(means[name] - reference[name])) for name in reference]
+    if not errors:
+        raise MeasureError("no waveform runs")
+    return max(errors)
+
+
+def worst_ripple_error(reference, model_runs):
+    """Largest |model / transistors - 1| of the ripple amplitudes in %, over harmonics and simulators."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size == 0 or np.any(reference <= 0):
+        raise MeasureError("the transistors' ripple must be positive at every harmonic")
+    errors = []
+    for simulator, amplitudes in model_runs.items():
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        if amplitudes.shape != reference.shape:
+            raise MeasureError(f"{simulator}: {amplitudes.size} ripple amplitudes against {reference.size}")
+        errors.append(float(np.max(np.abs(amplitudes / reference - 1)) * 100))
+    if not errors:
+        raise MeasureError("no waveform runs")
+    return max(errors)
 
 
 # block figures
@@ -359,6 +496,9 @@ class Slots:
     """
 
     def __init__(self, count):
+        if count < 1:
+            raise MeasureError(f"{count} job slots")
+        self.count = count
         self.free = count
         self.issued = 0
         self.next = 0
@@ -375,6 +515,7 @@ class Slots:
             self.condition.notify_all()
 
     def run(self, ticket, weight, job, *args):
+        weight = min(weight, self.count)
         with self.condition:
             self.condition.wait_for(lambda: self.stopped or (self.next == ticket and self.free >= weight))
             if self.stopped:
@@ -426,6 +567,8 @@ def transistor_runs(header, netlist, work, slots):
     }
     for freq in POLE_FREQS:
         jobs[pole_name(freq)] = (1, spice, pole_deck(header, netlist, freq), work, pole_name(freq))
+    for name, wave in WAVES.items():
+        jobs[name] = (1, spice, wave_deck(header, netlist, name, wave), work, name)
     return run_jobs(jobs, slots)
 
 
@@ -461,14 +604,78 @@ def model_runs(runnables, params_path, work, slots):
     return sweeps, codes
 
 
+def model_wave(simulator, runnable, params_path, work, name, wave):
+    """Times and Vdet of the model on one waveform, a sample every step."""
+    os.makedirs(work, exist_ok=True)
+    stem = os.path.join(work, f"{name}_{simulator}")
+    run.write_pattern(stem + ".pattern", wave.points())
+    run.progress(f"{simulator} runs {name}")
+    return run.simulate(simulator, runnable, params_path, stem + ".pattern", stem + ".out")
+
+
+def wave_runs(runnables, params_path, work, slots):
+    """Vdet of each simulator on every waveform, by simulator and wave."""
+    jobs = {(simulator, name): (1, model_wave, simulator, runnable, params_path, os.path.join(work, "waves"), name,
+                                wave)
+            for simulator, runnable in runnables.items() for name, wave in WAVES.items()}
+    done = run_jobs(jobs, slots)
+    return {simulator: {name: done[(simulator, name)] for name in WAVES} for simulator in runnables}
+
+
+def wave_figures(work, model_waves):
+    """Mean and ripple errors of the model against the whole circuit, and the transistors' own figures."""
+    chain_means, model_means = {}, {simulator: {} for simulator in model_waves}
+    for name in MEAN_WAVES:
+        wave = WAVES[name]
+        t, vdet, _ = read_wave(os.path.join(work, f"{name}.txt"), wave)
+        chain_means[name] = wave_mean(t, vdet, wave)
+        for simulator, runs in model_waves.items():
+            model_means[simulator][name] = wave_mean(*runs[name], wave)
+            log(f"{name}: mean Vdet {simulator} {model_means[simulator][name]:.5f} V, "
+                f"transistors {chain_means[name]:.5f} V")
+
+    wave = WAVES[RIPPLE_WAVE]
+    t, vdet, _ = read_wave(os.path.join(work, f"{RIPPLE_WAVE}.txt"), wave)
+    chain_ripple = ripple(t, vdet, wave)
+    model_ripple = {simulator: ripple(*runs[RIPPLE_WAVE], wave) for simulator, runs in model_waves.items()}
+    for simulator, amplitudes in model_ripple.items():
+        log(f"{RIPPLE_WAVE}: ripple at f and 2f {simulator} "
+            + ", ".join(f"{value * 1e3:.3f}" for value in amplitudes) + " mV, transistors "
+            + ", ".join(f"{value * 1e3:.3f}" for value in chain_ripple) + " mV peak to peak")
+
+    figures = {
+        "wave_err_pct": worst_mean_error(chain_means, model_means),
+        "ripple_err_pct": worst_ripple_error(chain_ripple, model_ripple),
+    }
+    for name in MEAN_WAVES:
+        figures[f"{name}_vdet_v"] = chain_means[name]
+    figures["sine_1mhz_ripple_f_mv"] = chain_ripple[0] * 1e3
+    figures["sine_1mhz_ripple_2f_mv"] = chain_ripple[1] * 1e3
+    return figures
+
+
+def job_count():
+    """ngspice runs at a time, one unless LUSCA_MODEL_JOBS says otherwise."""
+    text = os.environ.get(JOBS_VARIABLE, "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasureError(f"{JOBS_VARIABLE}={text!r} is not a whole number")
+    if count < 1:
+        raise MeasureError(f"{JOBS_VARIABLE}={count} must be at least 1")
+    return count
+
+
 def main():
     started = time.monotonic()
     try:
         header, netlist, work = trim.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        log(f"{corner}: blocks, whole circuit and model builds, {JOBS} jobs at a time")
+        jobs = job_count()
+        log(f"{corner}: blocks, whole circuit and model builds, {jobs} at a time")
+
         # run every deck and build the model
-        slots = Slots(JOBS)
+        slots = Slots(jobs)
         results = transistor_runs(header, netlist, work, slots)
         runnables = {simulator: results[f"build_{simulator}"] for simulator in SIMULATORS}
 
@@ -489,12 +696,15 @@ def main():
             log(f"{simulator}: widest gap at IIN = {IIN_SWEEP[worst] * 1e6:g} uA, model {vdet[worst]:.5f} V, "
                 f"transistors {chain[worst]:.5f} V")
         # compare with the transistors
-        figures = {
-            "dc_err_pct": worst_dc_error(chain, sweeps),
-            "sim_diff_pct": simulator_gap([sweeps["icarus"], codes["icarus"]],
-                                          [sweeps["verilator"], codes["verilator"]]),
-        }
+        figures = {"dc_err_pct": worst_dc_error(chain, sweeps)}
         figures["trim_step_min_lsb"], figures["trim_step_max_lsb"] = trim_steps(codes)
+
+        # run the waveforms through the model and compare
+        waves = wave_runs(runnables, params_path, work, slots)
+        figures.update(wave_figures(work, waves))
+        figures["sim_diff_pct"] = simulator_gap(
+            [sweeps["icarus"], codes["icarus"], *(waves["icarus"][name][1] for name in WAVES)],
+            [sweeps["verilator"], codes["verilator"], *(waves["verilator"][name][1] for name in WAVES)])
         figures.update({
             "alpha": squarer["alpha"],
             "g_loop": squarer["g_loop"],
@@ -511,7 +721,10 @@ def main():
     except (*BenchErrors, run.ModelError) as error:
         log(str(error))
         return 1
-    log(f"done in {time.monotonic() - started:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    log(f"done in {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU time")
     return 0
 
 
