@@ -35,6 +35,15 @@ STEPS_PER_PERIOD = 200
 TEST_STEP = 0.2e-6
 TEST_POINTS = 81
 TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
+# the splitter and core at 10 uA peak, settled over the slow gate lines
+BLOCK_PEAK = 10e-6
+BLOCK_FREQS = (1e6, 2.5e6)
+BLOCK_SETTLE_S = 2e-6
+BLOCK_PERIODS = 2
+BLOCK_STEP_S = 1e-9
+REPLICA_STEP_S = 0.5e-9
+SPLIT_AC_START = 1e3
+SPLIT_AC_STOP = 100e6
 # test current of the AC run, near mid-scale
 AC_TEST = 1.25e-6
 AC_POINTS_PER_DECADE = 20
@@ -210,6 +219,43 @@ def pole_name(freq):
     return f"pole_{freq / 1e6:g}mhz"
 
 
+def split_ac_deck(header, netlist):
+    lines = head("splitter and core small-signal transfer", header, netlist)
+    lines += blocks("Iin 0 iin dc 0 ac 1", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(vix) i(viq)",
+        f"ac dec {AC_POINTS_PER_DECADE} {SPLIT_AC_START:g} {SPLIT_AC_STOP:g}",
+        "let ix_re = real(i(vix))",
+        "let ix_im = imag(i(vix))",
+        "let isq_re = real(-i(viq))",
+        "let isq_im = imag(-i(viq))",
+        "wrdata split_ac.txt ix_re ix_im isq_re isq_im",
+    ])
+    return "\n".join(lines)
+
+
+def block_stop(freq):
+    return BLOCK_SETTLE_S + BLOCK_PERIODS / freq
+
+
+def block_name(freq):
+    return f"block_{freq / 1e6:g}mhz".replace(".", "p")
+
+
+def block_wave_deck(header, netlist, freq):
+    lines = head(f"splitter and core at {freq / 1e6:g} MHz, {BLOCK_PEAK * 1e6:g} uA peak", header, netlist)
+    lines += blocks(f"Iin 0 iin dc 0 sin(0 {BLOCK_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(viq)",
+        f"tran {BLOCK_STEP_S:g} {block_stop(freq):.6g} 0 {BLOCK_STEP_S:g}",
+        "let isq = -i(viq)",
+        f"wrdata {block_name(freq)}.txt isq",
+    ])
+    return "\n".join(lines)
+
+
 def opamp_deck(header, netlist):
     lines = head("op-amp with its R and C", header, netlist)
     lines += blocks("Iin 0 iin dc 0")
@@ -316,6 +362,39 @@ def read_tran(path, freq):
     if abs(t[-1] - stop) > 1e-3 / freq or t[0] != 0:
         raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{stop:g} s")
     return t, isq
+
+
+def read_split_ac(path):
+    """Frequencies and the complex transfers from IIN to X and to the core's output."""
+    freqs, ix_re, ix_im, isq_re, isq_im = post.read_table(path, ["frequency", "ix_re", "ix_im", "isq_re", "isq_im"])
+    if freqs[0] > SPLIT_AC_START * (1 + 1e-9) or freqs[-1] < SPLIT_AC_STOP * (1 - 1e-9):
+        raise MeasureError(f"{path}: runs {freqs[0]:g}..{freqs[-1]:g} Hz, not "
+                           f"{SPLIT_AC_START:g}..{SPLIT_AC_STOP:g} Hz")
+    return freqs, ix_re + 1j * ix_im, isq_re + 1j * isq_im
+
+
+def read_block(path, freq):
+    """Time and core current of a 10 uA-peak block run, which must reach its last period."""
+    t, isq = post.read_table(path, ["time", "isq"])
+    stop = block_stop(freq)
+    if t[0] != 0 or abs(t[-1] - stop) > 1e-3 / freq:
+        raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{stop:g} s")
+    return t, isq
+
+
+def tone(t, y, freq, periods):
+    """Complex amplitude at freq over the last whole periods, linear between samples; the
+    amplitude of sin(2 pi f t) reads -1j."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if periods < 1:
+        raise MeasureError(f"{periods} periods for a tone")
+    span = periods / freq
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods")
+    count = MEAN_GRID * periods
+    grid = t[-1] - span + span * (np.arange(count) + 0.5) / count
+    samples = np.interp(grid, t, y)
+    return complex(2 * np.mean(samples * np.exp(-2j * math.pi * freq * grid)))
 
 
 def read_ac(path):
@@ -432,6 +511,43 @@ def pole_amplitude(t, isq, freq):
     return amplitude
 
 
+def dynamic_figures(squarer, pole_amplitudes, split_ac, block_runs):
+    """Splitter loss, pre-square pole, stack top and its compression at 10 uA peak.
+
+    The pole runs' 2f amplitudes fall as |H|^2 through both the splitter's loss and the pole, so
+    the loss is taken out before the pole is found. The odd transfer at IIN = 0 over the linear
+    path gives the stack top's high-pass, and the 10 uA-peak runs give its compression.
+    """
+    freqs, hx, hq = split_ac
+    fs, ds, fx = fit.doublet(freqs, hx)
+    losses = [abs(fit.split_transfer(freq, fs, ds)) ** 2 for freq in POLE_FREQS]
+    fp = fit.pole(POLE_FREQS[0], pole_amplitudes[0] / losses[0], POLE_FREQS[1], pole_amplitudes[1] / losses[1])
+
+    odd = hq / (fit.split_transfer(freqs, fs, ds) / (1 + 1j * freqs / fp))
+    fa, ga = fit.highpass(freqs, odd - odd[0])
+
+    a0, a1, a2, a3 = squarer["coefficients"]
+    values = {"fs_hz": fs, "ds": ds, "fp_hz": fp, "fa_hz": fa, "a0_a": a0, "a1": a1, "a2_per_a": a2,
+              "a3_per_a2": a3, "ga": ga}
+    measured, base, term = [], [], []
+    for freq, (t, isq) in block_runs.items():
+        measured.append(tone(t, isq, freq, BLOCK_PERIODS))
+        grid = np.arange(int(round(t[-1] / REPLICA_STEP_S)) + 1) * REPLICA_STEP_S
+        plain, compressed = fit.squarer_response(REPLICA_STEP_S, BLOCK_PEAK * np.sin(2 * math.pi * freq * grid), values)
+        base.append(tone(grid, plain, freq, BLOCK_PERIODS))
+        term.append(tone(grid, compressed, freq, BLOCK_PERIODS))
+    values["ca_per_a2"] = fit.compression(measured, base, term)
+    replica = {freq: base[index] + values["ca_per_a2"] * term[index] for index, freq in enumerate(block_runs)}
+    return values, fx, replica
+
+
+def block_tones(block_runs):
+    """Mean, fundamental and second harmonic of the core's output in each 10 uA-peak run."""
+    return {freq: (period_mean(t, isq, freq, BLOCK_PERIODS), abs(tone(t, isq, freq, BLOCK_PERIODS)),
+                   abs(tone(t, isq, 2 * freq, BLOCK_PERIODS)))
+            for freq, (t, isq) in block_runs.items()}
+
+
 def opamp_figures(itest, vdet, freqs, zdet):
     r, vos = fit.transimpedance(itest, vdet)
     vmin, vmax = fit.output_range(itest, vdet, r)
@@ -439,9 +555,8 @@ def opamp_figures(itest, vdet, freqs, zdet):
     return {"r_ohm": r, "vos_v": vos, "vdet_min_v": vmin, "vdet_max_v": vmax, "tau_s": tau}
 
 
-def parameters(squarer, fp, opamp, trim_currents):
-    a0, a1, a2, a3 = squarer["coefficients"]
-    values = {"fp_hz": fp, "a0_a": a0, "a1": a1, "a2_per_a": a2, "a3_per_a2": a3, **opamp}
+def parameters(dynamic, opamp, trim_currents):
+    values = {**dynamic, **opamp}
     values.update({params.trim_key(code): trim_currents[code] for code in CODES})
     return params.check(values)
 
@@ -567,6 +682,9 @@ def transistor_runs(header, netlist, work, slots):
     }
     for freq in POLE_FREQS:
         jobs[pole_name(freq)] = (1, spice, pole_deck(header, netlist, freq), work, pole_name(freq))
+    jobs["split_ac"] = (1, spice, split_ac_deck(header, netlist), work, "split_ac")
+    for freq in BLOCK_FREQS:
+        jobs[block_name(freq)] = (1, spice, block_wave_deck(header, netlist, freq), work, block_name(freq))
     for name, wave in WAVES.items():
         jobs[name] = (1, spice, wave_deck(header, netlist, name, wave), work, name)
     return run_jobs(jobs, slots)
@@ -582,7 +700,9 @@ def block_figures(results, work):
     for freq in POLE_FREQS:
         t, current = read_tran(os.path.join(work, f"{pole_name(freq)}.txt"), freq)
         amplitudes.append(pole_amplitude(t, current, freq))
-    fp = fit.pole(POLE_FREQS[0], amplitudes[0], POLE_FREQS[1], amplitudes[1])
+    split_ac = read_split_ac(os.path.join(work, "split_ac.txt"))
+    block_runs = {freq: read_block(os.path.join(work, f"{block_name(freq)}.txt"), freq) for freq in BLOCK_FREQS}
+    dynamic, fx, replica = dynamic_figures(squarer, amplitudes, split_ac, block_runs)
 
     (vdet,) = read_sweep(os.path.join(work, "opamp_dc.txt"), ["vdet"], TEST_SWEEP)
     freqs, zdet = read_ac(os.path.join(work, "opamp_ac.txt"))
@@ -590,7 +710,7 @@ def block_figures(results, work):
 
     trim_currents = parse_trim(results["trim"])
     (chain,) = read_sweep(os.path.join(work, "chain.txt"), ["vdet"], iin)
-    return squarer, fp, opamp, trim_currents, chain
+    return squarer, dynamic, fx, replica, block_tones(block_runs), opamp, trim_currents, chain
 
 
 def model_runs(runnables, params_path, work, slots):
@@ -654,6 +774,18 @@ def wave_figures(work, model_waves):
     return figures
 
 
+def sum_shift(work, tones, r_ohm):
+    """How far the summing node moves the core's mean output, |whole circuit - SUM held| at 1 MHz, in %FS."""
+    wave = WAVES[RIPPLE_WAVE]
+    if wave.freq not in tones or wave.peak != BLOCK_PEAK or wave.shape != "sine":
+        raise MeasureError(f"no block run matches {RIPPLE_WAVE}")
+    t, _, icore = read_wave(os.path.join(work, f"{RIPPLE_WAVE}.txt"), wave)
+    whole = period_mean(t, icore, wave.freq, wave.periods)
+    held = tones[wave.freq][0]
+    log(f"{RIPPLE_WAVE}: core output mean {whole * 1e9:.1f} nA in the whole circuit, {held * 1e9:.1f} nA with SUM held")
+    return abs(pct(r_ohm * (whole - held)))
+
+
 def job_count():
     """ngspice runs at a time, one unless LUSCA_MODEL_JOBS says otherwise."""
     text = os.environ.get(JOBS_VARIABLE, "1")
@@ -680,11 +812,17 @@ def main():
         runnables = {simulator: results[f"build_{simulator}"] for simulator in SIMULATORS}
 
         # fit the blocks and write the parameters
-        squarer, fp, opamp, trim_currents, chain = block_figures(results, work)
-        log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, fp {fp / 1e6:.2f} MHz, "
-            f"r {opamp['r_ohm'] / 1e3:.2f} kohm, tau {opamp['tau_s'] * 1e6:.3f} us, "
+        squarer, dynamic, fx, replica, tones, opamp, trim_currents, chain = block_figures(results, work)
+        log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, splitter loses {dynamic['ds'] * 100:.2f} % "
+            f"above {dynamic['fs_hz'] / 1e6:.3f} MHz (X pole {fx / 1e6:.1f} MHz), fp {dynamic['fp_hz'] / 1e6:.2f} MHz, "
+            f"stack top {dynamic['fa_hz'] / 1e6:.3f} MHz, ga {dynamic['ga']:.4g}, "
+            f"ca {dynamic['ca_per_a2'] * 1e-12:.4g} /uA^2")
+        for freq, (mean, first, second) in tones.items():
+            log(f"splitter and core at {freq / 1e6:g} MHz, {BLOCK_PEAK * 1e6:g} uA peak: mean {mean * 1e9:.1f} nA, "
+                f"f {first * 1e9:.1f} nA (model {abs(replica[freq]) * 1e9:.1f} nA), 2f {second * 1e9:.1f} nA")
+        log(f"r {opamp['r_ohm'] / 1e3:.2f} kohm, tau {opamp['tau_s'] * 1e6:.3f} us, "
             f"Vdet {opamp['vdet_min_v']:.3f}..{opamp['vdet_max_v']:.3f} V")
-        values = parameters(squarer, fp, opamp, trim_currents)
+        values = parameters(dynamic, opamp, trim_currents)
         params_path = os.path.join(work, "lusca_power.params")
         params.write(params_path, values, f"lusca-power model parameters at {corner}")
         log(f"wrote {params_path}")
@@ -705,10 +843,16 @@ def main():
         figures["sim_diff_pct"] = simulator_gap(
             [sweeps["icarus"], codes["icarus"], *(waves["icarus"][name][1] for name in WAVES)],
             [sweeps["verilator"], codes["verilator"], *(waves["verilator"][name][1] for name in WAVES)])
+        figures["sum_shift_pct"] = sum_shift(work, tones, opamp["r_ohm"])
         figures.update({
             "alpha": squarer["alpha"],
             "g_loop": squarer["g_loop"],
-            "fp_mhz": fp / 1e6,
+            "fs_mhz": dynamic["fs_hz"] / 1e6,
+            "ds_pct": dynamic["ds"] * 100,
+            "fp_mhz": dynamic["fp_hz"] / 1e6,
+            "fa_mhz": dynamic["fa_hz"] / 1e6,
+            "ga": dynamic["ga"],
+            "ca_per_ua2": dynamic["ca_per_a2"] * 1e-12,
             "r_kohm": opamp["r_ohm"] / 1e3,
             "tau_us": opamp["tau_s"] * 1e6,
             "vos_mv": opamp["vos_v"] * 1e3,
@@ -716,6 +860,10 @@ def main():
             "vdet_max_v": opamp["vdet_max_v"],
             "fit_resid_pct": squarer["fit_resid_pct"],
         })
+        for freq, (_, first, second) in tones.items():
+            tag = f"{freq / 1e6:g}mhz".replace(".", "p")
+            figures[f"block_{tag}_f_na"] = first * 1e9
+            figures[f"block_{tag}_2f_na"] = second * 1e9
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     except (*BenchErrors, run.ModelError) as error:

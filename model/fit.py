@@ -15,6 +15,13 @@ SATURATION_POINTS = 5
 # an end of the sweep counts as saturated below this share of the linear slope
 SATURATION_SLOPE_SHARE = 0.05
 FLAT_SPAN = 10
+# frequency unit of the rational fits, and their upper ends
+LEVY_SCALE_HZ = 1e6
+LEVY_MIN_POINTS = 8
+DOUBLET_TOP_HZ = 20e6
+HIGHPASS_TOP_HZ = 3e6
+# largest DC term a high-pass fit may leave, as a share of its gain at the top frequency
+HIGHPASS_DC_SHARE = 0.02
 
 
 class FitError(Exception):
@@ -131,3 +138,116 @@ def corner_frequency(freqs, mags):
     low = high - 1
     share = math.log(level[low]) / math.log(level[low] / level[high])
     return float(math.exp(math.log(freqs[low]) + share * math.log(freqs[high] / freqs[low])))
+
+
+def _response(freqs, response, top):
+    freqs = np.asarray(freqs, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freqs.shape != response.shape or freqs.ndim != 1:
+        raise FitError(f"columns of {freqs.shape} and {response.shape} points")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(response))):
+        raise FitError("non-finite point")
+    if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
+        raise FitError("frequencies are not positive and increasing")
+    inside = freqs <= top
+    if np.count_nonzero(inside) < LEVY_MIN_POINTS:
+        raise FitError(f"{np.count_nonzero(inside)} points up to {top:g} Hz, need {LEVY_MIN_POINTS}")
+    return freqs[inside], response[inside]
+
+
+def levy(freqs, response, poles, zeros):
+    """Numerator and denominator coefficients, lowest power first, of the rational function
+    N(s)/D(s) with D(0) = 1 that fits a response by Levy's linear least squares, s = jf / 1 MHz."""
+    s = 1j * np.asarray(freqs, dtype=float) / LEVY_SCALE_HZ
+    response = np.asarray(response, dtype=complex)
+    columns = [-response * s ** power for power in range(1, poles + 1)]
+    columns += [s ** power for power in range(zeros + 1)]
+    matrix = np.vstack(columns).T
+    matrix = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([response.real, response.imag])
+    scale = np.max(np.abs(matrix), axis=0)
+    if np.any(scale == 0):
+        raise FitError("response has no spread")
+    solution, _, rank, _ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise FitError("rational fit is rank deficient")
+    solution = solution / scale
+    return list(solution[poles:]), [1.0, *solution[:poles]]
+
+
+def doublet(freqs, response, top=DOUBLET_TOP_HZ):
+    """fs, ds and the high pole fx of alpha (1 - ds (s/fs)/(1 + s/fs)) / (1 + s/fx), fitted to the
+    splitter's transfer from IIN to X up to top. The pole-zero pair at fs and fs / (1 - ds)
+    takes the share ds of the input away above fs."""
+    freqs, response = _response(freqs, response, top)
+    numerator, denominator = levy(freqs, response, 2, 1)
+    roots = np.roots(denominator[::-1])
+    if np.any(np.abs(roots.imag) > 1e-9 * np.abs(roots)) or np.any(roots.real >= 0):
+        raise FitError(f"splitter poles {roots * LEVY_SCALE_HZ} Hz are not real and in the left half-plane")
+    fs, fx = sorted(float(-root.real) * LEVY_SCALE_HZ for root in roots)
+    if numerator[0] <= 0 or numerator[1] <= 0:
+        raise FitError(f"splitter zero from {numerator} is not in the left half-plane")
+    fz = numerator[0] / numerator[1] * LEVY_SCALE_HZ
+    ds = 1 - fs / fz
+    if not -1 < ds < 1:
+        raise FitError(f"splitter loss share {ds:.4g} outside -1..1")
+    return fs, ds, fx
+
+
+def split_transfer(freqs, fs, ds):
+    """1 - ds (s/fs)/(1 + s/fs): the splitter's transfer over its DC gain below the X pole."""
+    s = 1j * np.asarray(freqs, dtype=float) / fs
+    return 1 - ds * s / (1 + s)
+
+
+def highpass(freqs, response, top=HIGHPASS_TOP_HZ):
+    """fa and ga of ga (s/fa)/(1 + s/fa) fitted to a response up to top."""
+    freqs, response = _response(freqs, response, top)
+    numerator, denominator = levy(freqs, response, 1, 1)
+    if abs(numerator[0]) > HIGHPASS_DC_SHARE * abs(numerator[1]) * freqs[-1] / LEVY_SCALE_HZ:
+        raise FitError(f"response does not vanish at DC ({numerator[0]:.4g})")
+    if denominator[1] <= 0:
+        raise FitError(f"high-pass pole from {denominator} is not in the left half-plane")
+    fa = LEVY_SCALE_HZ / denominator[1]
+    return fa, numerator[1] / denominator[1]
+
+
+def squarer_response(step_s, iin, values):
+    """isq of the model's input stages and squarer with ca = 0, and the term that ca multiplies,
+    for IIN held over each step of a uniform grid and settled at the first sample.
+    This follows the update of model/lusca_power.sv step for step."""
+    iin = np.asarray(iin, dtype=float)
+    if iin.ndim != 1 or iin.size < 2 or not np.all(np.isfinite(iin)):
+        raise FitError("input is not a finite record of two or more samples")
+    if not step_s > 0:
+        raise FitError(f"step {step_s:g} s is not positive")
+    split_decay = math.exp(-2 * math.pi * values["fs_hz"] * step_s)
+    pole_decay = math.exp(-2 * math.pi * values["fp_hz"] * step_s)
+    top_decay = math.exp(-2 * math.pi * values["fa_hz"] * step_s)
+    ds = values["ds"]
+    slow = ix = top = iin[0]
+    xs, tops = np.empty_like(iin), np.empty_like(iin)
+    xs[0] = tops[0] = iin[0]
+    for index in range(1, iin.size):
+        held = iin[index - 1]
+        slow = held + (slow - held) * split_decay
+        entry = held - ds * (held - slow)
+        ix = entry + (ix - entry) * pole_decay
+        top = ix + (top - ix) * top_decay
+        xs[index], tops[index] = ix, top
+    polynomial = values["a0_a"] + values["a1"] * xs + values["a2_per_a"] * xs ** 2 + values["a3_per_a2"] * xs ** 3
+    swing = values["ga"] * (xs - tops)
+    return polynomial + swing, -xs ** 2 * swing
+
+
+def compression(measured, base, term):
+    """ca of measured = base + ca term, least squares over complex tones."""
+    measured, base, term = (np.atleast_1d(np.asarray(value, dtype=complex)) for value in (measured, base, term))
+    if not measured.shape == base.shape == term.shape or measured.size == 0:
+        raise FitError(f"tones of {measured.shape}, {base.shape} and {term.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(base)) and np.all(np.isfinite(term))):
+        raise FitError("non-finite tone")
+    weight = float(np.sum(np.abs(term) ** 2))
+    if weight == 0:
+        raise FitError("the compressed term has no tone")
+    return float(np.sum((np.conj(term) * (measured - base)).real) / weight)

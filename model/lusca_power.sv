@@ -95,6 +95,16 @@ package lusca_power_text;
 
 endpackage
 
+// The model is stepped every STEP_NS with exact exponential updates:
+//
+//   islow = IIN through one pole at fs                        splitter's slow path
+//   ix    = (IIN - ds*(IIN - islow)) through one pole at fp   current into X
+//   ia    = ix through one pole at fa                         stack top A
+//   isq   = a0 + a1*ix + a2*ix^2 + a3*ix^3 + ga*(1 - ca*ix^2)*(ix - ia)
+//   itrim = T[code]
+//   tau*dVdet/dt = R*(isq + itrim) + Vos - Vdet, clipped to vdet_min..vdet_max
+//
+// Every parameter is measured on the blocks at the corner by the model bench.
 module lusca_power #(
   parameter real STEP_NS = 1.0
 ) (
@@ -109,17 +119,17 @@ module lusca_power #(
   localparam real PI = 3.14159265358979323846;
   localparam real STEP_S = STEP_NS * 1e-9;
 
-  real fp_hz, a0_a, a1, a2_per_a, a3_per_a2;
+  real fs_hz, ds, fp_hz, fa_hz, a0_a, a1, a2_per_a, a3_per_a2, ga, ca_per_a2;
   real r_ohm, tau_s, vos_v, vdet_min_v, vdet_max_v;
   real trim_a[-31:31];
-  real pole_decay, average_decay;
+  real split_decay, pole_decay, top_decay, average_decay;
 
   words_t keys;
 
   real iin_held;
   int code_held;
   bit trim_unknown;
-  real ix, isq, itrim, target, vdet;
+  real islow, ie, ix, ia, isq, itrim, target, vdet;
   bit loaded = 0;
 
   assign VOUT = VREF + vdet;
@@ -143,7 +153,7 @@ module lusca_power #(
     int file, index, number;
 
     number = 0;
-    keys = '{"fp_hz", "a0_a", "a1", "a2_per_a", "a3_per_a2",
+    keys = '{"fs_hz", "ds", "fp_hz", "fa_hz", "a0_a", "a1", "a2_per_a", "a3_per_a2", "ga", "ca_per_a2",
              "r_ohm", "tau_s", "vos_v", "vdet_min_v", "vdet_max_v"};
     for (int code = -31; code <= 31; code++) keys.push_back(trim_key(code));
     foreach (keys[i]) begin
@@ -173,11 +183,16 @@ module lusca_power #(
 
     foreach (keys[i]) if (!given[i]) $fatal(1, "lusca_power: %s: missing parameter %s", path, keys[i]);
 
+    fs_hz = values[find("fs_hz")];
+    ds = values[find("ds")];
     fp_hz = values[find("fp_hz")];
+    fa_hz = values[find("fa_hz")];
     a0_a = values[find("a0_a")];
     a1 = values[find("a1")];
     a2_per_a = values[find("a2_per_a")];
     a3_per_a2 = values[find("a3_per_a2")];
+    ga = values[find("ga")];
+    ca_per_a2 = values[find("ca_per_a2")];
     r_ohm = values[find("r_ohm")];
     tau_s = values[find("tau_s")];
     vos_v = values[find("vos_v")];
@@ -185,7 +200,10 @@ module lusca_power #(
     vdet_max_v = values[find("vdet_max_v")];
     for (int code = -31; code <= 31; code++) trim_a[code] = values[find(trim_key(code))];
 
+    if (fs_hz <= 0) $fatal(1, "lusca_power: %s: fs_hz must be positive", path);
     if (fp_hz <= 0) $fatal(1, "lusca_power: %s: fp_hz must be positive", path);
+    if (fa_hz <= 0) $fatal(1, "lusca_power: %s: fa_hz must be positive", path);
+    if (ds <= -1 || ds >= 1) $fatal(1, "lusca_power: %s: ds must lie between -1 and 1", path);
     if (r_ohm <= 0) $fatal(1, "lusca_power: %s: r_ohm must be positive", path);
     if (tau_s <= 0) $fatal(1, "lusca_power: %s: tau_s must be positive", path);
     if (vdet_min_v >= vdet_max_v) $fatal(1, "lusca_power: %s: vdet_min_v must lie below vdet_max_v", path);
@@ -205,11 +223,19 @@ module lusca_power #(
     code_held = trim_unknown ? 0 : TRIM[5] ? int'(TRIM[4:0]) : -int'(TRIM[4:0]);
   endtask
 
+  function automatic real square(real x, real top);
+    return a0_a + a1 * x + a2_per_a * x * x + a3_per_a2 * x * x * x
+           + ga * (1.0 - ca_per_a2 * x * x) * (x - top);
+  endfunction
+
   // start settled for the inputs at time 0
   task automatic settle();
     sample_inputs();
+    islow = iin_held;
+    ie = iin_held;
     ix = iin_held;
-    isq = a0_a + a1 * ix + a2_per_a * ix * ix + a3_per_a2 * ix * ix * ix;
+    ia = iin_held;
+    isq = square(ix, ia);
     itrim = trim_a[code_held];
     target = r_ohm * (isq + itrim) + vos_v;
     vdet = clip(target);
@@ -218,11 +244,14 @@ module lusca_power #(
   task automatic advance();
     if (trim_unknown) $fatal(1, "lusca_power: TRIM has unknown bits before %0t", $realtime);
 
-    // follow the pre-square pole
-    ix = iin_held + (ix - iin_held) * pole_decay;
+    // lose the share ds of the input above fs, then follow the pre-square pole
+    islow = iin_held + (islow - iin_held) * split_decay;
+    ie = iin_held - ds * (iin_held - islow);
+    ix = ie + (ix - ie) * pole_decay;
 
-    // square and add the trim current
-    isq = a0_a + a1 * ix + a2_per_a * ix * ix + a3_per_a2 * ix * ix * ix;
+    // let the stack top follow, square and add the trim current
+    ia = ix + (ia - ix) * top_decay;
+    isq = square(ix, ia);
     itrim = trim_a[code_held];
 
     // average into R and C, then clip to the output range
@@ -236,7 +265,9 @@ module lusca_power #(
     if (STEP_NS < 1e-3 || !is_whole(STEP_NS * 1e3))
       $fatal(1, "lusca_power: STEP_NS = %g is not a whole number of picoseconds", STEP_NS);
     load_parameters();
+    split_decay = $exp(-2.0 * PI * fs_hz * STEP_S);
     pole_decay = $exp(-2.0 * PI * fp_hz * STEP_S);
+    top_decay = $exp(-2.0 * PI * fa_hz * STEP_S);
     average_decay = $exp(-STEP_S / tau_s);
     loaded = 1;
     settle();

@@ -4,13 +4,18 @@ import math
 
 CODES = list(range(-31, 32))
 
-# squarer, pre-square pole, averaging op-amp
+# splitter, pre-square pole, stack top, squarer, averaging op-amp
 SCALARS = (
+    "fs_hz",
+    "ds",
     "fp_hz",
+    "fa_hz",
     "a0_a",
     "a1",
     "a2_per_a",
     "a3_per_a2",
+    "ga",
+    "ca_per_a2",
     "r_ohm",
     "tau_s",
     "vos_v",
@@ -31,7 +36,8 @@ KEYS = SCALARS + tuple(trim_key(code) for code in CODES)
 
 
 def check(params):
-    """Every key once, finite, with a positive pole, gain and time constant and an ordered range."""
+    """Every key once, finite, with positive poles, gain and time constant, a loss share between -1 and 1
+    and an ordered range."""
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise ParamError(f"missing parameters: {', '.join(missing)}")
@@ -41,9 +47,11 @@ def check(params):
     for key in KEYS:
         if not math.isfinite(params[key]):
             raise ParamError(f"{key} is not finite")
-    for key in ("fp_hz", "r_ohm", "tau_s"):
+    for key in ("fs_hz", "fp_hz", "fa_hz", "r_ohm", "tau_s"):
         if params[key] <= 0:
             raise ParamError(f"{key} must be positive")
+    if not -1 < params["ds"] < 1:
+        raise ParamError("ds must lie between -1 and 1")
     if params["vdet_min_v"] >= params["vdet_max_v"]:
         raise ParamError("vdet_min_v must lie below vdet_max_v")
     return params

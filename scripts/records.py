@@ -500,13 +500,16 @@ def document(run, results, speed, params_paths, params_values):
         "",
         "## Model parameters",
         "",
-        "| corner | fp | gain r·a2 | τ | Vos | output range |",
-        "|---|---|---|---|---|---|",
+        "| corner | splitter loss above fs | fp | stack top fa, ga, ca | gain r·a2 | τ | Vos | output range |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         values = params_values[corner]
         lines.append(
-            f"| {corner} | {values['fp_hz'] / 1e6:.4g} MHz | {values['r_ohm'] * values['a2_per_a'] * 1e-9:.4g} mV/µA² "
+            f"| {corner} | {values['ds'] * 100:.3g} % above {values['fs_hz'] / 1e6:.4g} MHz "
+            f"| {values['fp_hz'] / 1e6:.4g} MHz "
+            f"| {values['fa_hz'] / 1e6:.4g} MHz, {values['ga']:.4g}, {values['ca_per_a2'] * 1e-12:.4g} /µA² "
+            f"| {values['r_ohm'] * values['a2_per_a'] * 1e-9:.4g} mV/µA² "
             f"| {values['tau_s'] * 1e6:.4g} µs | {values['vos_v'] * 1e3:.4g} mV "
             f"| {values['vdet_min_v']:.3g} to {values['vdet_max_v']:.3g} V |")
 

@@ -16,7 +16,12 @@ KNOWN = os.path.join(HERE, "cases", "model_known.params")
 def measured_values():
     """A full set with irregular values, as a fit would leave them."""
     values = {
+        "fs_hz": 3.05e6 / 7,
+        "ds": 0.0286 / 3,
         "fp_hz": 23.7e6 / 3,
+        "fa_hz": 1.4e6 / 3,
+        "ga": 0.0266 / 7,
+        "ca_per_a2": 3.1e9 / 7,
         "a0_a": -1.234567890123e-9,
         "a1": 1.9e-3 / 7,
         "a2_per_a": 24871.3,
@@ -62,7 +67,7 @@ def test_written_file_has_title_and_one_line_per_key(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "# tt corner"
     assert [line.split()[0] for line in lines[1:]] == list(params.KEYS)
-    assert len(params.KEYS) == 10 + 63
+    assert len(params.KEYS) == 15 + 63
 
 
 def test_known_case_reads():
@@ -148,7 +153,7 @@ def test_binary_file(tmp_path):
 
 # values out of range
 
-@pytest.mark.parametrize("key", ["tau_s", "fp_hz", "r_ohm"])
+@pytest.mark.parametrize("key", ["tau_s", "fs_hz", "fp_hz", "fa_hz", "r_ohm"])
 @pytest.mark.parametrize("value", [0.0, -1e-6])
 def test_non_positive(tmp_path, key, value):
     print(f"{key} = {value}")
@@ -163,6 +168,23 @@ def test_non_positive(tmp_path, key, value):
     write_lines(path, [f"{key} {value!r}" if line.startswith(f"{key} ") else line for line in known_lines()])
     with pytest.raises(params.ParamError, match=f"{key} must be positive"):
         params.read(path)
+
+
+@pytest.mark.parametrize("share", [1.0, -1.0, 1.5])
+def test_loss_share_out_of_range(share):
+    print(f"ds = {share}")
+    values = measured_values()
+    values["ds"] = share
+    with pytest.raises(params.ParamError, match="ds must lie between -1 and 1"):
+        params.check(values)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.05, 0.999])
+def test_loss_share_in_range(share):
+    print(f"ds = {share}")
+    values = measured_values()
+    values["ds"] = share
+    assert params.check(values)["ds"] == share
 
 
 @pytest.mark.parametrize("low, high", [(0.55, -0.15), (0.2, 0.2)])

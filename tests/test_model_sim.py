@@ -11,6 +11,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
+import fit  # noqa: E402
 import params  # noqa: E402
 import run  # noqa: E402
 
@@ -139,6 +140,74 @@ def test_pole(model, tmp_path):
     assert ratio == pytest.approx(1, abs=0.01)
 
 
+def sine_points(freq, peak, periods, per_period=200):
+    return [(k / (per_period * freq), peak * math.sin(2 * math.pi * k / per_period), 0)
+            for k in range(per_period * periods + 1)]
+
+
+def settled_isq(values, times, vdet, freq, periods, last=10):
+    """Mean and complex fundamental of isq over the last periods, Vdet following isq within a step."""
+    window = (times >= (periods - last) / freq - STEP_S / 2) & (times < periods / freq - STEP_S / 2)
+    isq = (vdet[window] - values["vos_v"]) / values["r_ohm"] - values["trim_0_a"]
+    first = 2 * np.mean(isq * np.exp(-2j * math.pi * freq * times[window]))
+    return float(np.mean(isq)), complex(first)
+
+
+def test_splitter_loss(model, tmp_path):
+    simulator, _ = model
+    print(f"{simulator}: a sine 50 times above fs loses |1 - ds s/(1 + s)|^2 of its mean square")
+    freq, amplitude, periods = 5e6, 8e-6, 60
+    values = known(fs_hz=freq / 50, ds=0.2, fp_hz=1e12, a0_a=0.0, a1=0.0, a3_per_a2=0.0, tau_s=1e-9)
+    path = write_params(tmp_path / "loss.params", values)
+    times, vdet = simulate(model, path, sine_points(freq, amplitude, periods), str(tmp_path))
+    mean, _ = settled_isq(values, times, vdet, freq, periods)
+    loss = abs(1 - 0.2 * 50j / (1 + 50j)) ** 2
+    print(f"  mean isq {mean:.4e} A, {mean / (values['a2_per_a'] * amplitude ** 2 / 2):.4f} against {loss:.4f}")
+    assert mean == pytest.approx(values["a2_per_a"] * loss * amplitude ** 2 / 2, rel=2e-3)
+
+
+def test_stack_top(model, tmp_path):
+    simulator, _ = model
+    print(f"{simulator}: the stack-top term at fa is ga/sqrt(2) of the input and leads it by 45 degrees")
+    freq, amplitude, periods = 1e6, 8e-6, 30
+    values = known(fa_hz=freq, ga=0.02, fp_hz=1e12, a0_a=0.0, a1=0.0, a2_per_a=0.0, a3_per_a2=0.0, tau_s=1e-9)
+    path = write_params(tmp_path / "top.params", values)
+    times, vdet = simulate(model, path, sine_points(freq, amplitude, periods), str(tmp_path))
+    _, first = settled_isq(values, times, vdet, freq, periods)
+    ratio = first / (-1j * amplitude)
+    print(f"  {abs(ratio):.5f} at {math.degrees(math.atan2(ratio.imag, ratio.real)):.2f} degrees")
+    assert abs(ratio) == pytest.approx(0.02 / math.sqrt(2), rel=5e-3)
+    assert math.degrees(math.atan2(ratio.imag, ratio.real)) == pytest.approx(45, abs=1)
+
+
+def test_stack_top_compression(model, tmp_path):
+    simulator, _ = model
+    print(f"{simulator}: far above fa the stack-top term shrinks by 3/4 ca A^2")
+    freq, amplitude, periods = 1e6, 5e-6, 20
+    values = known(fa_hz=1e3, ga=0.02, ca_per_a2=1e10, fp_hz=1e12, a0_a=0.0, a1=0.0, a2_per_a=0.0,
+                   a3_per_a2=0.0, tau_s=1e-9)
+    path = write_params(tmp_path / "compressed.params", values)
+    times, vdet = simulate(model, path, sine_points(freq, amplitude, periods), str(tmp_path))
+    _, first = settled_isq(values, times, vdet, freq, periods)
+    expected = 0.02 * amplitude * (1 - 0.75 * 1e10 * amplitude ** 2)
+    print(f"  {abs(first):.5e} A against {expected:.5e} A")
+    assert abs(first) == pytest.approx(expected, rel=5e-3)
+
+
+def test_model_follows_fitting_replica(model, tmp_path):
+    simulator, _ = model
+    print(f"{simulator}: isq step for step against the replica the bench fits with")
+    values = known(fs_hz=0.7e6, ds=0.05, fp_hz=25e6, fa_hz=1.3e6, ga=0.03, ca_per_a2=3e9, tau_s=1e-15)
+    path = write_params(tmp_path / "replica.params", values)
+    points = sine_points(2e6, 9e-6, 4, per_period=500)
+    times, vdet = simulate(model, path, points, str(tmp_path))
+    iin = np.array([point[1] for point in points])
+    assert len(iin) == len(times)
+    base, term = fit.squarer_response(STEP_S, iin, values)
+    isq = (vdet - values["vos_v"]) / values["r_ohm"] - values["trim_0_a"]
+    np.testing.assert_allclose(isq, base + values["ca_per_a2"] * term, rtol=0, atol=1e-14)
+
+
 def test_clipping(model, tmp_path):
     simulator, _ = model
     print(f"{simulator}: Vdet clips at both ends and recovers from the clipped value")
@@ -215,6 +284,9 @@ PARAMS_FAULTS = {
     "repeated key": (lambda lines: lines + ["vos_v 1e-3"], "vos_v given twice"),
     "zero tau": (replace_line("tau_s", "tau_s 0"), "tau_s must be positive"),
     "negative pole": (replace_line("fp_hz", "fp_hz -1e6"), "fp_hz must be positive"),
+    "zero splitter pole": (replace_line("fs_hz", "fs_hz 0"), "fs_hz must be positive"),
+    "negative stack top": (replace_line("fa_hz", "fa_hz -2e6"), "fa_hz must be positive"),
+    "whole input lost": (replace_line("ds", "ds 1.0"), "ds must lie between -1 and 1"),
     "inverted range": (replace_line("vdet_min_v", "vdet_min_v 0.6"), "vdet_min_v must lie below"),
 }
 

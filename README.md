@@ -101,18 +101,50 @@ source. Its ports follow the pins:
 
 The model steps every `STEP_NS` (1 ns by default) with exact exponential updates:
 
-    ix    = IIN through one pole at fp
-    isq   = a0 + a1·ix + a2·ix² + a3·ix³
+    islow = IIN through one pole at fs
+    ix    = (IIN − ds·(IIN − islow)) through one pole at fp
+    ia    = ix through one pole at fa
+    isq   = a0 + a1·ix + a2·ix² + a3·ix³ + ga·(1 − ca·ix²)·(ix − ia)
     itrim = the measured trim current of the code
     τ·dVdet/dt = R·(isq + itrim) + Vos − Vdet, clipped to the measured output range
 
-The polynomial is fitted against IIN, so it already holds the splitter's α. The model reads
-its parameters at time 0 from the file named by `+params=FILE` and stops with `$fatal` on a
-missing, repeated, unknown or garbled entry. The model bench writes one such file for each
-corner, measured on the blocks with the extracted core:
+The splitter passes its DC share α of the input below fs and loses a further share ds above
+it, so a fast input is squared a few percent low. The polynomial is fitted against IIN, so it
+already holds α. The last term of isq is the core's odd output at the modulation frequency:
+the stack top A lags the swing of X with the pole fa, and the output follows the difference,
+less so the further the loop is driven off balance. Every parameter is measured on the blocks
+at the corner by the model bench:
 
+| parameter | measured on | run |
+|---|---|---|
+| a0 to a3 | splitter and core, SUM held at 0.95 V | DC sweep of IIN over ±10 µA, cubic fit |
+| fs, ds | splitter and core, SUM held | AC transfer from IIN to X at zero input, pole-zero fit up to 20 MHz |
+| fp | splitter and core, SUM held | second harmonic of 5 µA sines at 1 and 15 MHz, with the splitter's loss taken out |
+| fa, ga | splitter and core, SUM held | AC transfer from IIN to the core's output over the linear path, high-pass fit up to 3 MHz |
+| ca | splitter and core, SUM held | fundamental of the core's output for 10 µA-peak sines at 1 and 2.5 MHz |
+| R, Vos, output range, τ | op-amp with its R and C, core and trim held apart | DC sweep and AC of a test current into SUM |
+| trim currents | trim into SUM held at 0.95 V | operating point of each of the 63 codes |
+
+To get a corner's parameters, draw the core first and then run the model bench at that corner:
+
+    make layout
     signoff sim signoff/lusca_power.toml model --corner tt --samples 0
     # parameters: build/signoff/lusca_power.sim.model/spec/model/tt/lusca_power.params
+
+Replace `tt` with `ss_cold` or `ff_hot` for the other corners. The bench runs one ngspice deck
+at a time, and `LUSCA_MODEL_JOBS=3` lets it run three. It also compares the model with the
+whole circuit on transistors, and its rows say how far the model can be trusted:
+
+| row | comparison | limit |
+|---|---|---|
+| model_agreement | DC transfer over ±10 µA at TRIM = 0 | 2 %FS |
+| model_waveform | mean Vdet on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA with 10 ns edges | 0.5 %FS |
+| model_waveform_ripple | Vdet ripple at f and at 2f on a 1 MHz sine of 10 µA peak | 25 % |
+| model_trim_step_min, model_trim_step_max | steps of the model's trim table | 0.5 to 1.5 LSB |
+| model_simulators | Icarus against Verilator over all of the above | 0.01 %FS |
+
+The model reads its parameters at time 0 from the file named by `+params=FILE` and stops with
+`$fatal` on a missing, repeated, unknown or garbled entry.
 
 To run the model on a pattern of your own, write a pattern file of `t_s iin_a code` lines
 (seconds, amperes and the signed trim code from −31 to +31), with times rising from 0. IIN is
@@ -127,9 +159,13 @@ linear between points, and the code changes at its point. The testbench `tb` wri
 
 Set another step with `-Ptb.STEP_NS=0.5` (Icarus) or `-GSTEP_NS=0.5` (Verilator). From
 Python, `model/run.py` builds, runs and reads the model (`build`, `write_pattern`, `simulate`,
-`hold_levels`). The model leaves out start-up, noise, the supply and mismatch beyond the
-corner's own blocks, and its input pole is measured with SUM held, so it does not replace the
-transistor benches for the bandwidth.
+`hold_levels`).
+
+The model holds only at IREF = 5 µA and at the corner's own supply and temperature, and it
+starts settled. It leaves out the supply, start-up, noise and mismatch beyond the corner's own
+blocks. The input pole is measured with SUM held, and the stack-top term has only its one pole while
+the transistors' odd output lags further above about 10 MHz, so the model does not replace
+the transistor benches for the bandwidth or for the ripple of inputs above a few megahertz.
 
 ## Ports
 
