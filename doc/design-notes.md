@@ -172,3 +172,80 @@ report zero errors, so the entries were left alone.
 - A deck that lists the drawn fingers (XM1_1, XM1_2, ...) prints each finger's headroom.
   `benches/headroom_deck.py` keeps the first finger of each device, since the fingers of one
   device sit at the same bias.
+
+## Model dynamics
+
+The figures in this section come from the model bench, `signoff sim signoff/lusca_power.toml
+model -j 3 --samples 0`, with lusca_core extracted from its layout with capacitance only and
+the other blocks as schematics. The transistors are the whole circuit on its bench pins. Both
+the circuit and the model start from the operating point at the input's first value, run
+10 µs (8 µs to settle against τ = 1 µs) and are averaged over the whole periods of the last
+2 µs.
+
+**The first model failed model_waveform and model_waveform_ripple at every corner.** Its
+input stage was one pole followed by a cubic in IIN, both from DC and 5 µA runs, so its only
+odd term was the DC slope a1.
+
+| corner | 2.5 MHz sine, model / transistors | 4 MHz square, model / transistors | ripple at f, model / transistors | ripple at 2f, model / transistors |
+|---|---|---|---|---|
+| tt | 244.8 / 239.1 mV (+1.14 %FS) | 220.1 / 213.1 mV (+1.40 %FS) | 1.25 / 7.25 mV (−82.8 %) | 39.3 / 38.3 mV (+2.5 %) |
+| ss_cold | 274.5 / 268.8 mV (+1.13 %FS) | 247.8 / 241.0 mV (+1.36 %FS) | 1.18 / 5.72 mV (−79.4 %) | 35.3 / 33.3 mV (+6.0 %) |
+| ff_hot | 212.2 / 206.7 mV (+1.08 %FS) | 189.5 / 182.4 mV (+1.42 %FS) | 1.37 / 9.30 mV (−85.2 %) | 43.3 / 43.8 mV (−1.0 %) |
+
+Ripple is peak to peak. model_waveform read 1.41, 1.36 and 1.42 %FS (limit 0.5), and
+model_waveform_ripple 82.8, 79.4 and 85.2 % (limit 25).
+
+**Cause.** The splitter and core were run with SUM held at 0.95 V, with 10 µA-peak sines at
+1 and 2.5 MHz and with an AC source at zero input. Two effects account for the gap, and
+neither is in the summing node:
+
+- The splitter's gain from IIN to X falls by a further 2.5 to 3.2 % between about 1 and
+  5 MHz, a pole-zero pair near 3 MHz. An exploratory run at tt (not kept) gave the same
+  relative loss of the mean square at 5 and 10 µA peak, so the loss is linear. The gap only
+  looked amplitude-dependent because an error in mean square grows as the square of the
+  amplitude in %FS. The hd2 bench and the first pole fit both normalise to a frequency at or
+  above 1 MHz, so the loss only pulled the fitted pole down from 31.7 to 28.0 MHz at tt. Its
+  source inside the splitter was not traced.
+- The core's output has an odd term that leads the input, a high-pass near 1.4 MHz of about
+  2.7 % of the input at tt. An exploratory AC run at tt (not kept) with the stack top probed
+  shows A following X through a high-pass near 1.4 MHz, reaching 6 % of X's swing above
+  5 MHz: A carries its 2 pF decoupling and sees X through the gate-source capacitance of M4.
+  At 10 µA peak the term is smaller than at small signal, because the output's sensitivity
+  to A falls as the loop is driven off balance. At tt the block run gives 116.2 nA at 1 MHz,
+  where the small-signal term alone would give about 146 nA (exploratory, not kept).
+
+The summing node leaves the core's mean output alone: with a 1 MHz sine of 10 µA peak, the
+mean in the whole circuit differs from the mean with SUM held by 0.010 to 0.013 %FS
+(sum_shift_pct). The op-amp was therefore not driven with the core's 2f current.
+
+**Fix.** The model's input stage now loses the share ds above fs, and isq carries the stack
+top's lag, compressed by the level of ix:
+
+    islow = IIN through one pole at fs
+    ix    = (IIN − ds·(IIN − islow)) through one pole at fp
+    ia    = ix through one pole at fa
+    isq   = a0 + a1·ix + a2·ix² + a3·ix³ + ga·(1 − ca·ix²)·(ix − ia)
+
+fs and ds come from the splitter's AC transfer, fp from the 2f amplitudes with the splitter's
+loss taken out, fa and ga from the core's AC transfer over the linear path, and ca from the
+fundamental of the 10 µA-peak runs. The bench fits ca through a replica of the model's update,
+which a test holds to the compiled model step for step.
+
+| corner | fs, ds | fp | fa, ga, ca |
+|---|---|---|---|
+| tt | 3.03 MHz, 2.87 % | 31.7 MHz | 1.40 MHz, 0.0267, 0.0030 /µA² |
+| ss_cold | 3.01 MHz, 2.51 % | 33.0 MHz | 1.31 MHz, 0.0239, 0.0031 /µA² |
+| ff_hot | 3.17 MHz, 3.20 % | 29.0 MHz | 1.40 MHz, 0.0296, 0.0029 /µA² |
+
+With these parameters the same run gives:
+
+| corner | 2.5 MHz sine | 4 MHz square | ripple at f | ripple at 2f |
+|---|---|---|---|---|
+| tt | +0.11 %FS | +0.17 %FS | +9.7 % | +2.0 % |
+| ss_cold | +0.11 %FS | +0.15 %FS | +11.7 % | +5.5 % |
+| ff_hot | +0.15 %FS | +0.28 %FS | +7.6 % | −1.5 % |
+
+model_waveform reads 0.17, 0.15 and 0.28 %FS and model_waveform_ripple 9.7, 11.7 and 7.6 %.
+The DC rows are unchanged (model_agreement 0.056, 0.034 and 0.259 %FS). The ripple at f
+stays high because the compression is one number fitted over 1 and 2.5 MHz, and the model
+gives 9 % too much at 1 MHz and 4 % too much at 2.5 MHz at tt.
