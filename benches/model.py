@@ -691,7 +691,7 @@ def transistor_runs(header, netlist, work, slots):
 
 
 def block_figures(results, work):
-    """Squarer, pole, op-amp and trim figures and the whole circuit's sweep from the finished decks."""
+    """Squarer, splitter, stack-top, op-amp and trim figures and the whole circuit's sweep from the finished decks."""
     iin = IIN_SWEEP
     ix, isq = read_sweep(os.path.join(work, "squarer.txt"), ["ix", "isq"], iin)
     squarer = squarer_figures(iin, ix, isq)

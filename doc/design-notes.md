@@ -249,3 +249,8 @@ model_waveform reads 0.17, 0.15 and 0.28 %FS and model_waveform_ripple 9.7, 11.7
 The DC rows are unchanged (model_agreement 0.056, 0.034 and 0.259 %FS). The ripple at f
 stays high because the compression is one number fitted over 1 and 2.5 MHz, and the model
 gives 9 % too much at 1 MHz and 4 % too much at 2.5 MHz at tt.
+
+The function pattern gives an independent check, since neither the model's parameters nor the
+rows above use it. In the records run of 2026-12-25 05:00 UTC (`scripts/records.py` after the
+model bench at every corner), the model gives gain_err_pct −1.84 and track_err_pct 0.460
+against −2.00 and 0.475 on the transistors at tt, where the first model gave −1.32 and 0.232.

@@ -31,11 +31,11 @@ NRZ or the sine until Vdet stays within its final envelope, the range of Vdet ov
 
 ## Model parameters
 
-| corner | fp | gain r·a2 | τ | Vos | output range |
-|---|---|---|---|---|---|
-| tt | 27.97 MHz | 4.941 mV/µA² | 0.9967 µs | 0.02212 mV | -0.941 to 0.834 V |
-| ss_cold | 29.37 MHz | 5.544 mV/µA² | 1.246 µs | 0.01226 mV | -0.942 to 0.742 V |
-| ff_hot | 25.66 MHz | 4.292 mV/µA² | 0.7835 µs | 0.03153 mV | -0.939 to 0.924 V |
+| corner | splitter loss above fs | fp | stack top fa, ga, ca | gain r·a2 | τ | Vos | output range |
+|---|---|---|---|---|---|---|---|
+| tt | 2.87 % above 3.028 MHz | 31.69 MHz | 1.398 MHz, 0.02674, 0.003033 /µA² | 4.941 mV/µA² | 0.9967 µs | 0.02212 mV | -0.941 to 0.834 V |
+| ss_cold | 2.51 % above 3.013 MHz | 33.02 MHz | 1.308 MHz, 0.02386, 0.00311 /µA² | 5.544 mV/µA² | 1.246 µs | 0.01226 mV | -0.942 to 0.742 V |
+| ff_hot | 3.2 % above 3.167 MHz | 29 MHz | 1.403 MHz, 0.0296, 0.00293 /µA² | 4.292 mV/µA² | 0.7835 µs | 0.03153 mV | -0.939 to 0.924 V |
 
 ## Summary
 
@@ -43,9 +43,9 @@ Each entry is the worst over the powers of the corner, sign kept.
 
 | corner | NRZ ideal error | NRZ zero error | sine ideal error | sine zero error | NRZ ripple | sine ripple | NRZ settling | sine settling |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.614 %FS | -1.567 %FS | -0.700 %FS | -0.654 %FS | 28.09 mV | 40.08 mV | 3.05 µs | 3.65 µs |
-| ss_cold | 10.185 %FS | 10.283 %FS | 5.279 %FS | 5.378 %FS | 28.75 mV | 36.07 mV | 3.99 µs | 4.66 µs |
-| ff_hot | -14.409 %FS | -14.319 %FS | -7.228 %FS | -7.139 %FS | 27.15 mV | 44.21 mV | 2.05 µs | 2.66 µs |
+| tt | -2.028 %FS | -1.981 %FS | -0.959 %FS | -0.912 %FS | 31.49 mV | 44.68 mV | 2.60 µs | 3.66 µs |
+| ss_cold | 9.774 %FS | 9.873 %FS | 5.022 %FS | 5.121 %FS | 31.83 mV | 39.65 mV | 3.99 µs | 4.67 µs |
+| ff_hot | -14.781 %FS | -14.692 %FS | -7.457 %FS | -7.367 %FS | 30.97 mV | 50.17 mV | 1.97 µs | 2.67 µs |
 
 ## Vdet against modulation power
 
@@ -53,88 +53,88 @@ Each entry is the worst over the powers of the corner, sign kept.
 
 ### tt
 
-From the model in Verilator, parameters measured on the transistors (extracted core) at tt, `make records` of 2026-12-25 02:43:09 UTC. Zero-input level -0.232 mV.
+From the model in Verilator, parameters measured on the transistors (extracted core) at tt, `make records` of 2026-12-25 05:00:35 UTC. Zero-input level -0.232 mV.
 
 | pattern | P | applied <Iin²> | Vdet | ideal error | zero error | ripple | settling |
 |---|---|---|---|---|---|---|---|
-| NRZ | 5 µA² | 4.915 µA² | 23.944 mV | -0.126 %FS | -0.080 %FS | 2.326 mV | 1.26 µs |
-| NRZ | 10 µA² | 9.830 µA² | 48.126 mV | -0.205 %FS | -0.159 %FS | 3.951 mV | 1.73 µs |
-| NRZ | 20 µA² | 19.661 µA² | 96.493 mV | -0.362 %FS | -0.316 %FS | 6.922 mV | 2.13 µs |
-| NRZ | 30 µA² | 29.491 µA² | 144.861 mV | -0.519 %FS | -0.472 %FS | 9.752 mV | 2.31 µs |
-| NRZ | 40 µA² | 39.321 µA² | 193.229 mV | -0.675 %FS | -0.629 %FS | 12.494 mV | 2.43 µs |
-| NRZ | 50 µA² | 49.152 µA² | 241.598 mV | -0.832 %FS | -0.786 %FS | 15.177 mV | 2.50 µs |
-| NRZ | 60 µA² | 58.982 µA² | 289.968 mV | -0.988 %FS | -0.942 %FS | 17.816 mV | 2.56 µs |
-| NRZ | 70 µA² | 68.812 µA² | 338.337 mV | -1.145 %FS | -1.098 %FS | 20.422 mV | 2.61 µs |
-| NRZ | 80 µA² | 78.643 µA² | 386.707 mV | -1.301 %FS | -1.255 %FS | 22.999 mV | 2.64 µs |
-| NRZ | 90 µA² | 88.473 µA² | 435.077 mV | -1.458 %FS | -1.411 %FS | 25.553 mV | 2.67 µs |
-| NRZ | 100 µA² | 98.303 µA² | 483.448 mV | -1.614 %FS | -1.567 %FS | 28.086 mV | 3.05 µs |
-| sine | 5 µA² | 4.999 µA² | 24.437 mV | -0.112 %FS | -0.065 %FS | 4.238 mV | 1.25 µs |
-| sine | 10 µA² | 9.998 µA² | 49.106 mV | -0.177 %FS | -0.131 %FS | 8.283 mV | 2.16 µs |
-| sine | 20 µA² | 19.997 µA² | 98.444 mV | -0.308 %FS | -0.261 %FS | 16.289 mV | 2.68 µs |
-| sine | 30 µA² | 29.995 µA² | 147.782 mV | -0.439 %FS | -0.392 %FS | 24.245 mV | 3.15 µs |
-| sine | 40 µA² | 39.993 µA² | 197.120 mV | -0.569 %FS | -0.523 %FS | 32.173 mV | 3.63 µs |
-| sine | 50 µA² | 49.992 µA² | 246.458 mV | -0.700 %FS | -0.654 %FS | 40.082 mV | 3.65 µs |
+| NRZ | 5 µA² | 4.915 µA² | 23.844 mV | -0.146 %FS | -0.100 %FS | 4.938 mV | 1.12 µs |
+| NRZ | 10 µA² | 9.830 µA² | 47.923 mV | -0.246 %FS | -0.199 %FS | 6.895 mV | 1.59 µs |
+| NRZ | 20 µA² | 19.661 µA² | 96.084 mV | -0.444 %FS | -0.397 %FS | 9.617 mV | 2.02 µs |
+| NRZ | 30 µA² | 29.491 µA² | 144.245 mV | -0.642 %FS | -0.596 %FS | 12.371 mV | 2.21 µs |
+| NRZ | 40 µA² | 39.321 µA² | 192.406 mV | -0.840 %FS | -0.794 %FS | 14.848 mV | 2.32 µs |
+| NRZ | 50 µA² | 49.152 µA² | 240.568 mV | -1.038 %FS | -0.992 %FS | 17.380 mV | 2.40 µs |
+| NRZ | 60 µA² | 58.982 µA² | 288.730 mV | -1.236 %FS | -1.190 %FS | 20.232 mV | 2.46 µs |
+| NRZ | 70 µA² | 68.812 µA² | 336.892 mV | -1.434 %FS | -1.387 %FS | 23.081 mV | 2.51 µs |
+| NRZ | 80 µA² | 78.643 µA² | 385.054 mV | -1.632 %FS | -1.585 %FS | 25.904 mV | 2.54 µs |
+| NRZ | 90 µA² | 88.473 µA² | 433.217 mV | -1.830 %FS | -1.783 %FS | 28.708 mV | 2.57 µs |
+| NRZ | 100 µA² | 98.303 µA² | 481.379 mV | -2.028 %FS | -1.981 %FS | 31.492 mV | 2.60 µs |
+| sine | 5 µA² | 4.999 µA² | 24.307 mV | -0.138 %FS | -0.091 %FS | 5.876 mV | 1.20 µs |
+| sine | 10 µA² | 9.998 µA² | 48.847 mV | -0.229 %FS | -0.182 %FS | 10.535 mV | 1.76 µs |
+| sine | 20 µA² | 19.997 µA² | 97.927 mV | -0.411 %FS | -0.365 %FS | 19.373 mV | 2.69 µs |
+| sine | 30 µA² | 29.995 µA² | 147.007 mV | -0.594 %FS | -0.547 %FS | 27.927 mV | 2.71 µs |
+| sine | 40 µA² | 39.993 µA² | 196.086 mV | -0.776 %FS | -0.730 %FS | 36.353 mV | 3.64 µs |
+| sine | 50 µA² | 49.992 µA² | 245.166 mV | -0.959 %FS | -0.912 %FS | 44.678 mV | 3.66 µs |
 
 ### ss_cold
 
-From the model in Verilator, parameters measured on the transistors (extracted core) at ss_cold, `make records` of 2026-12-25 02:43:09 UTC. Zero-input level -0.493 mV.
+From the model in Verilator, parameters measured on the transistors (extracted core) at ss_cold, `make records` of 2026-12-25 05:00:35 UTC. Zero-input level -0.493 mV.
 
 | pattern | P | applied <Iin²> | Vdet | ideal error | zero error | ripple | settling |
 |---|---|---|---|---|---|---|---|
-| NRZ | 5 µA² | 4.915 µA² | 26.645 mV | 0.414 %FS | 0.513 %FS | 2.428 mV | 1.68 µs |
-| NRZ | 10 µA² | 9.830 µA² | 53.790 mV | 0.928 %FS | 1.026 %FS | 4.026 mV | 2.27 µs |
-| NRZ | 20 µA² | 19.661 µA² | 108.082 mV | 1.956 %FS | 2.054 %FS | 7.037 mV | 2.75 µs |
-| NRZ | 30 µA² | 29.491 µA² | 162.375 mV | 2.984 %FS | 3.083 %FS | 9.928 mV | 3.58 µs |
-| NRZ | 40 µA² | 39.321 µA² | 216.669 mV | 4.012 %FS | 4.111 %FS | 12.734 mV | 3.70 µs |
-| NRZ | 50 µA² | 49.152 µA² | 270.963 mV | 5.041 %FS | 5.140 %FS | 15.483 mV | 3.79 µs |
-| NRZ | 60 µA² | 58.982 µA² | 325.258 mV | 6.070 %FS | 6.168 %FS | 18.190 mV | 3.85 µs |
-| NRZ | 70 µA² | 68.812 µA² | 379.553 mV | 7.098 %FS | 7.197 %FS | 20.866 mV | 3.90 µs |
-| NRZ | 80 µA² | 78.643 µA² | 433.849 mV | 8.127 %FS | 8.226 %FS | 23.515 mV | 3.93 µs |
-| NRZ | 90 µA² | 88.473 µA² | 488.144 mV | 9.156 %FS | 9.255 %FS | 26.142 mV | 3.96 µs |
-| NRZ | 100 µA² | 98.303 µA² | 542.440 mV | 10.185 %FS | 10.283 %FS | 28.750 mV | 3.99 µs |
-| sine | 5 µA² | 4.999 µA² | 27.191 mV | 0.439 %FS | 0.538 %FS | 3.814 mV | 1.75 µs |
-| sine | 10 µA² | 9.998 µA² | 54.876 mV | 0.977 %FS | 1.076 %FS | 7.454 mV | 2.70 µs |
-| sine | 20 µA² | 19.997 µA² | 110.246 mV | 2.052 %FS | 2.151 %FS | 14.658 mV | 3.66 µs |
-| sine | 30 µA² | 29.995 µA² | 165.615 mV | 3.128 %FS | 3.227 %FS | 21.818 mV | 4.15 µs |
-| sine | 40 µA² | 39.993 µA² | 220.984 mV | 4.203 %FS | 4.302 %FS | 28.953 mV | 4.64 µs |
-| sine | 50 µA² | 49.992 µA² | 276.354 mV | 5.279 %FS | 5.378 %FS | 36.073 mV | 4.66 µs |
+| NRZ | 5 µA² | 4.915 µA² | 26.546 mV | 0.394 %FS | 0.493 %FS | 4.547 mV | 1.53 µs |
+| NRZ | 10 µA² | 9.830 µA² | 53.588 mV | 0.887 %FS | 0.986 %FS | 6.352 mV | 2.13 µs |
+| NRZ | 20 µA² | 19.661 µA² | 107.676 mV | 1.874 %FS | 1.973 %FS | 9.084 mV | 2.64 µs |
+| NRZ | 30 µA² | 29.491 µA² | 161.764 mV | 2.862 %FS | 2.960 %FS | 11.773 mV | 2.87 µs |
+| NRZ | 40 µA² | 39.321 µA² | 215.852 mV | 3.849 %FS | 3.948 %FS | 14.311 mV | 3.10 µs |
+| NRZ | 50 µA² | 49.152 µA² | 269.941 mV | 4.836 %FS | 4.935 %FS | 17.190 mV | 3.79 µs |
+| NRZ | 60 µA² | 58.982 µA² | 324.030 mV | 5.824 %FS | 5.923 %FS | 20.177 mV | 3.86 µs |
+| NRZ | 70 µA² | 68.812 µA² | 378.119 mV | 6.811 %FS | 6.910 %FS | 23.122 mV | 3.90 µs |
+| NRZ | 80 µA² | 78.643 µA² | 432.208 mV | 7.799 %FS | 7.898 %FS | 26.033 mV | 3.94 µs |
+| NRZ | 90 µA² | 88.473 µA² | 486.297 mV | 8.786 %FS | 8.885 %FS | 28.925 mV | 3.96 µs |
+| NRZ | 100 µA² | 98.303 µA² | 540.387 mV | 9.774 %FS | 9.873 %FS | 31.829 mV | 3.99 µs |
+| sine | 5 µA² | 4.999 µA² | 27.063 mV | 0.413 %FS | 0.512 %FS | 5.102 mV | 1.78 µs |
+| sine | 10 µA² | 9.998 µA² | 54.619 mV | 0.926 %FS | 1.024 %FS | 9.221 mV | 2.71 µs |
+| sine | 20 µA² | 19.997 µA² | 109.732 mV | 1.950 %FS | 2.048 %FS | 17.073 mV | 3.68 µs |
+| sine | 30 µA² | 29.995 µA² | 164.845 mV | 2.974 %FS | 3.073 %FS | 24.691 mV | 3.70 µs |
+| sine | 40 µA² | 39.993 µA² | 219.958 mV | 3.998 %FS | 4.097 %FS | 32.210 mV | 4.65 µs |
+| sine | 50 µA² | 49.992 µA² | 275.070 mV | 5.022 %FS | 5.121 %FS | 39.647 mV | 4.67 µs |
 
 ### ff_hot
 
-From the model in Verilator, parameters measured on the transistors (extracted core) at ff_hot, `make records` of 2026-12-25 02:43:09 UTC. Zero-input level -0.447 mV.
+From the model in Verilator, parameters measured on the transistors (extracted core) at ff_hot, `make records` of 2026-12-25 05:00:35 UTC. Zero-input level -0.447 mV.
 
 | pattern | P | applied <Iin²> | Vdet | ideal error | zero error | ripple | settling |
 |---|---|---|---|---|---|---|---|
-| NRZ | 5 µA² | 4.915 µA² | 20.542 mV | -0.807 %FS | -0.717 %FS | 2.280 mV | 0.90 µs |
-| NRZ | 10 µA² | 9.830 µA² | 41.536 mV | -1.523 %FS | -1.434 %FS | 3.874 mV | 1.27 µs |
-| NRZ | 20 µA² | 19.661 µA² | 83.527 mV | -2.955 %FS | -2.866 %FS | 6.776 mV | 1.59 µs |
-| NRZ | 30 µA² | 29.491 µA² | 125.518 mV | -4.387 %FS | -4.298 %FS | 9.519 mV | 1.74 µs |
-| NRZ | 40 µA² | 39.321 µA² | 167.511 mV | -5.819 %FS | -5.730 %FS | 12.170 mV | 1.83 µs |
-| NRZ | 50 µA² | 49.152 µA² | 209.504 mV | -7.251 %FS | -7.161 %FS | 14.758 mV | 1.89 µs |
-| NRZ | 60 µA² | 58.982 µA² | 251.497 mV | -8.683 %FS | -8.593 %FS | 17.299 mV | 1.94 µs |
-| NRZ | 70 µA² | 68.812 µA² | 293.491 mV | -10.114 %FS | -10.025 %FS | 19.803 mV | 1.98 µs |
-| NRZ | 80 µA² | 78.643 µA² | 335.485 mV | -11.546 %FS | -11.456 %FS | 22.277 mV | 2.01 µs |
-| NRZ | 90 µA² | 88.473 µA² | 377.479 mV | -12.977 %FS | -12.888 %FS | 24.725 mV | 2.03 µs |
-| NRZ | 100 µA² | 98.303 µA² | 419.473 mV | -14.409 %FS | -14.319 %FS | 27.150 mV | 2.05 µs |
-| sine | 5 µA² | 4.999 µA² | 20.979 mV | -0.803 %FS | -0.714 %FS | 4.684 mV | 0.77 µs |
-| sine | 10 µA² | 9.998 µA² | 42.406 mV | -1.517 %FS | -1.428 %FS | 9.146 mV | 1.65 µs |
-| sine | 20 µA² | 19.997 µA² | 85.259 mV | -2.945 %FS | -2.856 %FS | 17.978 mV | 2.13 µs |
-| sine | 30 µA² | 29.995 µA² | 128.112 mV | -4.373 %FS | -4.283 %FS | 26.752 mV | 2.17 µs |
-| sine | 40 µA² | 39.993 µA² | 170.965 mV | -5.800 %FS | -5.711 %FS | 35.493 mV | 2.65 µs |
-| sine | 50 µA² | 49.992 µA² | 213.818 mV | -7.228 %FS | -7.139 %FS | 44.211 mV | 2.66 µs |
+| NRZ | 5 µA² | 4.915 µA² | 20.452 mV | -0.825 %FS | -0.735 %FS | 5.597 mV | 0.78 µs |
+| NRZ | 10 µA² | 9.830 µA² | 41.354 mV | -1.560 %FS | -1.470 %FS | 7.832 mV | 1.14 µs |
+| NRZ | 20 µA² | 19.661 µA² | 83.159 mV | -3.029 %FS | -2.939 %FS | 10.844 mV | 1.47 µs |
+| NRZ | 30 µA² | 29.491 µA² | 124.965 mV | -4.498 %FS | -4.409 %FS | 13.154 mV | 1.64 µs |
+| NRZ | 40 µA² | 39.321 µA² | 166.771 mV | -5.967 %FS | -5.878 %FS | 15.608 mV | 1.74 µs |
+| NRZ | 50 µA² | 49.152 µA² | 208.577 mV | -7.436 %FS | -7.347 %FS | 17.855 mV | 1.80 µs |
+| NRZ | 60 µA² | 58.982 µA² | 250.384 mV | -8.905 %FS | -8.816 %FS | 20.267 mV | 1.85 µs |
+| NRZ | 70 µA² | 68.812 µA² | 292.190 mV | -10.374 %FS | -10.285 %FS | 22.966 mV | 1.89 µs |
+| NRZ | 80 µA² | 78.643 µA² | 333.997 mV | -11.843 %FS | -11.754 %FS | 25.657 mV | 1.92 µs |
+| NRZ | 90 µA² | 88.473 µA² | 375.804 mV | -13.312 %FS | -13.223 %FS | 28.327 mV | 1.95 µs |
+| NRZ | 100 µA² | 98.303 µA² | 417.611 mV | -14.781 %FS | -14.692 %FS | 30.972 mV | 1.97 µs |
+| sine | 5 µA² | 4.999 µA² | 20.865 mV | -0.826 %FS | -0.737 %FS | 6.806 mV | 0.81 µs |
+| sine | 10 µA² | 9.998 µA² | 42.177 mV | -1.563 %FS | -1.473 %FS | 12.051 mV | 1.67 µs |
+| sine | 20 µA² | 19.997 µA² | 84.802 mV | -3.036 %FS | -2.947 %FS | 21.962 mV | 1.72 µs |
+| sine | 30 µA² | 29.995 µA² | 127.426 mV | -4.510 %FS | -4.420 %FS | 31.514 mV | 1.74 µs |
+| sine | 40 µA² | 39.993 µA² | 170.050 mV | -5.983 %FS | -5.894 %FS | 40.904 mV | 2.66 µs |
+| sine | 50 µA² | 49.992 µA² | 212.675 mV | -7.457 %FS | -7.367 %FS | 50.167 mV | 2.67 µs |
 
 ## Settling
 
 ![Vdet against time](plots/records_settling.png)
 
-The plot shows the full-scale NRZ (100 µA²) and the 50 µA² sine at tt, from the model in Verilator, parameters measured on the transistors (extracted core) at tt, `make records` of 2026-12-25 02:43:09 UTC.
+The plot shows the full-scale NRZ (100 µA²) and the 50 µA² sine at tt, from the model in Verilator, parameters measured on the transistors (extracted core) at tt, `make records` of 2026-12-25 05:00:35 UTC.
 
 ## Trim codes
 
 ![Vdet against trim code](plots/records_trim.png)
 
 Vdet at zero input for every code, and the step from the code below in LSB of 0.774 %FS,
-from the model in Verilator, parameters measured on the transistors (extracted core) at each corner, `make records` of 2026-12-25 02:43:09 UTC.
+from the model in Verilator, parameters measured on the transistors (extracted core) at each corner, `make records` of 2026-12-25 05:00:35 UTC.
 
 | code | tt Vdet | tt step | ss_cold Vdet | ss_cold step | ff_hot Vdet | ff_hot step |
 |---|---|---|---|---|---|---|
@@ -219,24 +219,24 @@ These are one run's times on a shared machine, and nothing is judged against the
 
 | run | wall clock | ratio of transistors to model |
 |---|---|---|
-| transistors, signoff sim | 11.6 s | |
+| transistors, signoff sim | 15.3 s | |
 | transistors, ngspice alone | not given by the log | |
-| model run | 0.037 s | 312 |
-| model build and run | 5.5 s | 2.1 |
+| model run | 0.049 s | 314 |
+| model build and run | 6.4 s | 2.4 |
 
 The same run's function figures, as a check that both ran the same pattern:
 
 | figure | transistors (extracted core) | model |
 |---|---|---|
-| gain_err_pct | -1.9986 | -1.3238 |
-| track_err_pct | 0.4750 | 0.2322 |
+| gain_err_pct | -1.9986 | -1.8406 |
+| track_err_pct | 0.4750 | 0.4598 |
 
 ## Run
 
 | item | value |
 |---|---|
 | command | `make records` (`scripts/records.py --signoff signoff`) |
-| date (UTC) | 2026-12-25 02:43:09 |
+| date (UTC) | 2026-12-25 05:00:35 |
 | parameters at tt | build/signoff/lusca_power.sim.model/spec/model/tt/lusca_power.params |
 | parameters at ss_cold | build/signoff/lusca_power.sim.model/spec/model/ss_cold/lusca_power.params |
 | parameters at ff_hot | build/signoff/lusca_power.sim.model/spec/model/ff_hot/lusca_power.params |
