@@ -599,3 +599,27 @@ def test_one_slot_runs_a_heavy_job():
     slots = bench.Slots(1)
     results = bench.run_jobs({"build": (2, lambda: "built"), "deck": (1, lambda: "ran")}, slots)
     assert results == {"build": "built", "deck": "ran"}
+
+
+def test_wave_missing_file(tmp_path):
+    with pytest.raises(bench.BenchErrors):
+        bench.read_wave(str(tmp_path / "sine_1mhz.txt"), bench.WAVES["sine_1mhz"])
+
+
+def test_split_ac_missing_column(tmp_path):
+    freqs = 1e3 * 10 ** (np.arange(101) / 20)
+    path = write_table(tmp_path / "split_ac.txt", ["frequency", "ix_re", "ix_im", "isq_re"],
+                       [freqs, freqs * 0 + 0.95, freqs * 0, freqs * 0])
+    with pytest.raises(bench.BenchErrors):
+        bench.read_split_ac(path)
+
+
+def test_block_missing_file(tmp_path):
+    with pytest.raises(bench.BenchErrors):
+        bench.read_block(str(tmp_path / "block_1mhz.txt"), 1e6)
+
+
+def test_tone_record_too_short():
+    t = np.linspace(0, 1.5e-6, 1001)
+    with pytest.raises(bench.MeasureError):
+        bench.tone(t, np.sin(2 * math.pi * 1e6 * t), 1e6, 2)
