@@ -4,6 +4,7 @@
 import concurrent.futures
 import math
 import os
+import resource
 import sys
 import threading
 import time
@@ -34,13 +35,34 @@ STEPS_PER_PERIOD = 200
 TEST_STEP = 0.2e-6
 TEST_POINTS = 81
 TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
+# the splitter and core at 10 uA peak, settled over the slow gate lines
+BLOCK_PEAK = 10e-6
+BLOCK_FREQS = (1e6, 2.5e6)
+BLOCK_SETTLE_S = 2e-6
+BLOCK_PERIODS = 2
+BLOCK_STEP_S = 1e-9
+REPLICA_STEP_S = 0.5e-9
+SPLIT_AC_START = 1e3
+SPLIT_AC_STOP = 100e6
 # test current of the AC run, near mid-scale
 AC_TEST = 1.25e-6
 AC_POINTS_PER_DECADE = 20
-JOBS = 3
+# ngspice runs at a time; signoff already runs the corners side by side
+JOBS_VARIABLE = "LUSCA_MODEL_JOBS"
 SIMULATORS = ("icarus", "verilator")
 # largest gap between a swept input and its grid point
 GRID_TOLERANCE = 1e-12
+
+# waveforms through model and transistors, each settled over 8 tau and measured over whole periods
+WAVE_SETTLE_S = 8e-6
+WAVE_MEASURE_S = 2e-6
+WAVE_STEP_S = 1e-9
+SQUARE_EDGE_S = 10e-9
+MEAN_WAVES = ("sine_2p5mhz", "square_4mhz")
+RIPPLE_WAVE = "sine_1mhz"
+RIPPLE_HARMONICS = (1, 2)
+# samples per period when a nonuniform record is averaged
+MEAN_GRID = 1000
 
 BenchErrors = (trim.MeasureError, post.MeasureError, fit.FitError, params.ParamError)
 
@@ -55,6 +77,53 @@ def log(text):
 
 def pct(volts):
     return volts / FULL_SCALE_V * 100
+
+
+class Wave:
+    """A periodic input of the waveform comparison, a sine or a square with SQUARE_EDGE_S edges."""
+
+    def __init__(self, shape, freq, peak):
+        if shape not in ("sine", "square"):
+            raise MeasureError(f"unknown wave shape {shape!r}")
+        self.shape, self.freq, self.peak = shape, freq, peak
+
+    @property
+    def stop(self):
+        return WAVE_SETTLE_S + WAVE_MEASURE_S
+
+    @property
+    def periods(self):
+        """Whole periods inside the measuring window."""
+        return int(math.floor(WAVE_MEASURE_S * self.freq + 1e-9))
+
+    def source(self):
+        if self.shape == "sine":
+            return f"sin(0 {self.peak:g} {self.freq:g})"
+        period = 1 / self.freq
+        return (f"pulse({-self.peak:g} {self.peak:g} 0 {SQUARE_EDGE_S:g} {SQUARE_EDGE_S:g} "
+                f"{period / 2 - SQUARE_EDGE_S:.6g} {period:.6g})")
+
+    def points(self, step=WAVE_STEP_S):
+        """(t_s, iin_a, 0) pattern points that follow the ngspice source, linear between points."""
+        if self.shape == "sine":
+            count = int(round(self.stop / step))
+            times = np.arange(count + 1) * step
+            return [(float(t), float(self.peak * math.sin(2 * math.pi * self.freq * t)), 0) for t in times]
+        period = 1 / self.freq
+        points = []
+        for index in range(int(math.ceil(self.stop * self.freq)) + 1):
+            start = index * period
+            for offset, level in ((0, -1), (SQUARE_EDGE_S, 1), (period / 2, 1), (period / 2 + SQUARE_EDGE_S, -1)):
+                if start + offset <= self.stop * (1 + 1e-12):
+                    points.append((start + offset, level * self.peak, 0))
+        return points
+
+
+WAVES = {
+    "sine_2p5mhz": Wave("sine", 2.5e6, 10e-6),
+    "square_4mhz": Wave("square", 4e6, 7.07e-6),
+    "sine_1mhz": Wave("sine", 1e6, 10e-6),
+}
 
 
 # decks
@@ -150,6 +219,43 @@ def pole_name(freq):
     return f"pole_{freq / 1e6:g}mhz"
 
 
+def split_ac_deck(header, netlist):
+    lines = head("splitter and core small-signal transfer", header, netlist)
+    lines += blocks("Iin 0 iin dc 0 ac 1", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(vix) i(viq)",
+        f"ac dec {AC_POINTS_PER_DECADE} {SPLIT_AC_START:g} {SPLIT_AC_STOP:g}",
+        "let ix_re = real(i(vix))",
+        "let ix_im = imag(i(vix))",
+        "let isq_re = real(-i(viq))",
+        "let isq_im = imag(-i(viq))",
+        "wrdata split_ac.txt ix_re ix_im isq_re isq_im",
+    ])
+    return "\n".join(lines)
+
+
+def block_stop(freq):
+    return BLOCK_SETTLE_S + BLOCK_PERIODS / freq
+
+
+def block_name(freq):
+    return f"block_{freq / 1e6:g}mhz".replace(".", "p")
+
+
+def block_wave_deck(header, netlist, freq):
+    lines = head(f"splitter and core at {freq / 1e6:g} MHz, {BLOCK_PEAK * 1e6:g} uA peak", header, netlist)
+    lines += blocks(f"Iin 0 iin dc 0 sin(0 {BLOCK_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core")
+    lines += squarer_lines()
+    lines += control([
+        "save i(viq)",
+        f"tran {BLOCK_STEP_S:g} {block_stop(freq):.6g} 0 {BLOCK_STEP_S:g}",
+        "let isq = -i(viq)",
+        f"wrdata {block_name(freq)}.txt isq",
+    ])
+    return "\n".join(lines)
+
+
 def opamp_deck(header, netlist):
     lines = head("op-amp with its R and C", header, netlist)
     lines += blocks("Iin 0 iin dc 0")
@@ -208,6 +314,25 @@ def chain_deck(header, netlist):
     return "\n".join(lines)
 
 
+def wave_deck(header, netlist, name, wave):
+    """The whole circuit on its bench pins with a probe in the core's output."""
+    lines = head(f"whole circuit, {name}", header, netlist)
+    lines += [
+        f"Iin 0 iin dc 0 {wave.source()}",
+        "Xfix vdd 0 iin vout vref core sum vout lusca_fixture_open",
+        "* probe of the current the core sinks from SUM",
+        "Vic core sum 0",
+    ]
+    lines += control([
+        "save v(vout) v(vref) i(vic)",
+        f"tran {WAVE_STEP_S:g} {wave.stop:g} 0 {WAVE_STEP_S:g}",
+        "let vdet = v(vout) - v(vref)",
+        "let icore = -i(vic)",
+        f"wrdata {name}.txt vdet icore",
+    ])
+    return "\n".join(lines)
+
+
 # outputs
 
 def check_messages(output, messages):
@@ -237,6 +362,39 @@ def read_tran(path, freq):
     if abs(t[-1] - stop) > 1e-3 / freq or t[0] != 0:
         raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{stop:g} s")
     return t, isq
+
+
+def read_split_ac(path):
+    """Frequencies and the complex transfers from IIN to X and to the core's output."""
+    freqs, ix_re, ix_im, isq_re, isq_im = post.read_table(path, ["frequency", "ix_re", "ix_im", "isq_re", "isq_im"])
+    if freqs[0] > SPLIT_AC_START * (1 + 1e-9) or freqs[-1] < SPLIT_AC_STOP * (1 - 1e-9):
+        raise MeasureError(f"{path}: runs {freqs[0]:g}..{freqs[-1]:g} Hz, not "
+                           f"{SPLIT_AC_START:g}..{SPLIT_AC_STOP:g} Hz")
+    return freqs, ix_re + 1j * ix_im, isq_re + 1j * isq_im
+
+
+def read_block(path, freq):
+    """Time and core current of a 10 uA-peak block run, which must reach its last period."""
+    t, isq = post.read_table(path, ["time", "isq"])
+    stop = block_stop(freq)
+    if t[0] != 0 or abs(t[-1] - stop) > 1e-3 / freq:
+        raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{stop:g} s")
+    return t, isq
+
+
+def tone(t, y, freq, periods):
+    """Complex amplitude at freq over the last whole periods, linear between samples; the
+    amplitude of sin(2 pi f t) reads -1j."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if periods < 1:
+        raise MeasureError(f"{periods} periods for a tone")
+    span = periods / freq
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods")
+    count = MEAN_GRID * periods
+    grid = t[-1] - span + span * (np.arange(count) + 0.5) / count
+    samples = np.interp(grid, t, y)
+    return complex(2 * np.mean(samples * np.exp(-2j * math.pi * freq * grid)))
 
 
 def read_ac(path):
@@ -272,6 +430,64 @@ def parse_trim(text):
     return currents
 
 
+def read_wave(path, wave):
+    """Time, Vdet and core current of a waveform run, which must reach its stop time."""
+    t, vdet, icore = post.read_table(path, ["time", "vdet", "icore"])
+    if t[0] != 0 or abs(t[-1] - wave.stop) > 1e-3 * WAVE_STEP_S:
+        raise MeasureError(f"{path}: runs {t[0]:g}..{t[-1]:g} s, not 0..{wave.stop:g} s")
+    return t, vdet, icore
+
+
+def period_mean(t, y, freq, periods):
+    """Mean over the last whole periods of a record, linear between samples."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if periods < 1:
+        raise MeasureError(f"{periods} periods to average")
+    span = periods / freq
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods")
+    count = MEAN_GRID * periods
+    grid = t[-1] - span + span * (np.arange(count) + 0.5) / count
+    return float(np.mean(np.interp(grid, t, y)))
+
+
+def wave_mean(t, vdet, wave):
+    return period_mean(t, vdet, wave.freq, wave.periods)
+
+
+def ripple(t, vdet, wave):
+    """Peak-to-peak Vdet at each of RIPPLE_HARMONICS of the input frequency."""
+    return [2 * post.tone_amplitude(t, vdet, harmonic * wave.freq, wave.periods) for harmonic in RIPPLE_HARMONICS]
+
+
+def worst_mean_error(reference, model_runs):
+    """Largest |model - transistors| of the waveform means in %FS over every wave and simulator."""
+    errors = []
+    for simulator, means in model_runs.items():
+        if set(means) != set(reference):
+            raise MeasureError(f"{simulator}: waves {sorted(means)} against {sorted(reference)}")
+        errors += [abs(pct(means[name] - reference[name])) for name in reference]
+    if not errors:
+        raise MeasureError("no waveform runs")
+    return max(errors)
+
+
+def worst_ripple_error(reference, model_runs):
+    """Largest |model / transistors - 1| of the ripple amplitudes in %, over harmonics and simulators."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size == 0 or np.any(reference <= 0):
+        raise MeasureError("the transistors' ripple must be positive at every harmonic")
+    errors = []
+    for simulator, amplitudes in model_runs.items():
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        if amplitudes.shape != reference.shape:
+            raise MeasureError(f"{simulator}: {amplitudes.size} ripple amplitudes against {reference.size}")
+        errors.append(float(np.max(np.abs(amplitudes / reference - 1)) * 100))
+    if not errors:
+        raise MeasureError("no waveform runs")
+    return max(errors)
+
+
 # block figures
 
 def squarer_figures(iin, ix, isq):
@@ -295,6 +511,43 @@ def pole_amplitude(t, isq, freq):
     return amplitude
 
 
+def dynamic_figures(squarer, pole_amplitudes, split_ac, block_runs):
+    """Splitter loss, pre-square pole, stack top and its compression at 10 uA peak.
+
+    The pole runs' 2f amplitudes fall as |H|^2 through both the splitter's loss and the pole, so
+    the loss is taken out before the pole is found. The odd transfer at IIN = 0 over the linear
+    path gives the stack top's high-pass, and the 10 uA-peak runs give its compression.
+    """
+    freqs, hx, hq = split_ac
+    fs, ds, fx = fit.doublet(freqs, hx)
+    losses = [abs(fit.split_transfer(freq, fs, ds)) ** 2 for freq in POLE_FREQS]
+    fp = fit.pole(POLE_FREQS[0], pole_amplitudes[0] / losses[0], POLE_FREQS[1], pole_amplitudes[1] / losses[1])
+
+    odd = hq / (fit.split_transfer(freqs, fs, ds) / (1 + 1j * freqs / fp))
+    fa, ga = fit.highpass(freqs, odd - odd[0])
+
+    a0, a1, a2, a3 = squarer["coefficients"]
+    values = {"fs_hz": fs, "ds": ds, "fp_hz": fp, "fa_hz": fa, "a0_a": a0, "a1": a1, "a2_per_a": a2,
+              "a3_per_a2": a3, "ga": ga}
+    measured, base, term = [], [], []
+    for freq, (t, isq) in block_runs.items():
+        measured.append(tone(t, isq, freq, BLOCK_PERIODS))
+        grid = np.arange(int(round(t[-1] / REPLICA_STEP_S)) + 1) * REPLICA_STEP_S
+        plain, compressed = fit.squarer_response(REPLICA_STEP_S, BLOCK_PEAK * np.sin(2 * math.pi * freq * grid), values)
+        base.append(tone(grid, plain, freq, BLOCK_PERIODS))
+        term.append(tone(grid, compressed, freq, BLOCK_PERIODS))
+    values["ca_per_a2"] = fit.compression(measured, base, term)
+    replica = {freq: base[index] + values["ca_per_a2"] * term[index] for index, freq in enumerate(block_runs)}
+    return values, fx, replica
+
+
+def block_tones(block_runs):
+    """Mean, fundamental and second harmonic of the core's output in each 10 uA-peak run."""
+    return {freq: (period_mean(t, isq, freq, BLOCK_PERIODS), abs(tone(t, isq, freq, BLOCK_PERIODS)),
+                   abs(tone(t, isq, 2 * freq, BLOCK_PERIODS)))
+            for freq, (t, isq) in block_runs.items()}
+
+
 def opamp_figures(itest, vdet, freqs, zdet):
     r, vos = fit.transimpedance(itest, vdet)
     vmin, vmax = fit.output_range(itest, vdet, r)
@@ -302,9 +555,8 @@ def opamp_figures(itest, vdet, freqs, zdet):
     return {"r_ohm": r, "vos_v": vos, "vdet_min_v": vmin, "vdet_max_v": vmax, "tau_s": tau}
 
 
-def parameters(squarer, fp, opamp, trim_currents):
-    a0, a1, a2, a3 = squarer["coefficients"]
-    values = {"fp_hz": fp, "a0_a": a0, "a1": a1, "a2_per_a": a2, "a3_per_a2": a3, **opamp}
+def parameters(dynamic, opamp, trim_currents):
+    values = {**dynamic, **opamp}
     values.update({params.trim_key(code): trim_currents[code] for code in CODES})
     return params.check(values)
 
@@ -359,6 +611,9 @@ class Slots:
     """
 
     def __init__(self, count):
+        if count < 1:
+            raise MeasureError(f"{count} job slots")
+        self.count = count
         self.free = count
         self.issued = 0
         self.next = 0
@@ -375,6 +630,7 @@ class Slots:
             self.condition.notify_all()
 
     def run(self, ticket, weight, job, *args):
+        weight = min(weight, self.count)
         with self.condition:
             self.condition.wait_for(lambda: self.stopped or (self.next == ticket and self.free >= weight))
             if self.stopped:
@@ -426,11 +682,16 @@ def transistor_runs(header, netlist, work, slots):
     }
     for freq in POLE_FREQS:
         jobs[pole_name(freq)] = (1, spice, pole_deck(header, netlist, freq), work, pole_name(freq))
+    jobs["split_ac"] = (1, spice, split_ac_deck(header, netlist), work, "split_ac")
+    for freq in BLOCK_FREQS:
+        jobs[block_name(freq)] = (1, spice, block_wave_deck(header, netlist, freq), work, block_name(freq))
+    for name, wave in WAVES.items():
+        jobs[name] = (1, spice, wave_deck(header, netlist, name, wave), work, name)
     return run_jobs(jobs, slots)
 
 
 def block_figures(results, work):
-    """Squarer, pole, op-amp and trim figures and the whole circuit's sweep from the finished decks."""
+    """Squarer, splitter, stack-top, op-amp and trim figures and the whole circuit's sweep from the finished decks."""
     iin = IIN_SWEEP
     ix, isq = read_sweep(os.path.join(work, "squarer.txt"), ["ix", "isq"], iin)
     squarer = squarer_figures(iin, ix, isq)
@@ -439,7 +700,9 @@ def block_figures(results, work):
     for freq in POLE_FREQS:
         t, current = read_tran(os.path.join(work, f"{pole_name(freq)}.txt"), freq)
         amplitudes.append(pole_amplitude(t, current, freq))
-    fp = fit.pole(POLE_FREQS[0], amplitudes[0], POLE_FREQS[1], amplitudes[1])
+    split_ac = read_split_ac(os.path.join(work, "split_ac.txt"))
+    block_runs = {freq: read_block(os.path.join(work, f"{block_name(freq)}.txt"), freq) for freq in BLOCK_FREQS}
+    dynamic, fx, replica = dynamic_figures(squarer, amplitudes, split_ac, block_runs)
 
     (vdet,) = read_sweep(os.path.join(work, "opamp_dc.txt"), ["vdet"], TEST_SWEEP)
     freqs, zdet = read_ac(os.path.join(work, "opamp_ac.txt"))
@@ -447,7 +710,7 @@ def block_figures(results, work):
 
     trim_currents = parse_trim(results["trim"])
     (chain,) = read_sweep(os.path.join(work, "chain.txt"), ["vdet"], iin)
-    return squarer, fp, opamp, trim_currents, chain
+    return squarer, dynamic, fx, replica, block_tones(block_runs), opamp, trim_currents, chain
 
 
 def model_runs(runnables, params_path, work, slots):
@@ -461,23 +724,105 @@ def model_runs(runnables, params_path, work, slots):
     return sweeps, codes
 
 
+def model_wave(simulator, runnable, params_path, work, name, wave):
+    """Times and Vdet of the model on one waveform, a sample every step."""
+    os.makedirs(work, exist_ok=True)
+    stem = os.path.join(work, f"{name}_{simulator}")
+    run.write_pattern(stem + ".pattern", wave.points())
+    run.progress(f"{simulator} runs {name}")
+    return run.simulate(simulator, runnable, params_path, stem + ".pattern", stem + ".out")
+
+
+def wave_runs(runnables, params_path, work, slots):
+    """Vdet of each simulator on every waveform, by simulator and wave."""
+    jobs = {(simulator, name): (1, model_wave, simulator, runnable, params_path, os.path.join(work, "waves"), name,
+                                wave)
+            for simulator, runnable in runnables.items() for name, wave in WAVES.items()}
+    done = run_jobs(jobs, slots)
+    return {simulator: {name: done[(simulator, name)] for name in WAVES} for simulator in runnables}
+
+
+def wave_figures(work, model_waves):
+    """Mean and ripple errors of the model against the whole circuit, and the transistors' own figures."""
+    chain_means, model_means = {}, {simulator: {} for simulator in model_waves}
+    for name in MEAN_WAVES:
+        wave = WAVES[name]
+        t, vdet, _ = read_wave(os.path.join(work, f"{name}.txt"), wave)
+        chain_means[name] = wave_mean(t, vdet, wave)
+        for simulator, runs in model_waves.items():
+            model_means[simulator][name] = wave_mean(*runs[name], wave)
+            log(f"{name}: mean Vdet {simulator} {model_means[simulator][name]:.5f} V, "
+                f"transistors {chain_means[name]:.5f} V")
+
+    wave = WAVES[RIPPLE_WAVE]
+    t, vdet, _ = read_wave(os.path.join(work, f"{RIPPLE_WAVE}.txt"), wave)
+    chain_ripple = ripple(t, vdet, wave)
+    model_ripple = {simulator: ripple(*runs[RIPPLE_WAVE], wave) for simulator, runs in model_waves.items()}
+    for simulator, amplitudes in model_ripple.items():
+        log(f"{RIPPLE_WAVE}: ripple at f and 2f {simulator} "
+            + ", ".join(f"{value * 1e3:.3f}" for value in amplitudes) + " mV, transistors "
+            + ", ".join(f"{value * 1e3:.3f}" for value in chain_ripple) + " mV peak to peak")
+
+    figures = {
+        "wave_err_pct": worst_mean_error(chain_means, model_means),
+        "ripple_err_pct": worst_ripple_error(chain_ripple, model_ripple),
+    }
+    for name in MEAN_WAVES:
+        figures[f"{name}_vdet_v"] = chain_means[name]
+    figures["sine_1mhz_ripple_f_mv"] = chain_ripple[0] * 1e3
+    figures["sine_1mhz_ripple_2f_mv"] = chain_ripple[1] * 1e3
+    return figures
+
+
+def sum_shift(work, tones, r_ohm):
+    """How far the summing node moves the core's mean output, |whole circuit - SUM held| at 1 MHz, in %FS."""
+    wave = WAVES[RIPPLE_WAVE]
+    if wave.freq not in tones or wave.peak != BLOCK_PEAK or wave.shape != "sine":
+        raise MeasureError(f"no block run matches {RIPPLE_WAVE}")
+    t, _, icore = read_wave(os.path.join(work, f"{RIPPLE_WAVE}.txt"), wave)
+    whole = period_mean(t, icore, wave.freq, wave.periods)
+    held = tones[wave.freq][0]
+    log(f"{RIPPLE_WAVE}: core output mean {whole * 1e9:.1f} nA in the whole circuit, {held * 1e9:.1f} nA with SUM held")
+    return abs(pct(r_ohm * (whole - held)))
+
+
+def job_count():
+    """ngspice runs at a time, one unless LUSCA_MODEL_JOBS says otherwise."""
+    text = os.environ.get(JOBS_VARIABLE, "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasureError(f"{JOBS_VARIABLE}={text!r} is not a whole number")
+    if count < 1:
+        raise MeasureError(f"{JOBS_VARIABLE}={count} must be at least 1")
+    return count
+
+
 def main():
     started = time.monotonic()
     try:
         header, netlist, work = trim.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        log(f"{corner}: blocks, whole circuit and model builds, {JOBS} jobs at a time")
+        jobs = job_count()
+        log(f"{corner}: blocks, whole circuit and model builds, {jobs} at a time")
+
         # run every deck and build the model
-        slots = Slots(JOBS)
+        slots = Slots(jobs)
         results = transistor_runs(header, netlist, work, slots)
         runnables = {simulator: results[f"build_{simulator}"] for simulator in SIMULATORS}
 
         # fit the blocks and write the parameters
-        squarer, fp, opamp, trim_currents, chain = block_figures(results, work)
-        log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, fp {fp / 1e6:.2f} MHz, "
-            f"r {opamp['r_ohm'] / 1e3:.2f} kohm, tau {opamp['tau_s'] * 1e6:.3f} us, "
+        squarer, dynamic, fx, replica, tones, opamp, trim_currents, chain = block_figures(results, work)
+        log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, splitter loses {dynamic['ds'] * 100:.2f} % "
+            f"above {dynamic['fs_hz'] / 1e6:.3f} MHz (X pole {fx / 1e6:.1f} MHz), fp {dynamic['fp_hz'] / 1e6:.2f} MHz, "
+            f"stack top {dynamic['fa_hz'] / 1e6:.3f} MHz, ga {dynamic['ga']:.4g}, "
+            f"ca {dynamic['ca_per_a2'] * 1e-12:.4g} /uA^2")
+        for freq, (mean, first, second) in tones.items():
+            log(f"splitter and core at {freq / 1e6:g} MHz, {BLOCK_PEAK * 1e6:g} uA peak: mean {mean * 1e9:.1f} nA, "
+                f"f {first * 1e9:.1f} nA (model {abs(replica[freq]) * 1e9:.1f} nA), 2f {second * 1e9:.1f} nA")
+        log(f"r {opamp['r_ohm'] / 1e3:.2f} kohm, tau {opamp['tau_s'] * 1e6:.3f} us, "
             f"Vdet {opamp['vdet_min_v']:.3f}..{opamp['vdet_max_v']:.3f} V")
-        values = parameters(squarer, fp, opamp, trim_currents)
+        values = parameters(dynamic, opamp, trim_currents)
         params_path = os.path.join(work, "lusca_power.params")
         params.write(params_path, values, f"lusca-power model parameters at {corner}")
         log(f"wrote {params_path}")
@@ -489,16 +834,25 @@ def main():
             log(f"{simulator}: widest gap at IIN = {IIN_SWEEP[worst] * 1e6:g} uA, model {vdet[worst]:.5f} V, "
                 f"transistors {chain[worst]:.5f} V")
         # compare with the transistors
-        figures = {
-            "dc_err_pct": worst_dc_error(chain, sweeps),
-            "sim_diff_pct": simulator_gap([sweeps["icarus"], codes["icarus"]],
-                                          [sweeps["verilator"], codes["verilator"]]),
-        }
+        figures = {"dc_err_pct": worst_dc_error(chain, sweeps)}
         figures["trim_step_min_lsb"], figures["trim_step_max_lsb"] = trim_steps(codes)
+
+        # run the waveforms through the model and compare
+        waves = wave_runs(runnables, params_path, work, slots)
+        figures.update(wave_figures(work, waves))
+        figures["sim_diff_pct"] = simulator_gap(
+            [sweeps["icarus"], codes["icarus"], *(waves["icarus"][name][1] for name in WAVES)],
+            [sweeps["verilator"], codes["verilator"], *(waves["verilator"][name][1] for name in WAVES)])
+        figures["sum_shift_pct"] = sum_shift(work, tones, opamp["r_ohm"])
         figures.update({
             "alpha": squarer["alpha"],
             "g_loop": squarer["g_loop"],
-            "fp_mhz": fp / 1e6,
+            "fs_mhz": dynamic["fs_hz"] / 1e6,
+            "ds_pct": dynamic["ds"] * 100,
+            "fp_mhz": dynamic["fp_hz"] / 1e6,
+            "fa_mhz": dynamic["fa_hz"] / 1e6,
+            "ga": dynamic["ga"],
+            "ca_per_ua2": dynamic["ca_per_a2"] * 1e-12,
             "r_kohm": opamp["r_ohm"] / 1e3,
             "tau_us": opamp["tau_s"] * 1e6,
             "vos_mv": opamp["vos_v"] * 1e3,
@@ -506,12 +860,19 @@ def main():
             "vdet_max_v": opamp["vdet_max_v"],
             "fit_resid_pct": squarer["fit_resid_pct"],
         })
+        for freq, (_, first, second) in tones.items():
+            tag = f"{freq / 1e6:g}mhz".replace(".", "p")
+            figures[f"block_{tag}_f_na"] = first * 1e9
+            figures[f"block_{tag}_2f_na"] = second * 1e9
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     except (*BenchErrors, run.ModelError) as error:
         log(str(error))
         return 1
-    log(f"done in {time.monotonic() - started:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    log(f"done in {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU time")
     return 0
 
 
