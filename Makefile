@@ -74,7 +74,7 @@ crossings: $(EXTRACTED)
 # the model's 1 ms records with the parameters that the model bench measures at each corner,
 # and its speed against the transistors on the function pattern (outside CI)
 records: layout
-	$(SIGNOFF) sim $(CONFIG) model --samples 0
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 3
 	$(PYTHON) scripts/records.py --signoff $(SIGNOFF)
 
 # hd2 at ff_hot with the pw2dn junction capacitance of B's and X's p-wells, measured in the GDS

@@ -113,6 +113,13 @@ The pair is now nfet_01v8, whose source sits near 0.25 V. It has 0.27 V of VDS a
 at VOUT = 1.525 V (Vdet = +0.575 V), where the loop gain drops to 51 dB, and to 39 dB at 1.56 V.
 The error at the summing node stays below 0.36 mV (0.07 %FS). A device twice as wide reached
 only 49 dB and raised the systematic offset to 0.3 mV, so the 48 µm device was kept.
+The loop gain over the whole output range is now recorded by `make pins` (the range run,
+Vdet set by a test current out of SUM, extracted core with resistance). At ss_cold with
+VREF = 1.00 V it is 59.2 dB at full scale (Vdet = 0.556 V, VOUT = 1.556 V) and 53.0 dB at full
+scale plus ripple (Vdet = 0.578 V), the only points below 60 dB. With VREF = 0.90 V it stays
+at 75.7 dB or more there, and at tt and ff_hot at 78.8 dB or more at either end. No row holds
+the gain over the range, because vref_window holds the summing-node error that the gain
+serves (0.14 mV at ss_cold with VREF = 1.00 V).
 
 ## Layout of lusca_core
 
