@@ -10,39 +10,35 @@ from trim import MeasureError  # noqa: E402
 
 
 def parse_log(text, supply, temp, messages=""):
-    """Swept Vdet of every code and ngspice's pick, each point checked against the corner."""
-    sweep, picked, held = trim.parse_log(text, messages, supply, temp)
-    if held:
-        raise MeasureError(f"{len(held)} held points in a sweep that holds none")
-    return sweep, picked
+    """Searched points and ngspice's pick, each point checked against the corner."""
+    found, picks, _ = trim.parse_log(text, messages, {"pick": (supply, temp)})
+    for tag in ("own", "sweep", "hold"):
+        if found[tag]:
+            raise MeasureError(f"{len(found[tag])} {tag} points in a run that has none")
+    return found["pick"], picks.get("pick")
 
 
-def figures(sweep, picked):
-    return trim.sweep_figures(sweep, picked)
+def figures(vdet, picked):
+    found = trim.point_figures(vdet, picked)
+    return {name: found[name] for name in ("span_pos_pct", "span_neg_pct", "resid_pct", "code")}
 
 
-def deck(header, netlist, root):
-    """Sweep every code at the header's supply and temperature and pick the nearest."""
-    lines = trim.sweep_lines("* lusca-power trim sweep at the corner's own point", header, netlist, root, "vdd")
+def deck(header, netlist, root, supply, temp):
+    """Spans and the nearest code at the header's supply and temperature."""
+    lines = trim.head_lines("* lusca-power trim at the corner's own point", header, netlist, root)
+    lines += trim.point_lines("pick", supply, temp)
     return "\n".join(lines + [".endc", ".end", ""])
-
-
-def corner_point():
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP must hold the corner's supply and temperature")
 
 
 def main():
     try:
         header, netlist, work = trim.environment()
-        supply, temp = corner_point()
+        supply, temp = trim.corner_point()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        print(f"trim_nominal: {corner}: 63 codes at {supply:g} V, {temp:g} C", file=sys.stderr)
-        output, messages = trim.run_ngspice(deck(header, netlist, os.getcwd()), work, "trim_nominal")
-        sweep, picked = parse_log(output, supply, temp, messages)
-        for name, value in figures(sweep, picked).items():
+        print(f"trim_nominal: {corner}: spans and search at {supply:g} V, {temp:g} C", file=sys.stderr)
+        output, messages = trim.run_ngspice(deck(header, netlist, os.getcwd(), supply, temp), work, "trim_nominal")
+        vdet, picked = parse_log(output, supply, temp, messages)
+        for name, value in figures(vdet, picked).items():
             print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"trim_nominal: {error}", file=sys.stderr)

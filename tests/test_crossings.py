@@ -180,27 +180,38 @@ import trim_nominal  # noqa: E402
 
 
 def trim_log(supply=1.71, temp=85.0, lsb=0.00387, offset=0.0011):
-    lines = [f"trim_sweep {code} {offset + code * lsb:.6g} 0.95 0.95 {supply} {temp:g}" for code in range(-31, 32)]
-    return "\n".join(lines + ["trim_pick 0"]) + "\n"
+    """A search at the corner's point: the span codes and the codes around the sign change."""
+    codes = (0, 31, -31, -1)
+    lines = [f"trim_point pick {code} {offset + code * lsb:.6g} 0.95 0.95 {supply} {temp:g}" for code in codes]
+    return "\n".join(lines + ["trim_pick pick 0"]) + "\n"
 
 
 def test_trim_at_corner_point():
-    print("sweep at 1.71 V, 85 C")
-    sweep, picked = trim_nominal.parse_log(trim_log(), 1.71, 85.0)
-    found = trim_nominal.figures(sweep, picked)
+    print("search at 1.71 V, 85 C")
+    vdet, picked = trim_nominal.parse_log(trim_log(), 1.71, 85.0)
+    found = trim_nominal.figures(vdet, picked)
     assert found["code"] == 0
     assert found["resid_pct"] == pytest.approx(0.22)
     assert found["span_pos_pct"] == pytest.approx(31 * 0.00387 / 0.5 * 100)
+    assert found["span_neg_pct"] == pytest.approx(31 * 0.00387 / 0.5 * 100)
 
 
 def test_trim_at_wrong_temperature_fails():
-    print("a sweep that ran at 27 C where the corner is at 85 C")
+    print("a search that ran at 27 C where the corner is at 85 C")
     with pytest.raises(trim_nominal.MeasureError, match="temperature"):
         trim_nominal.parse_log(trim_log(temp=27.0), 1.71, 85.0)
 
 
-def test_trim_with_a_code_missing_fails():
-    print("one code fewer")
-    text = "\n".join(line for line in trim_log().splitlines() if not line.startswith("trim_sweep 5 "))
-    with pytest.raises(trim_nominal.MeasureError, match="62 of 63"):
+def test_trim_with_a_span_code_missing_fails():
+    print("code -31 left out")
+    text = "\n".join(line for line in trim_log().splitlines() if not line.startswith("trim_point pick -31 "))
+    vdet, picked = trim_nominal.parse_log(text, 1.71, 85.0)
+    with pytest.raises(trim_nominal.MeasureError, match="span"):
+        trim_nominal.figures(vdet, picked)
+
+
+def test_trim_with_held_points_fails():
+    print("a held point in a run that holds none")
+    text = trim_log() + "trim_point hold 0 0.0011 0.95 0.95 1.8 27\n"
+    with pytest.raises(trim_nominal.MeasureError, match="hold"):
         trim_nominal.parse_log(text, 1.71, 85.0)
