@@ -11,6 +11,10 @@ UNIT_DEVICES = 8
 UNIT_W = 1
 UNIT_L = 16
 MASTER_UNITS = 32
+# sink mirror half: devices in series, each w/l in um
+SINK_DEVICES = 4
+SINK_W = 8
+SINK_L = 16
 GROUP_LETTERS = "abcdefghijklmnop"
 # the bar of the averaging resistor R, and how many of them form the scale resistor
 BAR_W = 1
@@ -181,13 +185,8 @@ Cw5 dump VSS 10f
 .ends lusca_trim
 """
 
-SINK_DEVICES = 4
-SINK_W = 8
-SINK_L = 16
-
-
 def sink_mirror():
-    lines = [f"* {SINK_DEVICES} nfet_01v8 {SINK_W}/{SINK_L} in series per half, {SINK_DEVICES * SINK_W * SINK_L} um2, for about 0.35 % ratio sigma"]
+    lines = [f"* {SINK_DEVICES} nfet_01v8 {SINK_W}/{SINK_L} in series per half, {SINK_DEVICES * SINK_W * SINK_L} um2, for about 0.2 % ratio sigma"]
     for side, top, gate in (("Nm", "nmd", "nm"), ("Nmo", "nmod", "nm")):
         drain = top
         for index in range(SINK_DEVICES):
