@@ -172,3 +172,115 @@ report zero errors, so the entries were left alone.
 - A deck that lists the drawn fingers (XM1_1, XM1_2, ...) prints each finger's headroom.
   `benches/headroom_deck.py` keeps the first finger of each device, since the fingers of one
   device sit at the same bias.
+
+## Trim unit from V0 over a resistor
+
+The trim's unit current is now V0 / Rs, where V0 is a fixed fraction of VREF and Rs is a
+resistor of the averaging resistor's own bars. The step in Vdet is therefore
+
+    LSB = VREF · (7/27) · R / (32 · Rs) = VREF · (7/27) · (6/11) / 32 = 4.42 mV per volt of VREF
+
+which is 0.840 %FS at VREF = 0.95 V, 0.796 %FS at 0.90 V and 0.884 %FS at 1.00 V. It follows
+neither process, temperature nor the resistor corner, and moves with VREF alone. The unit
+carries no part that follows gm.
+
+| part | what it does |
+|---|---|
+| buffer | copies SUM (held at VREF) onto FIX, with a 4/4 low-Vt NMOS pair and a low-Vt PMOS pass device |
+| divider | 27 bars of R's size (w = 1 µm, l = 101.45 µm) from FIX to VSS, about 1.1 µA; V0 is the tap 7 bars up, the sink cascodes take the tap at 20 and the dump follower the tap at 11 |
+| V-to-I | a PMOS-input amplifier (16/16 pair) and a low-Vt NMOS follower force V0 across Rs, 11 bars of R's size |
+| master | 32 units, diode-connected, carry V0 / Rs |
+| bank | 31 units in binary groups (1, 2, 4, 8, 16), each group steered to the output or to the dump |
+| sign | a low-Vt PMOS switch sends the output into SUM (TRIM5 = 0); a low-Vt NMOS switch sends it into the cascoded NMOS sink mirror, which takes the same current out of SUM (TRIM5 = 1) |
+
+A unit is eight pfet_01v8 1/16 devices in series (W/L = 1/128). At about 20 nA that sits near
+strong inversion (gm/I about 7 against 14 for the former 2/16 pair), so a unit's current sigma
+is about 0.35 %. The master's gate sits 1.29 V below VDD at ss, 0 °C, which leaves the follower
+0.14 V of VDS at 1.71 V and VREF = 1.00 V. The netlist is written by `cells/lusca_trim.py`, and
+the trim draws about 3.3 µA in all.
+
+**Attempt 1, first cut of the law.** V0 was the tap 6 of 20 small bars (w = 0.5 µm) on the
+former divider, Rs was 12 bars of R's size and the master 31 units, with the amplifier's
+pair at 8/8 and the buffer at 2/2. Without mismatch the span ran from 24.37 to 24.53 %FS at
+VREF = 0.90 V and from 27.06 to 27.16 %FS at 1.00 V over the three corners at both points,
+except at ss_cold's own point with VREF = 1.00 V, where the negative span was 23.50 %FS.
+The NMOS switch from the bank into SUM had only VDD − VREF = 0.71 V of gate drive there and
+dropped the units out of saturation. It is now a low-Vt PMOS switch driven from the sign
+line, and that span is 27.07 %FS.
+
+**Attempt 2, span sigma on 30 samples.** At tt and VREF = 0.90 V the span sigma was
+0.35 %FS up and 0.30 %FS down, from 23.73 %FS, so 3 of 30 samples missed 24 %FS. A look at
+the worst samples showed the buffer's offset (up to 12 mV, from the 2/2 low-Vt pair and
+loads) and the V-to-I amplifier's offset (up to 3.4 mV on 0.25 V) scaling the whole span,
+with the small divider bars adding about 0.3 %. The buffer went to a 4/4 pair and 4/8
+loads, the amplifier to a 16/16 pair and 8/16 loads, and the divider to 27 bars of R's size,
+with the tap, Rs and the master count chosen again (7 of 27, 11 bars, 32 units).
+The negative span sigma fell to 0.13 %FS.
+
+**Attempt 3, positive span on samples.** The positive span's sigma then stayed at
+0.32 %FS (from 23.77 %FS) with the sink mirror made of eight 8/16 devices in series per
+half. The stacked mirror's current follows its VDS, and the 2/1 cascodes' offset set
+the VDS difference between the halves. The cascodes became 4/4 and each half four 8/16
+devices in series, and the sigma is 0.126 %FS up and 0.120 %FS down, from 24.20 %FS
+(`signoff sim signoff/lusca_power.toml trim --corner tt --samples 30 --at vref=0.9`,
+schematic trim with the extracted core, capacitance only).
+
+The gm share was left at none. The trimmed drift on 30 samples and the spans at every corner
+are listed below.
+
+### Trim bench
+
+The bench runs once for each corner and sample at the fixture's VREF (0.95 V) for the drift
+rows, and once at each end of the VREF window for the span, step and residue rows. A run
+changes the code, supply and temperature with `alter` and `option temp`, since a `reset`
+re-reads the whole netlist and took three times as long as the operating point itself.
+
+| run | what it measures | operating points |
+|---|---|---|
+| VREF = 0.95 V | search at 1.8 V, 27 °C from code 0 with the nominal LSB, then the code held at 1.71, 1.8 and 1.89 V and 0, 27 and 85 °C | about 13 |
+| VREF = 0.90 V | codes 0, +31 and −31, then the search from the measured LSB, at 1.8 V, 27 °C and at the corner's own point | about 12 |
+| VREF = 1.00 V | the same, then all 63 codes at whichever point gave the wider span | about 75 |
+
+The search walks from the estimated code to the sign change of Vdet and picks the nearer of
+the two codes around it. Vdet rises with the code, so that is the nearest code.
+
+A run at VREF = 1.00 V takes about 106 s, one at 0.90 V about 13 s and a drift run about
+18 s. The configuration runs the trim bench 159 times (3 corners at three VREF settings,
+30 drift samples at tt, and 30 samples at 0.90 and at 1.00 V at each of tt and ss_cold),
+about 135 CPU-minutes in all, which is 17 minutes on 8 cores.
+
+### Results
+
+All figures below are from `signoff sim signoff/lusca_power.toml trim -j 3` (schematic trim,
+bias, splitter and op-amp with the extracted core, capacitance only). The spans are %FS, the
+steps nominal LSB (0.774 %FS).
+
+| corner | VREF | span up, 1.8 V 27 °C / own | span down, 1.8 V 27 °C / own | residue / own | steps |
+|---|---|---|---|---|---|
+| tt | 0.90 V | 24.54 | 24.50 | 0.22 | |
+| tt | 1.00 V | 27.23 | 27.20 | 0.11 | 1.133 to 1.136 |
+| ss_cold | 0.90 V | 24.55 / 24.54 | 24.50 / 24.49 | 0.33 / 0.36 | |
+| ss_cold | 1.00 V | 27.23 / 27.22 | 27.20 / 27.19 | 0.08 / 0.06 | 1.133 to 1.137 |
+| ff_hot | 0.90 V | 24.54 / 24.54 | 24.50 / 24.51 | 0.10 / 0.14 | |
+| ff_hot | 1.00 V | 27.23 / 27.23 | 27.20 / 27.21 | 0.13 / 0.15 | 1.134 to 1.137 |
+
+On 30 samples at tt and at ss_cold the narrowest span is 24.18 %FS (ss_cold, own point,
+VREF = 0.90 V), the largest residue 0.435 %FS (tt, VREF = 1.00 V) and the steps run from
+1.087 to 1.191 LSB, within 5 % of their mean. The span's sigma is 0.12 to 0.14 %FS. The
+residue row has the least margin. Its worst sample sits near the middle of a step of
+0.87 %FS, so any change that widens the span or the step spread will show there first.
+
+The trimmed drift is at most 0.066 %FS at the corners and 0.97 %FS on 30 samples at tt
+(worst sample trimmed by 15 codes), against 1.5 %FS, with no part of the unit following gm.
+At VREF = 0.95 V the crossings' own points give 25.85 to 25.90 %FS (ss at 1.71 V and 85 °C,
+ff at 1.71 V and 0 °C, and ff at 1.89 V and 85 °C with the high resistor), from
+`benches/trim_nominal.py` run by hand on the same netlists, not from `make crossings`. The
+span is short neither there nor at the ff_hot corner's own point, so the law in "Trim span
+short at the ss_hot crossing" no longer applies.
+
+At tt with the new trim, the offset is 0.0015 %FS, the supply current 102.8 µA, start-up
+6.4 µs, the gain error −2.0 % and the tracking error 0.48 %FS (`signoff sim
+signoff/lusca_power.toml offset power func --corner tt --samples 0`). The trim itself draws
+3.22 µA from VDD at codes 0 and +31, besides its 0.29 µA bias line. The model bench at tt
+gives trim steps of 1.077 to 1.081 LSB, and with the trim wiring fault applied −1.08 to
+2.16 LSB, so model_trim_step_min fails as it should.
