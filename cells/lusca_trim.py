@@ -92,12 +92,13 @@ def divider():
 SCALE = f"""
 * Force V0 across the scale resistor
 * V0 is the tap d{V0_TAP}, {V0_TAP} / {DIVIDER_BARS} of VREF, 0.25 V at VREF = 0.95 V.
-* The master current V0 / Rs sets the LSB in Vdet to V0 * R / (31 * Rs), a ratio of
+* The master current V0 / Rs sets the LSB in Vdet to V0 * R / ({MASTER_UNITS} * Rs), a ratio of
 * resistors times VREF, which follows neither process, temperature nor the resistor corner.
 * The input sits too low for an NMOS pair. Its offset scales the span as offset / V0,
 * so the pfet_01v8 pair is 16/16, 0.37 mV sigma each.
 XPi1 ia d{V0_TAP} itail VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPi2 gp rt itail VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, a 1:1 copy of pbias
 XPit itail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 8/16 NMOS load, 128 um2 each at a lower gm than the pair
 XNl1 ia ia VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -129,6 +130,7 @@ MASTER = f"""
 
 BANK = """
 * Copy the master into the binary units
+* each unit the same series chain as a master unit
 """
 
 TAIL = f"""
