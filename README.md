@@ -10,7 +10,7 @@ at a mean-square input of 100 µA².
 
     IREF 5 µA ──► lusca_bias ──► bias currents to every block
     IIN ──► lusca_split ──α·Iin──► lusca_core ──I3+I4−2IB──┐
-    TRIM[5:0] ──► lusca_trim ──±Itrim (follows the loop's gm)┤
+    TRIM[5:0] ──► lusca_trim ──±Itrim (V0 over a bar matched to R)┤
                                                   SUM ──► lusca_ota (−) ──► VOUT
                                         VREF ───────────► lusca_ota (+)
                                         R ∥ C (200 kΩ, 5 pF) from VOUT back to SUM
@@ -79,9 +79,10 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make pattern` | writes the function bench's input pattern again |
 | `make headroom` | prints VDS − Vdsat of the core and splitter at ss_cold, fs_cold, sf_cold and ff_hot |
 | `make plots` | reruns the benches behind the datasheet plots and draws them |
-| `make crossings` | runs every block's short bench at the seven crossings on the extracted core and writes `doc/crossings.md` (outside CI) |
+| `make crossings` | runs five benches (core_dc, offset, loop, power and the trim at the crossing's own supply and temperature) at the seven crossings on the extracted core and writes `doc/crossings.md` from sign-off's table of that run (outside CI) |
 | `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction capacitance added on the core's isolated p-wells (outside CI) |
 | `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
+| `make pins` | runs the pin levels and the loop at the load limit, and the loop gain over the output range at both VREF ends (outside CI) |
 | `make records` | measures the model's parameters at every corner, runs the model on 1 ms patterns and writes `doc/records.md` and its plots (outside CI) |
 
 `.ci/run` installs what the checks need and calls `make check`.
@@ -169,18 +170,44 @@ the transistor benches for the bandwidth or for the ripple of inputs above a few
 
 ## Ports
 
-| pin | direction | function | bench source or load |
+The benches drive every pin as the second column says, and the rows hold under those
+conditions. The third column gives what the pin needs from you or gives you, from the run
+that the last column names.
+
+| pin | bench source or load | what you design with | run |
 |---|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V, ground | ideal supply |
-| IIN | current in | mean-removed photocurrent, ±10 µA, positive into the pin | ideal current ∥ 0.5 pF |
-| IREF | current in | 5 µA sunk from the reference | ideal 5 µA from VDD, 1 pF |
-| VREF | voltage in | output zero, 0.90 to 1.00 V (0.95 V in the benches) | ideal source through 1 kΩ |
-| TRIM5..TRIM0 | static CMOS | sign-magnitude offset trim, TRIM5 = 1 raises Vdet | 0 or VDD through 1 kΩ |
-| VOUT | voltage out | VREF + Vdet | 5 pF ∥ 1 MΩ |
+| VDD, VSS | ideal supply, 1.71 to 1.89 V | 102.8 µA at tt with zero input, 104.1 µA at ff_hot. There is no power-down: the IP draws this current whenever VDD is up. | power, sign-off run |
+| IIN | ideal current ∥ 0.5 pF | mean-removed photocurrent, ±10 µA, positive into the pin. The pin sits at 0.230 V at tt (0.230 at ss_cold, 0.250 at ff_hot) with zero input, and moves from 0.203 to 0.298 V over ±10 µA at the three corners, about 3.6 to 3.9 kΩ. Your front end must deliver its current into that range. | pins |
+| IREF | ideal 5 µA from VDD, 1 pF | 5 µA into the pin. The pin sits at 0.99 V at tt, 1.045 V at ss_cold and 0.931 V at ff_hot, so your reference needs 0.66 V of room below VDD at 1.71 V. The gain goes as 1/IREF, and the model holds at 5 µA only. | pins |
+| VREF | ideal source through 1 kΩ | output zero, 0.90 to 1.00 V (0.95 V in most benches). Both ends are run at every corner. The trim's LSB follows VREF. | window, trim, sign-off run |
+| TRIM5..TRIM0 | 0 or VDD through 1 kΩ, 10 ns edges | static CMOS inputs with no pull-up or pull-down, so never leave one open. Tie unused pins to VSS. TRIM = 000000 is the untrimmed state, and TRIM5 = 1 raises Vdet. | trim |
+| VOUT | 5 pF ∥ 1 MΩ | VREF + Vdet, see the next table | loop, pins |
+
+| VOUT figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| gain, Vdet at +10 µA DC (100 µA²) over 100 µA² | 4.87 to 4.90 mV/µA² | 5.43 to 5.50 mV/µA² | 4.25 to 4.27 mV/µA² | pins, VREF 0.90 and 1.00 V |
+| VOUT at full scale, VREF = 1.00 V | 1.490 V | 1.550 V | 1.427 V | pins |
+| room below VDD at full scale, VREF = 1.00 V | 0.310 V | 0.160 V | 0.463 V | pins |
+| Vdet over which the loop gain was run, R·(−0.75 µA) to R·2.6 µA (full scale plus ripple) | −0.150 to 0.520 V | −0.167 to 0.578 V | −0.134 to 0.463 V | range |
+| loop gain at 10 Hz over that range, VREF = 0.90 V | 82.2 dB or more | 75.7 dB or more | 83.2 dB or more | range |
+| the same, VREF = 1.00 V | 78.8 dB or more | 78.2 dB or more up to Vdet = 0.28 V, 59.2 dB at full scale, 53.0 dB at the top | 82.4 dB or more | range |
+| ripple on a 1 MHz sine of 10 µA peak, at f and at 2f, peak to peak | 7.2 and 38.2 mV | 5.7 and 33.2 mV | 9.3 and 43.7 mV | model bench, transistor run |
+| phase margin into 5 pF ∥ 1 MΩ | 77.6° | 82.3° | 72.3° | loop, sign-off run |
+| phase margin into 10 pF ∥ 500 kΩ | 66.8° | 72.1° | 61.1° | pins (load limit) |
+
+Keep the VOUT load at 10 pF ∥ 500 kΩ or lighter, the load at which the loop was run with its
+phase margin above 60°. Nothing heavier was run. The absolute gain follows the resistor corner
+(+10 % at ss_cold, −15 % at ff_hot on the 1 MHz sine of the func bench), so a system that needs
+an absolute figure calibrates it, and the rows judge the absolute gain at tt alone. The ripple
+is linear in the input and averages out in the mean. The loop gain falls at the top of the
+range only at ss_cold with VREF = 1.00 V, where the output device nears triode, and the summing
+node still stays within 0.14 mV of VREF over the full transfer there (vref_window).
 
 The transfer is Vdet = R·G·<(α·Iin)²>/(8·IB) + Voff + Vtrim, with R = 200 kΩ, IB = IREF = 5 µA
 and α² set close to 1/G, which gives 5 mV/µA² and an averaging time constant RC of 1 µs.
-The trim LSB is 0.774 %FS, and the codes run from −31 to +31.
+The trim's LSB is VREF·(7/27)·(6/11)/32 in Vdet, 0.840 %FS at VREF = 0.95 V (0.796 %FS at
+0.90 V and 0.884 %FS at 1.00 V), and the codes run from −31 to +31. The datasheet gives the
+trim procedure.
 
 ## Files
 
