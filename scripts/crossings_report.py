@@ -92,9 +92,11 @@ def read_table(path):
 
 
 def split_row(line):
+    """Cells of one markdown table line; a cell's own bar is written \\|."""
     if not (line.startswith("|") and line.endswith("|")):
         return []
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    cells = re.split(r"(?<!\\)\|", line[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
 def read_values(path):
@@ -170,8 +172,11 @@ def document(folder, corners, results, record):
         "`make crossings` runs five benches (core_dc, offset, loop, power and the trim at the",
         "crossing's own supply and temperature) at each crossing on the extracted core, and writes",
         "this page from sign-off's own table of that run (spec/table.md and spec/values.csv in the",
-        "run folder). The limits and verdicts are sign-off's, from benches/crossings.toml. These runs",
-        "gate nothing. Rerun `make crossings` rather than edit the page.",
+        "run folder). The limits and verdicts are sign-off's, from benches/crossings.toml. Sign-off",
+        "writes \"on the schematic\" because the core comes in as a netlist. That netlist is the core's",
+        "extraction with resistance from `signoff extract`, named under Run, and the other blocks are",
+        "schematics. The trim runs at VREF = 0.95 V. These runs gate nothing. Rerun `make crossings`",
+        "rather than edit the page.",
         "",
         "## Corners",
         "",

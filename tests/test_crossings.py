@@ -115,6 +115,12 @@ def write_signoff_run(folder, table=TABLE, values=VALUES):
     return str(config)
 
 
+def test_escaped_bar_in_a_cell():
+    print("sign-off writes a bar inside a cell as \\|")
+    cells = report.split_row(r"| error, \|Iin\| <= 8 uA | at most 3 | 1.05 | %FS | ss_hot | 0.59 | 1.05 | met |")
+    assert cells[0] == "error, |Iin| <= 8 uA" and cells[1] == "at most 3" and len(cells) == 8
+
+
 def test_values_and_verdicts_from_signoff(tmp_path):
     print("each crossing's value from values.csv, the verdict from table.md")
     config = write_signoff_run(tmp_path)

@@ -4,11 +4,14 @@
 
 lusca-power is signed off at tt, ss_cold and ff_hot. The specification's supply and
 temperature ranges also allow the crossings below, which those three corners do not reach.
-`make crossings` runs the short bench of every block (core_dc, offset, loop, power and
-the trim) at each crossing on the extracted core, build/extracted/lusca_core.spice, and
-writes this page. The trim is searched at the crossing's own supply and temperature,
-with no drift sweep. These runs gate nothing. A missed or missing figure is listed as
-such, and you should rerun `make crossings` rather than edit the page.
+`make crossings` runs five benches (core_dc, offset, loop, power and the trim at the
+crossing's own supply and temperature) at each crossing on the extracted core, and writes
+this page from sign-off's own table of that run (spec/table.md and spec/values.csv in the
+run folder). The limits and verdicts are sign-off's, from benches/crossings.toml. Sign-off
+writes "on the schematic" because the core comes in as a netlist. That netlist is the core's
+extraction with resistance from `signoff extract`, named under Run, and the other blocks are
+schematics. The trim runs at VREF = 0.95 V. These runs gate nothing. Rerun `make crossings`
+rather than edit the page.
 
 ## Corners
 
@@ -24,33 +27,30 @@ such, and you should rerun `make crossings` rather than edit the page.
 
 ## Results
 
-Each entry is the figure and whether it meets the specification's limit.
+Each row gives the value at every crossing, then sign-off's limit, worst value and verdict.
 
-| row | limit | fs_cold | sf_cold | ss_hot | ff_cold | ff_hot_low | ff_res_high | ss_res_low |
-|---|---|---|---|---|---|---|---|---|
-| square_law | ≤ 3 %FS | 0.722 met | 0.5742 met | 1.034 met | 0.5944 met | 0.8692 met | 0.9899 met | 0.5803 met |
-| offset | ±5 %FS | -0.04181 met | 0.006649 met | -0.1135 met | 0.04108 met | 0.04676 met | 0.06115 met | -0.06185 met |
-| opamp_gain | ≥ 60 dB | 83.17 met | 77.92 met | 81.72 met | 81.58 met | 81.84 met | 84.28 met | 81.52 met |
-| opamp_pm | ≥ 55 deg | 78.45 met | 77.59 met | 76.63 met | 78.21 met | 76.69 met | 80.98 met | 73.18 met |
-| supply_current | ≤ 180 µA (typical corner only) | 104.3 met | 103.7 met | 104.3 met | 103.8 met | 104 met | 103.8 met | 105.3 met |
-| startup | ≤ 20 µs | 6.687 met | 6.975 met | 6.175 met | 6.775 met | 5.975 met | 7.575 met | 5.175 met |
-| trim_residue | ≤ 0.45 %FS | 0.04217 met | 0.006371 met | 0.1138 met | 0.04079 met | 0.04652 met | 0.06088 met | 0.06214 met |
-| trim_span_pos | ≥ 24 %FS | 27.36 met | 27.38 met | 23.45 missed | 27.72 met | 24.07 met | 25.52 met | 25.31 met |
-| trim_span_neg | ≥ 24 %FS | 27.25 met | 27.34 met | 23.4 missed | 27.67 met | 24.03 met | 25.47 met | 25.21 met |
+| row | fs_cold | sf_cold | ss_hot | ff_cold | ff_hot_low | ff_res_high | ss_res_low | limit | worst | where | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| square_law | 0.7445 | 0.5884 | 1.054 | 0.6091 | 0.8883 | 1.012 | 0.5987 | at most 3 %FS | 1.0538 | ss_hot | met on the schematic |
+| offset | -0.02007 | 0.02916 | -0.09523 | 0.06414 | 0.06701 | 0.08427 | -0.04374 | at least -5, at most 5 %FS | -0.095228 | ss_hot | met on the schematic |
+| opamp_gain | 83.17 | 77.92 | 81.72 | 81.58 | 81.84 | 84.28 | 81.52 | at least 60 dB | 77.919 | sf_cold | met on the schematic |
+| opamp_pm | 78.44 | 77.59 | 76.64 | 78.21 | 76.69 | 80.96 | 73.2 | at least 55 deg | 73.203 | ss_res_low | met on the schematic |
+| supply_current | 102.9 | 102.1 | 102.8 | 102.3 | 102.7 | 102.6 | 103.5 | at most 180 uA | 103.48 | ss_res_low | met on the schematic (stretch) |
+| startup | 6.689 | 6.975 | 6.175 | 6.775 | 5.975 | 7.575 | 5.175 | at most 20 us | 7.575 | ff_res_high | met on the schematic |
+| trim_residue | 0.02106 | 0.02827 | 0.09624 | 0.06324 | 0.0659 | 0.08304 | 0.04453 | at most 0.45 %FS | 0.096235 | ss_hot | met on the schematic |
+| trim_span_pos | 25.9 | 25.86 | 25.88 | 25.88 | 25.88 | 25.89 | 25.88 | at least 24 %FS | 25.86 | sf_cold | met on the schematic |
+| trim_span_neg | 25.85 | 25.84 | 25.84 | 25.85 | 25.86 | 25.88 | 25.83 | at least 24 %FS | 25.826 | ss_res_low | met on the schematic |
 
-## Missed and missing figures
+## Rows not met and figures missing
 
-| row | corner | result |
-|---|---|---|
-| trim_span_pos | ss_hot | 23.45 missed |
-| trim_span_neg | ss_hot | 23.4 missed |
+Sign-off marks every row met, and every figure was measured.
 
 ## Run
 
 | item | value |
 |---|---|
 | command | `signoff sim benches/crossings.toml core_dc offset loop power trim --corner fs_cold,sf_cold,ss_hot,ff_cold,ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 3 -D core=build/extracted/lusca_core.spice --out build/work_cross/crossings/extracted` |
-| date (UTC) | 2026-12-24 23:49:13 |
+| date (UTC) | 2026-12-25 06:24:29 |
 | core netlist | build/extracted/lusca_core.spice (extracted) |
-| signoff exit status | 1 (1 also when a row is missed) |
+| signoff exit status | 0 (1 also when a row is missed) |
 | run folder | build/work_cross/crossings/extracted |
