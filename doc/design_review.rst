@@ -188,3 +188,125 @@ again without simulation.
        and X, from the area and perimeter measured in the GDS, and the datasheet quotes the
        lower bandwidth (14.4 MHz against 15.2 MHz).
      - ``make hd2-junction``, recorded in ``doc/datasheet.md``
+
+Review of the drawn core, the trim and the model
+------------------------------------------------
+
+A third reading, of the drawn core with Magic's resistance extraction, of the trim over the
+published conditions, of the model on fast waveforms and of the plan for the next blocks,
+found eleven more cases. The figures in the failing cases come from simulations of the design
+as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - The sources of M1, M3 and M5 reached VSS through a 0.17 µm local-interconnect ring with
+       one contact (about 3 kΩ), and M2's first finger reached B through about 30 squares of
+       local interconnect. Extracted with capacitance only, the core passed. With resistance,
+       the square-law error was 3.44 %FS at tt and 3.99 %FS at ss_cold, the zero-input offset
+       −2.1 to −2.6 %FS, and Vdet at +10 µA and −10 µA differed by 8 %FS.
+     - serious
+     - lusca_core is extracted with resistance in both configurations. Every loop source lands
+       on a metal strap by its own contact and via, each strap tied at both ends, B and X reach
+       every finger on metal, and the VDD-side sources of the feed and the cancellation do
+       likewise, within 0.1 mV of each other at full input.
+     - square_law on the RC extraction in ``signoff/lusca_core.toml`` and every row of
+       ``signoff/lusca_power.toml``; the fault ``layout_source_strap`` (square_law)
+   * - 21
+     - The trim's span fell below 24 %FS inside the published conditions: 23.97 %FS at tt and
+       22.63 %FS at ff_hot with VREF = 0.90 V, 22.37 %FS at ff_hot's own supply and
+       temperature, and 23.59 %FS on a mismatch sample at ff. The unit followed gm, and its
+       tail and V0 both followed VREF, while the rows ran at one VREF, at 1.8 V and 27 °C, and
+       sampled only at tt.
+     - serious
+     - The unit current is V0 over a resistor of R's own bars, with V0 a fixed fraction of
+       VREF, so the step in Vdet is VREF times a resistor ratio and follows neither process,
+       temperature nor the resistor corner. No part follows gm, and the trimmed drift on 30
+       samples is 0.84 %FS. The steps are uniform within 5 % on samples.
+     - own rows trim_span_pos, trim_span_neg, trim_residue and their _own twins at every
+       corner at VREF = 0.90 and 1.00 V, trim_step_min and trim_step_max at 1.00 V, and
+       each of them on 30 samples at tt and ss_cold; trim_drift and trim_drift_samples;
+       ``make crossings``
+   * - 22
+     - The model read +1.33 %FS high on a 3 MHz sine of 10 µA peak and +1.34 %FS on a 5 MHz
+       square of ±7.07 µA, and gave 5 to 8 times too little ripple at the modulation frequency.
+       model_agreement judges DC only, where the model agreed within 0.03 %FS.
+     - serious
+     - Block runs at 10 µA peak found two linear causes: the splitter loses a further 2.5 to
+       3.2 % of its gain above about 3 MHz, and the core's stack top lags X through a pole
+       near 1.4 MHz, which gives an odd output at the modulation frequency. The model carries
+       both, with parameters that the model bench measures on the blocks at each corner.
+     - own rows model_waveform and model_waveform_ripple at every corner
+   * - 23
+     - Fitting the model's pole to the chain's hd2 bandwidth was proposed. For a pole before the
+       square, the 2f output falls 3 dB at 0.644·fp, so 16.7 MHz already agrees with
+       fp = 28 MHz, and a refit would close about a seventh of the gap.
+     - serious
+     - The pole stays a block figure (model.fp), and the cause was sought at 10 µA peak.
+     - model_waveform and model_waveform_ripple at every corner
+   * - 24
+     - The planned configurations of the other blocks had rows blind to their own layout:
+       trim_drift at the corners finds code 0, so every trim unit sits in the dump; the offset
+       can't see the bias, since one IBC line feeds both the IB feed and the cancellation; the
+       function row fits k from its own run, so R and C cancel. LVS does not compare resistor
+       bodies.
+     - serious
+     - lusca_trim takes trim_drift_samples, lusca_bias and the feedback network take
+       function_typical, and each configuration carries a planted layout slip that fails its
+       row or LVS.
+     - later work: the other blocks' layouts, listed in ``signoff/pending``
+   * - 25
+     - An own row for the op-amp's loop gain at Vdet = +0.5 V and VREF = 1.00 V was ill-posed:
+       full scale at ss_cold is 0.554 V plus ripple, and ff_hot can't reach 0.5 V within
+       ±10 µA.
+     - serious
+     - No gain row is added. The loop gain over the output range is recorded, and vref_window
+       holds the summing-node error that the gain serves.
+     - vref_window; ``make pins`` (loop gain with Vdet from −0.15 V to 0.58 V at both VREF
+       ends), recorded in ``doc/datasheet.md``
+   * - 26
+     - A start-up search inside the power-up window would take 25 to 40 µs against the locked
+       20 µs startup row, and a successive search ends up to one LSB past its threshold plus
+       the comparator's offset.
+     - serious
+     - The search is a mode enabled after power-up with the input quiet, with its own time
+       row, ending on the nearest code, with the comparator's offset inside the half-LSB
+       budget.
+     - later work: the start-up search, listed in ``signoff/pending``
+   * - 27
+     - The loop row sat 2.6 µm from the deep n-well ring's n-well, which covered M3 and M5
+       along their length and M1 at one end only. The kit's models have no well-proximity
+       effect, so no simulation shows it.
+     - minor
+     - Matched rows keep at least 6 µm from any n-well edge that is not common to the whole
+       row.
+     - ``layout/lusca_core.tcl``, read against the rule; no simulation can show it
+   * - 28
+     - Metal2 buses covered each PMOS mirror finger's gate by 8 to 20 %, unevenly between the
+       feed and the cancellation.
+     - minor
+     - The gate buses run across all ten columns alike.
+     - ``layout/lusca_core.tcl``, read against the rule
+   * - 29
+     - The datasheet's trim recipe (the code nearest −Vdet/LSB with the nominal LSB) left
+       1.8 %FS at tt and 2.6 %FS at ss on the worst of 200 samples. The README lacked IIN's
+       level and compliance, IREF's pin voltage, VOUT's headroom, load limits, the gain
+       spread, the ripple, the lack of power-down and what to do with unused TRIM pins.
+     - minor
+     - The datasheet gives a search that ends on the nearest code, and the README's pin table
+       carries what an integrator needs.
+     - ``doc/datasheet.md``, section Offset and trim; the README's pin table, from
+       ``make pins``
+   * - 30
+     - The drift budget predated the new trim law, and the wire-resistance budget had no
+       square-law line and left out the VDD-side sources.
+     - minor
+     - Both budget lines were rewritten with measured figures.
+     - trim_drift_samples; square_law on the RC extraction

@@ -17,50 +17,64 @@ at a mean-square input of 100 µA².
 
 ## Results
 
-lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted. Every figure
-below comes from one `signoff run signoff/lusca_power.toml`, the run that `make check` (and so
-`.ci/run`) makes on a clean clone of this revision, and its last line is `SIGNOFF PASS`. In
-that run every transistor bench simulates the extracted core with the other blocks from their
-schematics, and mismatch samples draw on both. The model row compares the real-number model,
-whose parameters the same run measures on those blocks, with the whole circuit on
-transistors. Worst means the worst corner of tt, ss_cold and ff_hot, or the worst of the
-mismatch samples where the row has them.
+lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted with its wire
+resistance. Every figure below comes from one `signoff run signoff/lusca_power.toml`, the run
+that `make check` (and so `.ci/run`) makes on a clean clone of this revision, and its last
+line is `SIGNOFF OPEN`, because `signoff/pending` lists the blocks and modes not built yet.
+In that run every transistor bench simulates the core's extraction with resistance and the
+other blocks from their schematics, and mismatch samples draw on both. The model rows compare
+the real-number model, whose parameters the same run measures on those blocks, with the whole
+circuit on transistors. Worst means the worst corner of tt, ss_cold and ff_hot, or the worst
+of the mismatch samples where the row has them.
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.78 %FS | ss_cold | extracted core | met |
-| offset | zero-input offset, TRIM = 0 | ±5 %FS | −0.083 %FS | ss_cold | extracted core | met |
-| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 4.65 %FS | tt | extracted core | met |
-| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 4.65 %FS | tt | extracted core | missed (stretch, gates nothing) |
-| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.066 %FS | ss_cold | extracted core | met |
-| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.18 %FS | tt | extracted core | met |
-| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.2 MHz | ff_hot | extracted core | met |
+| square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.80 %FS | ss_cold | extracted core | met |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | +0.065 %FS | ff_hot | extracted core | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 5.36 %FS | tt | extracted core | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 5.36 %FS | tt | extracted core | missed (stretch, gates nothing) |
+| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.068 %FS | ss_cold | extracted core | met |
+| trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.84 %FS | tt | extracted core | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.1 MHz | ff_hot | extracted core | met |
 | opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | extracted core | met |
-| opamp_pm | loop phase margin | ≥ 55° | 72.2° | ff_hot | extracted core | met |
-| supply_current | VDD-pin current | ≤ 180 µA | 104.3 µA | tt | extracted core | met |
+| opamp_pm | loop phase margin | ≥ 55° | 72.3° | ff_hot | extracted core | met |
+| supply_current | VDD-pin current | ≤ 180 µA | 102.8 µA | tt | extracted core | met |
 | startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | extracted core | met |
-| function_typical | gain error of the 1 MHz sine | ±10 % | −2.00 % | tt | extracted core | met |
+| function_typical | gain error of the 1 MHz sine | ±10 % | −2.10 % | tt | extracted core | met |
 | function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | extracted core | met |
 | model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.26 %FS | ff_hot | model and extracted core | met |
 
+The 200-sample run of `make offset-samples` gives an offset sigma of 4.63 %FS at tt. The
+project's own rows are met at every corner as well:
+
+| own row | figure | limit | worst | where |
+|---|---|---|---|---|
+| vref_window | summing node against VREF over ±10 µA, VREF = 0.90 and 1.00 V | ≤ 2 mV | 0.14 mV | ss_cold, 1.00 V |
+| vref_window_square_law | square-law error at the VREF ends | ≤ 3 %FS | 1.19 %FS | ss_cold, 0.90 V |
+| trim_span_* | span each way at 1.8 V 27 °C and at the corner's own point, VREF = 0.90 and 1.00 V | ≥ 24 %FS | 24.49 %FS, 24.18 %FS on 30 samples | ss_cold, 0.90 V |
+| trim_step_* | steps of the 63 codes at VREF = 1.00 V | 0.5 to 1.5 LSB | 1.087 to 1.191 LSB on 30 samples | ss_cold |
+| trim_residue* | offset left at the nearest code | ≤ 0.45 %FS | 0.385 %FS, 0.436 %FS on 30 samples | ss_cold |
+| model_waveform | model against transistors, mean on a 2.5 MHz sine and a 4 MHz square | ≤ 0.5 %FS | 0.29 %FS | ff_hot |
+| model_waveform_ripple | model against transistors, ripple at f and 2f of a 1 MHz sine | ≤ 25 % | 11.3 % | ss_cold |
+| model_trim_step_* | steps of the model's trim table | 0.5 to 1.5 LSB | 1.077 to 1.082 LSB | all |
+| model_simulators | Icarus against Verilator | ≤ 0.01 %FS | 0 | all |
+
+The trim's sampled rows run at tt and at ss_cold, where the span is narrowest at the corner's
+own supply and temperature. The trim figures are measured on the whole chain at zero input,
+with the code found by the search that the datasheet describes.
+
 `signoff run signoff/lusca_core.toml` judges the drawn core alone and ends in `SIGNOFF PASS`:
 zero DRC errors in the KLayout deck and in Magic, an LVS match, and a square-law error of at
-most 0.78 %FS on the extracted core at every corner. Its bounding box is 101.4 × 80.2 µm
-(8128 µm², the run's figure lusca_core.area_um2).
+most 0.80 %FS on the core extracted with resistance at every corner. Its planted faults are
+caught: `layout_source_strap`, which leaves out the loop's source strap, fails square_law
+(3.44 %FS at tt, 4.01 %FS at ss_cold), and `layout_deep_nwell` fails LVS. The core's bounding
+box is 101.4 × 84.0 µm (8512 µm², the run's figure lusca_core.area_um2).
 
-The project adds its own rows for the VREF window, the trim and the model. At VREF = 0.90 V
-and 1.00 V the summing node stays within 0.14 mV of VREF over ±10 µA and the square-law error
-is at most 1.16 %FS. The trim spans at least 24.55 %FS each way at every corner and 24.97 %FS
-on 30 mismatch samples, its steps lie between 0.99 and 1.27 LSB, and it leaves at most
-0.40 %FS after trimming. The model's own trim table, at each corner's supply and temperature,
-steps by 0.93 to 1.20 LSB, and Icarus and Verilator give the same model output to the last
-printed digit. `doc/datasheet.md` has the curves, the layout, the model and the runs made
-outside CI. Of those, `make hd2-junction` adds the kit's p-well junction capacitance, which
-Magic leaves out, on B and X of the extracted core; the bandwidth at ff_hot is then 14.4 MHz,
-and that is the figure to design against. `make crossings` finds every row met at the supply
-and temperature crossings except the trim span at ss, 1.71 V, 85 °C (23.4 %FS against 24),
-which `signoff/pending` lists as out of reach after three attempts. `make records` runs the
-model on 1 ms patterns at each corner and writes `doc/records.md`.
+Runs outside CI are recorded in `doc/datasheet.md` and `doc/crossings.md`. `make crossings`
+finds every row met at the seven supply and temperature crossings, with the trim span at
+25.83 %FS or more. `make hd2-junction`, which adds the kit's p-well junction capacitance that
+Magic leaves out, gives 14.3 MHz at ff_hot, and that is the bandwidth to design against.
+`make pins` gives the pin levels in the table below and the loop gain over the output range.
 
 ## Using it
 
@@ -189,11 +203,11 @@ that the last column names.
 | VOUT at full scale, VREF = 1.00 V | 1.490 V | 1.550 V | 1.427 V | pins |
 | room below VDD at full scale, VREF = 1.00 V | 0.310 V | 0.160 V | 0.463 V | pins |
 | Vdet over which the loop gain was run, R·(−0.75 µA) to R·2.6 µA (full scale plus ripple) | −0.150 to 0.520 V | −0.167 to 0.578 V | −0.134 to 0.463 V | range |
-| loop gain at 10 Hz over that range, VREF = 0.90 V | 82.2 dB or more | 75.7 dB or more | 83.2 dB or more | range |
+| loop gain at 10 Hz over that range, VREF = 0.90 V | 82.2 dB or more | 75.7 dB or more | 83.5 dB or more | range |
 | the same, VREF = 1.00 V | 78.8 dB or more | 78.2 dB or more up to Vdet = 0.28 V, 59.2 dB at full scale, 53.0 dB at the top | 82.4 dB or more | range |
 | ripple on a 1 MHz sine of 10 µA peak, at f and at 2f, peak to peak | 7.2 and 38.2 mV | 5.7 and 33.2 mV | 9.3 and 43.7 mV | model bench, transistor run |
 | phase margin into 5 pF ∥ 1 MΩ | 77.6° | 82.3° | 72.3° | loop, sign-off run |
-| phase margin into 10 pF ∥ 500 kΩ | 66.8° | 72.1° | 61.1° | pins (load limit) |
+| phase margin into 10 pF ∥ 500 kΩ | 66.8° | 72.1° | 61.2° | pins (load limit) |
 
 Keep the VOUT load at 10 pF ∥ 500 kΩ or lighter, the load at which the loop was run with its
 phase margin above 60°. Nothing heavier was run. The absolute gain follows the resistor corner

@@ -7,11 +7,13 @@ I3 + I4 = 2·IB + G·(α·Iin)²/(8·IB) from the summing node, and a cascoded t
 returns the 2·IB pedestal. A two-stage Miller op-amp holds the summing node at VREF through
 200 kΩ ∥ 5 pF, so Vdet = VOUT − VREF rises with input power, with a time constant of 1 µs.
 
-lusca_core is drawn and extracted. Unless a figure says otherwise, it comes from the sign-off
-run `signoff run signoff/lusca_power.toml` (the run that `make check` makes), in which every
-transistor bench simulates the extracted core with the other blocks from their schematics.
-The corners are tt, ss_cold and ff_hot. Figures marked as the model's come from the
-real-number model with parameters measured in the same way.
+lusca_core is drawn and extracted with its wire resistance. Unless a figure says otherwise,
+it comes from the sign-off run `signoff run signoff/lusca_power.toml` (the run that
+`make check` makes), in which every transistor bench simulates the core's extraction with
+resistance and the other blocks from their schematics. The corners are tt, ss_cold and
+ff_hot. Figures marked as the model's come from the real-number model with parameters
+measured in the same way. Sign-off's own table calls these figures "on the schematic",
+because the other four blocks are not drawn yet.
 
 ## Operating conditions
 
@@ -22,7 +24,7 @@ real-number model with parameters measured in the same way.
 | input IIN | ±10 µA, mean removed, positive into the pin |
 | reference IREF | 5 µA into the pin |
 | VREF | 0.90 to 1.00 V |
-| VOUT load | 5 pF ∥ 1 MΩ |
+| VOUT load | 5 pF ∥ 1 MΩ in the benches, 10 pF ∥ 500 kΩ at most |
 
 The VREF window is the range whose two ends were run at every corner, with the full-scale DC
 transfer of ±10 µA (rows vref_window and vref_window_square_law, with the kit's high resistor
@@ -32,9 +34,9 @@ at ss_cold). Nothing outside it was run.
 
 | quantity | value | run |
 |---|---|---|
-| gain | 4.931 mV/µA² at tt (ideal 5.000), 5.542 at ss_cold, 4.263 at ff_hot | core_dc, extracted core |
+| gain | 4.926 mV/µA² at tt (ideal 5.000), 5.536 at ss_cold, 4.259 at ff_hot | core_dc of `make plots`, least-squares k over ±8 µA, extracted core |
 | full scale | 0.5 V at <Iin²> = 100 µA² | |
-| loop gain over the ideal square law, G | 1.084 at tt, 1.093 at ss_cold, 1.058 at ff_hot | model bench, model.g_loop = a2·8·IB/α², extracted core |
+| loop gain over the ideal square law, G | 1.083 at tt, 1.092 at ss_cold, 1.057 at ff_hot | model bench, model.g_loop = a2·8·IB/α², extracted core |
 | splitter ratio α | 25 of 26 units (0.962 drawn), 0.955 at every corner | model bench, model.alpha, slope of the current into X against IIN, extracted core |
 | averaging time constant | 0.997 µs at tt, 1.246 at ss_cold, 0.784 at ff_hot (nominal RC 1 µs) | model bench, model.tau_us, op-amp with its R ∥ C |
 
@@ -44,12 +46,12 @@ resistor corner, and the rows judge the absolute gain at tt only.
 ![DC transfer](plots/transfer.png)
 
 *DC transfer through the whole chain, TRIM = 0, from the core_dc bench at tt, ss_cold and
-ff_hot (extracted core, `make plots`).*
+ff_hot (core extracted with resistance, `make plots`).*
 
 ## Bandwidth
 
-The squarer's second-harmonic output falls 3 dB at 16.7 MHz at tt, 17.6 MHz at ss_cold and
-15.2 MHz at ff_hot for a 5 µA-peak sine, on the extracted core.
+The squarer's second-harmonic output falls 3 dB at 16.6 MHz at tt, 17.5 MHz at ss_cold and
+15.1 MHz at ff_hot for a 5 µA-peak sine, on the core extracted with resistance.
 
 Magic extracts the junction of the isolated p-wells to the deep n-well as area capacitance
 only. `make hd2-junction` adds the kit's pw2dn junction on B and on X, with the area and
@@ -57,44 +59,105 @@ perimeter of their p-wells measured in the GDS (two wells each, 101.8 µm² and 
 A small bench (benches/pw2dn.sp) takes the junction's capacitance from the kit's model at
 ff_hot and 1.0 V of reverse bias, less than the 1.2 V or more that B and X see there:
 220.7 aF/µm² and 233.9 aF/µm, so 37.3 fF on each net. That capacitance goes on B and on X as
-a capacitor to VDD, and hd2 at ff_hot then gives 14.4 MHz (run of 2026-12-25). That lower
-figure is the one to design against, and it is still above the 10 MHz limit. The capacitor
-stands in for the kit's diode because the diode instanced in the core stops ngspice (see
-doc/design-notes.md).
+a capacitor to VDD, and hd2 at ff_hot then gives 14.3 MHz on the core extracted with
+resistance (run of 2026-12-25 05:22 UTC). That lower figure is the one to design against, and
+it is still above the 10 MHz limit. The capacitor stands in for the kit's diode because the
+diode instanced in the core stops ngspice (see doc/design-notes.md).
 
 ![Second harmonic](plots/hd2.png)
 
 *2f current from lusca_core into the summing node against input frequency, from the hd2 bench
-(extracted core, `make plots`).*
+(core extracted with resistance, `make plots`).*
 
 ## Function
 
 The function bench applies zero input, ±7.07 µA DC, a 10 µA-peak sine at 1 MHz and a PRBS-7
-NRZ pattern of ±7.07 µA at 2 Mb/s with 20 ns edges. At tt the sine reads 2.0 % below the ideal
+NRZ pattern of ±7.07 µA at 2 Mb/s with 20 ns edges. At tt the sine reads 2.1 % below the ideal
 0.25 V, and the sine and the NRZ pattern track the DC square law within 0.48 %FS at every
 corner.
 
 ![Function pattern](plots/function.png)
 
-*Input pattern and Vdet at tt, with each window's mean in red, from the func bench (extracted
-core, `make plots`).*
+*Input pattern and Vdet at tt, with each window's mean in red, from the func bench (core
+extracted with resistance, `make plots`).*
 
 ## Offset and trim
 
-Before trim, the zero-input offset is within 0.084 %FS of zero at every corner, and its
-mismatch sigma over 50 samples at tt is 4.65 %FS. `make offset-samples` ran the same bench on
-200 samples at tt: sigma 4.56 %FS, mean −0.09 %FS, and the samples lie between −16.7 and
-+9.7 %FS, inside the trim span. The trim code is sign-magnitude on TRIM5..TRIM0, with
-TRIM5 = 1 raising Vdet. The LSB is 0.774 %FS nominal, and the span is 24.55 to 27.2 %FS each
-way over the corners at 1.8 V and 27 °C, where the code is chosen. To trim a part, set TRIM = 000000, read Vdet at zero input, and apply the
-code nearest −Vdet/LSB. The trim unit follows the gm of a replica loop device, so the trimmed
-output moves at most 0.18 %FS over supply and temperature on 30 mismatch samples.
+Before trim, the zero-input offset is within 0.065 %FS of zero at every corner. Its mismatch
+sigma over the 50 samples of the sign-off run at tt is 5.36 %FS. `make offset-samples` ran
+the same bench on 200 samples at tt (run of 2026-12-25 06:47 UTC): sigma 4.63 %FS, mean
++0.02 %FS, and the samples lie between −11.6 and +11.0 %FS, inside the trim span. Its first
+50 samples are the sign-off run's, so the 50-sample figure is the larger of two estimates of
+one sigma. The mismatch draw of each sample goes to the devices in netlist order, and the
+new trim added devices, so the same seeds now draw another set of samples than the 4.65 %FS
+of the earlier 50.
+
+The trim is sign-magnitude on TRIM5..TRIM0, with TRIM5 = 1 raising Vdet and codes from −31 to
++31. Its unit current is V0/Rs, where V0 is 7/27 of a buffered copy of the summing node (held
+at VREF) and Rs is 11 bars of the averaging resistor's own size. The step in Vdet is therefore
+a resistor ratio times VREF, and follows neither process, temperature nor the resistor corner:
+
+    LSB = VREF · (7/27) · (6/11) / 32 = 4.42 mV per volt of VREF
+
+That is 0.796 %FS at VREF = 0.90 V, 0.840 %FS at 0.95 V and 0.884 %FS at 1.00 V. The rows hold
+at both ends of the VREF window, at every corner, both at 1.8 V and 27 °C and at the corner's
+own supply and temperature, and on 30 samples at tt and at ss_cold:
+
+| figure | corners, both points | 30 samples at tt and ss_cold | limit |
+|---|---|---|---|
+| span up, VREF = 0.90 V | 24.54 %FS or more | 24.22 %FS or more | ≥ 24 %FS |
+| span down, VREF = 0.90 V | 24.49 %FS or more | 24.18 %FS or more | ≥ 24 %FS |
+| span each way, VREF = 1.00 V | 27.20 to 27.23 %FS | up to 27.51 %FS | ≥ 24 %FS |
+| step, VREF = 1.00 V, in nominal LSB of 0.774 %FS | 1.133 to 1.137 | 1.087 to 1.191 | 0.5 to 1.5 |
+| offset left at the nearest code | 0.385 %FS at most | 0.436 %FS at most | ≤ 0.45 %FS |
+| drift at the nearest code over 1.71 to 1.89 V and 0 to 85 °C | 0.068 %FS at most | 0.845 %FS at most (tt) | ≤ 1.5 %FS |
+
+The trimmed drift on samples is larger than with the former unit, which followed the loop's
+gm. The offset that the trim cancels falls about 8 % from 27 to 85 °C, and a fixed step does
+not follow it. On the worst of the 30 samples that leaves 0.845 %FS against the 1.5 %FS row.
+
+To trim a part, hold the input quiet (IIN = 0) and search for the nearest code. Each reading
+is Vdet after at least 10 µs at the code, which is eight time constants at ss_cold:
+
+1. Set TRIM = 000000 and read Vdet0.
+2. Apply the code c nearest −Vdet0/LSB, with the LSB above for your VREF, limited to ±31.
+3. Read Vdet. While it is above zero, step the code down by one and read again, and while it
+   is below zero, step it up, until Vdet changes sign.
+4. Of the two codes on either side of the sign change, keep the one with the smaller |Vdet|.
+
+Vdet rises with the code at every step (steps of 1.09 to 1.19 nominal LSB on the samples), so
+step 4 ends on the nearest code, and what is left is at most half a step. The trim bench
+(`benches/trim.py`) runs this search. Step 2 alone is not enough, because a part's steps
+differ from the formula by up to about 5 %, which over 20 codes is a whole step. With the
+former trim, the code nearest −Vdet0/LSB left 1.8 to 2.6 %FS on a sample of −16.7 %FS.
 
 ## Supply
 
-The VDD pin draws 104.3 µA at tt with zero input. The IREF current enters through its own pin
-and is not counted. Vdet settles within 1 %FS at most 8.8 µs after VDD crosses 90 % of its
-final value.
+The VDD pin draws 102.8 µA at tt with zero input, of which the trim takes 3.2 µA. The IREF
+current enters through its own pin and is not counted. Vdet settles within 1 %FS at most
+8.8 µs after VDD crosses 90 % of its final value. There is no power-down.
+
+## Op-amp loop over the output range
+
+The locked rows judge the averaging loop at zero input. `make pins` also runs it with Vdet set
+across the output range by a test current out of the summing node, from R·(−0.75 µA) to
+R·2.6 µA (full scale plus ripple), at both ends of the VREF window (extracted core with
+resistance, `make pins` of 2026-12-25 07:08 UTC):
+
+| corner | VREF | Vdet range | loop gain at 10 Hz | phase margin |
+|---|---|---|---|---|
+| tt | 0.90 V | -0.150 to +0.520 V | 82.2 dB at least, at Vdet = +0.520 V | 77.3° at least |
+| tt | 1.00 V | -0.150 to +0.520 V | 78.8 dB at least, at Vdet = +0.520 V | 76.9° at least |
+| ss_cold | 0.90 V | -0.167 to +0.578 V | 75.7 dB at least, at Vdet = +0.578 V | 82.2° at least |
+| ss_cold | 1.00 V | -0.167 to +0.578 V | 53.0 dB at least, at Vdet = +0.578 V | 81.5° at least |
+| ff_hot | 0.90 V | -0.134 to +0.463 V | 83.5 dB at least, at Vdet = +0.463 V | 72.0° at least |
+| ff_hot | 1.00 V | -0.134 to +0.463 V | 82.4 dB at least, at Vdet = +0.463 V | 71.6° at least |
+
+The loop gain stays above 60 dB everywhere but at ss_cold with VREF = 1.00 V, where the PMOS
+output device nears triode at the top of the range. The row vref_window holds the error that
+the gain serves, and it is 0.14 mV at that corner over the full transfer. With a heavier load
+of 10 pF ∥ 500 kΩ the phase margin is 61.2° at ff_hot and the loop gain at zero input 80.0 dB
+or more (pins run, same date).
 
 ## Layout
 
@@ -106,10 +169,12 @@ loop, the natives and the deep n-well with the four crossed p-wells are at the b
 
 | quantity | value |
 |---|---|
-| bounding box | 101.4 × 80.2 µm, 8128 µm² |
+| bounding box | 101.4 × 84.0 µm, 8512 µm² |
 | DRC | 0 errors, KLayout deck and Magic |
 | LVS | match against `cells/lusca_core.spice` |
-| square_law on the extracted core | at most 0.78 %FS over tt, ss_cold and ff_hot |
+| extraction | with wire resistance (`parasitics = "rc"`), 1,510 resistors |
+| square_law on the extracted core | at most 0.80 %FS over tt, ss_cold and ff_hot |
+| planted layout faults | `layout_source_strap` (no source strap) fails square_law, 3.44 and 4.01 %FS at tt and ss_cold; `layout_deep_nwell` fails LVS |
 
 These come from `signoff run signoff/lusca_core.toml`. The five ports are labelled in the top
 cell:
@@ -122,12 +187,18 @@ cell:
 | X | metal2 | left edge of the loop |
 | SUM | metal3 | channel between the loop and the mirror |
 
-M1, M3 and M5 stand in one row, D M1 M3 M5 M5 M3 M1 D, with dummies at the ends. M2 and M4
-sit in four p-wells of one deep n-well, crossed as M2a M4a over M4b M2b, each p-well tapped to
-its own source. Every loop device is two 2.5/5 fingers. The four PMOS mirror units (reference,
-IB feed and two cancellation units) are common-centroid over two rows, each row ended by a
-dummy or by the bias device XPB, and their cascodes are common-centroid in a third row with
-dummies at both ends.
+M1, M3 and M5 stand in one row, D M1 M3 M5 M5 M3 M1 D, with dummies at the ends. Every
+source of the row drops by its own contact and via onto a metal2 strap under the row, and a
+metal3 return ties both ends of the strap to VSS, so the six loop sources sit within 11 µV of
+each other at zero input. The deep n-well's n-well ends 6.3 µm above the row. M2 and M4 sit in
+four p-wells of one deep n-well, crossed as M2a M4a over M4b M2b, each p-well tapped to its
+own source and reached from B or X on metal2. Every loop device is two 2.5/5 fingers. The four
+PMOS mirror units (reference, IB feed and two cancellation units) are common-centroid over two
+rows, each row ended by a dummy or by the bias device XPB, and their cascodes are
+common-centroid in a third row with dummies at both ends. The mirror's source buses are tied
+to VDD at both ends, and every metal2 bus crosses all ten columns, so each unit finger carries
+the same metal over its gate. `doc/design-notes.md` has the drawing's figures before and after
+the strap.
 
 ## Model
 
@@ -135,51 +206,56 @@ dummies at both ends.
 Verilog and Verilator from one source, with a fixed step (1 ns by default) and exact
 exponential updates:
 
-    ix    = IIN through one pole at fp
-    isq   = a0 + a1·ix + a2·ix² + a3·ix³
+    islow = IIN through one pole at fs
+    ix    = (IIN − ds·(IIN − islow)) through one pole at fp
+    ia    = ix through one pole at fa
+    isq   = a0 + a1·ix + a2·ix² + a3·ix³ + ga·(1 − ca·ix²)·(ix − ia)
     itrim = T[code], the 63 trim currents
     τ·dVdet/dt = R·(isq + itrim) + Vos − Vdet, clipped to [Vdet,min, Vdet,max]
 
-The model bench (`benches/model.py`, the `model` bench of the sign-off run) takes every
-parameter from block simulations at the corner, with the extracted core. The splitter and the
-core run with SUM held at 0.95 V by the bench (a DC sweep of IIN over ±10 µA for a0 to a3, and
-sines of 5 µA peak at 1 MHz and 15 MHz for fp). The op-amp runs with its R ∥ C and a test
-current in place of the core (R and Vos from a DC sweep, the output range from driving it into
-both rails, τ from the −3 dB frequency), and the trim runs with SUM held for all 63 codes. The
-bench writes the parameters into its own run folder, runs the model's DC transfer in both
-simulators, and compares it with the whole circuit's DC transfer on transistors.
+The splitter loses a further share ds of its gain above fs, and the core's stack top lags X
+through fa, which gives the odd output at the modulation frequency. The model bench
+(`benches/model.py`, the `model` bench of the sign-off run) takes every parameter from block
+simulations at the corner, with the core extracted with resistance. The README's section
+"Using the model" lists which block run gives which parameter. The bench writes the
+parameters into its own run folder, runs the model in both simulators, and compares it with
+the whole circuit on transistors at DC and on fast waveforms.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fp | 28.0 MHz | 29.4 MHz | 25.7 MHz |
+| fs, ds | 3.04 MHz, 2.88 % | 3.03 MHz, 2.52 % | 3.18 MHz, 3.21 % |
+| fp | 31.5 MHz | 32.9 MHz | 28.9 MHz |
+| fa, ga, ca | 1.41 MHz, 0.0267, 0.00304 /µA² | 1.32 MHz, 0.0238, 0.00312 /µA² | 1.41 MHz, 0.0296, 0.00294 /µA² |
 | R | 200.0 kΩ | 222.3 kΩ | 178.1 kΩ |
 | τ | 0.997 µs | 1.246 µs | 0.784 µs |
 | Vos | 0.022 mV | 0.012 mV | 0.032 mV |
 | Vdet range | −0.941 to +0.834 V | −0.942 to +0.742 V | −0.939 to +0.924 V |
-| cubic fit residual, of 2.5 µA | 0.056 % | 0.029 % | 0.291 % |
+| cubic fit residual, of 2.5 µA | 0.062 % | 0.022 % | 0.296 % |
 | α | 0.955 | 0.955 | 0.955 |
-| G | 1.084 | 1.093 | 1.058 |
+| G | 1.083 | 1.092 | 1.057 |
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_agreement, largest DC gap over ±10 µA | ≤ 2 %FS | 0.056 %FS | 0.034 %FS | 0.259 %FS |
+| model_agreement, largest DC gap over ±10 µA | ≤ 2 %FS | 0.062 %FS | 0.026 %FS | 0.264 %FS |
+| model_waveform, mean on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA | ≤ 0.5 %FS | 0.186 %FS | 0.163 %FS | 0.290 %FS |
+| model_waveform_ripple, ripple at f and 2f on a 1 MHz sine of 10 µA peak | ≤ 25 % | 9.2 % | 11.3 % | 7.2 % |
 | model_simulators, Icarus against Verilator | ≤ 0.01 %FS | 0 | 0 | 0 |
-| model_trim_step_min, the model's trim table | ≥ 0.5 LSB | 1.083 LSB | 1.189 LSB | 0.932 LSB |
-| model_trim_step_max | ≤ 1.5 LSB | 1.088 LSB | 1.198 LSB | 0.935 LSB |
+| model_trim_step_min, the model's trim table | ≥ 0.5 LSB | 1.077 LSB | 1.077 LSB | 1.077 LSB |
+| model_trim_step_max | ≤ 1.5 LSB | 1.081 LSB | 1.082 LSB | 1.081 LSB |
 
-These figures come from the sign-off run `signoff run signoff/lusca_power.toml`. The largest
-gap sits at the ends of the input range, where the cubic fit leaves its largest residual. The
-model's trim steps differ from the trim bench's because the model bench runs at the corner's
-own supply and temperature (1.71 V and 0 °C at ss_cold, 1.89 V and 85 °C at ff_hot), and the
-trim bench at 1.8 V and 27 °C. The planted fault `trim_unit_wiring` drains one unit of the
-2-LSB group into the 1-LSB group, and the model's smallest step then falls to −1.20 LSB at
-ss_cold, so model_trim_step_min fails at every corner.
+These figures come from the sign-off run. The largest DC gap sits at the ends of the input
+range, where the cubic fit leaves its largest residual. The model's trim steps run at the
+corner's own supply and temperature and at the bench's VREF of 0.95 V, where the LSB is
+1.085 nominal LSB. The first model, with one pole and the DC polynomial alone, read 1.36 to
+1.42 %FS high on the fast waveforms and gave 79 to 85 % too little ripple, and the design
+notes give the cause. The planted fault `trim_unit_wiring` drains one unit of the 2-LSB
+group into the 1-LSB group, and the model's smallest step then falls to about −1.08 LSB, so
+model_trim_step_min fails.
 
-fp is the pole of the input path with SUM held by an ideal source. For a pure square the 2f
-output falls 3 dB at 0.644·fp, 18.0 MHz at tt, against the 16.7 MHz that the hd2 bench
-measures on the whole chain, so the model is slightly optimistic above a few MHz. The model
-leaves out start-up, noise, the supply and mismatch. Use the transistor benches for those,
-and for the bandwidth.
+The model holds only at IREF = 5 µA and at the corner's own supply and temperature, and it
+leaves out start-up, noise, the supply and mismatch beyond the corner's own blocks. Use the
+transistor benches for those, for the bandwidth and for the ripple of inputs above a few
+megahertz.
 
 ## Records
 
@@ -228,31 +304,33 @@ transistors, and the tracking error as 0.23 %FS against 0.48 %FS.
 
 ## Crossings
 
-`make crossings` ran core_dc, offset, loop, power and the trim at its point on the extracted
-core at seven crossings that the sign-off corners do not reach. `doc/crossings.md` lists every
-figure with its run. Every row is met at every crossing except the trim span at ss, 1.71 V,
-85 °C: 23.45 %FS up and 23.40 %FS down against 24 %FS. The trim unit follows the loop's gm, so
-its span in %FS falls with temperature as the mismatch offset it cancels does; at 1.8 V and
-27 °C, where the code is chosen, the span is at least 24.55 %FS at every corner. The case is
-listed in `signoff/pending`.
+`make crossings` ran core_dc, offset, loop, power and the trim at its own point on the core
+extracted with resistance at seven crossings that the sign-off corners do not reach (run of
+2026-12-25 06:24 UTC). `doc/crossings.md` lists every figure with its run, and sign-off's own
+table of that run marks every row met at every crossing.
 
 | row | worst over the crossings | where |
 |---|---|---|
-| square_law | 1.03 %FS | ss_hot |
-| offset | −0.11 %FS | ss_hot |
+| square_law | 1.05 %FS | ss_hot |
+| offset | −0.095 %FS | ss_hot |
 | opamp_gain | 77.9 dB | sf_cold |
 | opamp_pm | 73.2° | ss_res_low |
 | startup | 7.6 µs | ff_res_high |
-| trim_residue | 0.11 %FS | ss_hot |
-| trim span | 23.40 %FS (missed) | ss_hot |
+| trim_residue | 0.096 %FS | ss_hot |
+| trim span | 25.83 %FS | ss_res_low |
+
+The span at the hot crossings was short with the former trim (23.40 %FS at ss_hot), and the
+new unit, whose step is a resistor ratio times VREF, holds it within 25.83 to 25.90 %FS at
+VREF = 0.95 V.
 
 ## Open items
 
-`signoff/pending` lists two items, both outside the sign-off run and both out of reach after
-analysis and three recorded attempts (doc/design-notes.md). The trim span searched at a hot
-point's own supply and temperature falls short of 24 %FS: 23.40 %FS at the ss_hot crossing
-and 22.37 %FS at the ff_hot corner's own point (1.89 V, 85 °C). At 1.8 V and 27 °C, where the
-code is chosen and the rows judge it, the span is at least 24.55 %FS at every corner.
+`signoff/pending` lists what is not built yet: the layouts of lusca_ota, lusca_split,
+lusca_bias, lusca_trim and the feedback network, each with its own configuration and planted
+layout slip, the start-up trim search with its logic and fault, and the power-down pin. No
+binding row is missed. The stretch row offset_sigma_stretch reads 5.36 %FS against 4 %FS
+and gates nothing.
 
 Runs that were not made: hd2, func, the trim drift sweep and the VREF window at the
-crossings, any bench with mismatch at a corner other than tt, and the model with mismatch.
+crossings, the offset bench with mismatch at a corner other than tt, and the model with
+mismatch. The crossings ran the trim at VREF = 0.95 V only.
