@@ -80,13 +80,15 @@ XCc bo2 FIX sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 """
 
 
+def bars(prefix, ends):
+    """One res_high_po bar of the averaging resistor's size for each (top, bottom) pair."""
+    return [f"X{prefix}{index} {top} {bottom} VSS sky130_fd_pr__res_high_po w={BAR_W:g} l={BAR_L:g}"
+            for index, (top, bottom) in enumerate(ends, 1)]
+
+
 def divider():
-    lines = []
-    for index in range(1, DIVIDER_BARS + 1):
-        top = "FIX" if index == DIVIDER_BARS else f"d{index}"
-        bottom = "VSS" if index == 1 else f"d{index - 1}"
-        lines.append(f"XR{index} {top} {bottom} VSS sky130_fd_pr__res_high_po w={BAR_W:g} l={BAR_L:g}")
-    return lines
+    taps = ["VSS"] + [f"d{index}" for index in range(1, DIVIDER_BARS)] + ["FIX"]
+    return bars("R", zip(taps[1:], taps))
 
 
 SCALE = f"""
@@ -113,12 +115,8 @@ XNp ya gp rt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 
 
 def scale_resistor():
-    lines = []
-    for index in range(1, SCALE_BARS + 1):
-        top = "rt" if index == 1 else f"rs{index - 1}"
-        bottom = "VSS" if index == SCALE_BARS else f"rs{index}"
-        lines.append(f"XRs{index} {top} {bottom} VSS sky130_fd_pr__res_high_po w={BAR_W:g} l={BAR_L:g}")
-    return lines
+    nodes = ["rt"] + [f"rs{index}" for index in range(1, SCALE_BARS)] + ["VSS"]
+    return bars("Rs", zip(nodes, nodes[1:]))
 
 
 MASTER = f"""
