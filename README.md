@@ -227,9 +227,9 @@ trim procedure.
 
 | path | contents |
 |---|---|
-| `cells/` | one hand-written SPICE file per block and the top cell `lusca_power.spice` |
+| `cells/` | one SPICE file per block and the top cell `lusca_power.spice`, hand-written except `lusca_trim.spice`, which `lusca_trim.py` writes |
 | `layout/` | the Magic script that draws lusca_core |
-| `benches/` | ngspice benches, the trim and model benches, the headroom deck and the measurement scripts |
+| `benches/` | ngspice benches, the trim and model benches, the headroom deck, the measurement scripts, and the configurations of the runs outside CI (`crossings.toml`, `pins.toml`, `range.toml`, `hd2_junction.toml`) |
 | `model/` | the real-number model, its testbench, its parameter file reader and fitting, and the Python runner |
 | `scripts/` | corner headers for stand-alone decks, the datasheet plots, the layout picture, the model records and the runs outside CI |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
