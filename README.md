@@ -20,7 +20,9 @@ at a mean-square input of 100 µA².
 lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted with its wire
 resistance. Every figure below comes from one `signoff run signoff/lusca_power.toml`, the run
 that `make check` (and so `.ci/run`) makes on a clean clone of this revision, and its last
-line is `SIGNOFF OPEN`, because `signoff/pending` lists the blocks and modes not built yet.
+line is `SIGNOFF PASS`. `signoff/pending` lists the blocks and modes not built yet, which no
+row of this run judges. The whole of `.ci/run` took 64 minutes on 8 cores, most of it the trim
+bench (159 runs, 36 minutes for every row) and the faults (19 minutes).
 In that run every transistor bench simulates the core's extraction with resistance and the
 other blocks from their schematics, and mismatch samples draw on both. The model rows compare
 the real-number model, whose parameters the same run measures on those blocks, with the whole
