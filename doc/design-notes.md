@@ -425,6 +425,15 @@ A run at VREF = 1.00 V takes about 106 s, one at 0.90 V about 13 s and a drift r
 30 drift samples at tt, and 30 samples at 0.90 and at 1.00 V at each of tt and ss_cold),
 about 135 CPU-minutes in all, which is 17 minutes on 8 cores.
 
+**CI time over its aim.** The whole of `.ci/run` on a clean clone took 64 minutes on 8 cores
+(2026-12-25, 07:17 to 08:21 UTC), against an aim of about 40. The rows of
+signoff/lusca_power.toml took 36 minutes and its faults 19, and signoff/lusca_core.toml took
+9. Most of the rows' time is the 60 sampled trim runs at VREF = 1.00 V, each of which sweeps
+all 63 codes as separate operating points (about 106 s each), and the model bench, which runs
+its decks one at a time. The fault trim_unit_wiring reruns the whole model bench at every
+corner. A DC sweep of the code through the pins' sources, which would keep each point's
+solution as the next one's start, is the first change to try. It was not made here.
+
 ### Results
 
 All figures below are from `signoff sim signoff/lusca_power.toml trim -j 3` (schematic trim,
