@@ -263,23 +263,23 @@ megahertz.
 bench measures at each corner, and writes `doc/records.md`. The records are PRBS-7 NRZ
 patterns at 2 Mb/s of 5 to 100 µA² of modulation power (±10 µA at full scale), 1 MHz sines of
 5 to 50 µA² (10 µA peak at most, inside the input range), and every trim code at zero input.
-Every figure below comes from the model, with parameters measured on the extracted core and
-the other blocks' schematics, in the run of 2026-12-25 02:43 UTC.
+Every figure below comes from the model, with parameters measured on the core extracted with
+resistance and the other blocks' schematics, in the run of 2026-12-25 08:50 UTC.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Vdet of the full-scale NRZ (98.3 µA² applied) | 483.4 mV | 542.4 mV | 419.5 mV |
-| worst NRZ error against 5 mV/µA², untrimmed | −1.61 %FS | +10.19 %FS | −14.41 %FS |
-| worst sine error against 5 mV/µA², untrimmed | −0.70 %FS | +5.28 %FS | −7.23 %FS |
-| ripple, full-scale NRZ, peak-to-peak | 28.1 mV | 28.8 mV | 27.2 mV |
-| ripple, 50 µA² sine, peak-to-peak | 40.1 mV | 36.1 mV | 44.2 mV |
-| settling into the final envelope ± 1 %FS, NRZ | 3.05 µs | 3.99 µs | 2.05 µs |
-| trim span up and down at the corner's supply and temperature | 26.06 and 26.01 %FS | 28.63 and 28.54 %FS | 22.41 and 22.37 %FS |
+| Vdet of the full-scale NRZ (98.3 µA² applied) | 481.0 mV | 539.9 mV | 417.3 mV |
+| worst NRZ error against 5 mV/µA², untrimmed | −2.10 %FS | +9.68 %FS | −14.84 %FS |
+| worst sine error against 5 mV/µA², untrimmed | −0.99 %FS | +4.99 %FS | −7.48 %FS |
+| ripple, full-scale NRZ, peak-to-peak | 31.6 mV | 31.9 mV | 31.1 mV |
+| ripple, 50 µA² sine, peak-to-peak | 44.6 mV | 39.6 mV | 50.1 mV |
+| settling into the final envelope ± 1 %FS, NRZ | 2.60 µs | 3.98 µs | 1.97 µs |
+| trim span up and down at the corner's supply and temperature, VREF = 0.95 V | 25.89 and 25.85 %FS | 25.88 and 25.84 %FS | 25.89 and 25.86 %FS |
 
-The absolute gain follows R, so it is 10 % high at ss_cold and 14 % low at ff_hot, as the
-transistors' core_dc transfer shows (5.542 and 4.263 mV/µA²). Settling is taken against the
-envelope of the last 100 µs, widened by 1 %FS on each side, because the ripple of a modulated
-input is wider than ±1 %FS.
+The absolute gain follows R, so it is about 10 % high at ss_cold and 15 % low at ff_hot, as
+the transistors' core_dc transfer shows (5.536 and 4.259 mV/µA²). Settling is taken against
+the envelope of the last 100 µs, widened by 1 %FS on each side, because the ripple of a
+modulated input is wider than ±1 %FS.
 
 ![Vdet against modulation power](plots/records_transfer.png)
 
@@ -296,11 +296,11 @@ envelope ± 1 %FS dotted (model, `make records`).*
 *Vdet at zero input against the signed trim code at the three corners (model, `make records`).*
 
 The same run timed the 90 µs function pattern at tt. The transistor run (`signoff sim` of the
-func bench on the extracted core) took 11.6 s, and the model's run alone took 0.037 s, a ratio
-of 312. Counting the model's build, 5.5 s with the run, the ratio is 2.1, so the model pays
-off on records longer than the function pattern. These are one run's times on a shared
-machine. On that pattern the model reads the sine's gain error as −1.32 % against −2.00 % on
-transistors, and the tracking error as 0.23 %FS against 0.48 %FS.
+func bench on the extracted core) took 72.4 s, and the model's run alone took 0.059 s. Counting
+the model's build, 5.9 s with the run, the ratio is 12, so the model pays off on records longer
+than the function pattern. These are one run's times on a shared machine. On that pattern the
+model reads the sine's gain error as −1.93 % against −2.10 % on transistors, and the tracking
+error as 0.46 %FS against 0.48 %FS.
 
 ## Crossings
 
