@@ -8,7 +8,7 @@ Iin 0 iin dc 0
 * the chain of lusca_power, opened at the op-amp output
 Xfix vdd 0 iin vout vref sum sum amp lusca_fixture_open vref={vref}
 
-* Vdet = R * isum, from -0.15 V to past full scale, with the core at zero input
+* Vdet = R * isum, from -0.15 V to full scale plus ripple, with the core at zero input
 Isum_bias sum 0 dc {isum}
 
 .include loop_gain.inc
