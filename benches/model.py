@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import resource
+import subprocess
 import sys
 import threading
 import time
@@ -32,7 +33,6 @@ POLE_FREQS = (1e6, 15e6)
 SETTLE_PERIODS = 2
 MEASURE_PERIODS = 2
 STEPS_PER_PERIOD = 200
-TEST_STEP = 0.2e-6
 TEST_POINTS = 81
 TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
 # the splitter and core at 10 uA peak, settled over the slow gate lines
@@ -256,7 +256,7 @@ def block_wave_deck(header, netlist, freq):
     return "\n".join(lines)
 
 
-def opamp_deck(header, netlist):
+def opamp_deck(header, netlist, sweep=TEST_SWEEP, ac=True):
     lines = head("op-amp with its R and C", header, netlist)
     lines += blocks("Iin 0 iin dc 0")
     lines += [
@@ -268,16 +268,21 @@ def opamp_deck(header, netlist):
         "* test current sunk from SUM in place of the core's",
         "Itest sum 0 dc 0 ac 1",
     ]
-    lines += control([
+    step = (sweep[-1] - sweep[0]) / (len(sweep) - 1)
+    steps = [
         "save v(vout) v(vref)",
-        f"dc Itest {TEST_SWEEP[0]:g} {TEST_SWEEP[-1]:g} {TEST_STEP:g}",
+        f"dc Itest {sweep[0]:g} {sweep[-1]:g} {step:g}",
         "let vdet = v(vout) - v(vref)",
         "wrdata opamp_dc.txt vdet",
-        f"alter Itest dc = {AC_TEST:g}",
-        f"ac dec {AC_POINTS_PER_DECADE} 1k 100meg",
-        "let zdet = mag(v(vout) - v(vref))",
-        "wrdata opamp_ac.txt zdet",
-    ])
+    ]
+    if ac:
+        steps += [
+            f"alter Itest dc = {AC_TEST:g}",
+            f"ac dec {AC_POINTS_PER_DECADE} 1k 100meg",
+            "let zdet = mag(v(vout) - v(vref))",
+            "wrdata opamp_ac.txt zdet",
+        ]
+    lines += control(steps)
     return "\n".join(lines)
 
 
@@ -293,10 +298,19 @@ def trim_deck(header, netlist):
     ]
     steps = []
     for code in CODES:
-        steps += trim.set_code_lines(trim.code_bits(code))
-        steps += ["reset", "op", "let itrim = -i(vit)", f'echo "trim_op {code} $&itrim"']
+        steps += code_lines(code)
+        steps += ["op", "let itrim = -i(vit)", f'echo "trim_op {code} $&itrim"']
     lines += control(["save i(vit)", *steps])
     return "\n".join(lines)
+
+
+def code_lines(code):
+    """Set the pins' trim sources in place.
+
+    alterparam would need a reset, which re-reads the whole netlist and cost more than the
+    operating point itself.
+    """
+    return [f"alter @e.xpins.et{5 - index}[gain] = {bit}" for index, bit in enumerate(trim.code_bits(code))]
 
 
 def chain_deck(header, netlist):
@@ -588,20 +602,6 @@ def simulator_gap(first, second):
     return max(gaps)
 
 
-def trim_steps(code_runs):
-    """Smallest and largest step between adjacent signed codes in LSB, the worse simulator for each."""
-    smallest, largest = [], []
-    for simulator, vdet in code_runs.items():
-        if len(vdet) != len(CODES):
-            raise MeasureError(f"{simulator}: {len(vdet)} codes held, not {len(CODES)}")
-        steps = trim.steps_lsb(dict(zip(CODES, vdet)))
-        smallest.append(min(steps))
-        largest.append(max(steps))
-    if not smallest:
-        raise MeasureError("no model runs")
-    return min(smallest), max(largest)
-
-
 # runs
 
 class Slots:
@@ -660,13 +660,41 @@ def run_jobs(jobs, slots):
     return results
 
 
+def run_ngspice(text, work, name):
+    """Write the deck into work, run it and keep its log; returns the output, the messages and
+    ngspice's own CPU time in seconds."""
+    deck_path = os.path.join(work, f"{name}.sp")
+    log_path = os.path.join(work, f"{name}.log")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(work, f"{name}.out"), "w+") as out, open(os.path.join(work, f"{name}.err"), "w+") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=work, stdout=out, stderr=err)
+        except OSError as error:
+            raise MeasureError(f"cannot run ngspice: {error.strerror}")
+        # wait4 gives this child's own usage, which RUSAGE_CHILDREN cannot while decks run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        output, messages = out.read(), err.read()
+    os.remove(out.name)
+    os.remove(err.name)
+    with open(log_path, "w") as handle:
+        handle.write(output)
+        handle.write(messages)
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice exited with {process.returncode}, see {log_path}")
+    return output, messages, usage.ru_utime + usage.ru_stime
+
+
 def spice(text, work, name):
     """Run one deck and check its messages; returns ngspice's output."""
     log(f"{name} started")
     started = time.monotonic()
-    output, messages = trim.run_ngspice(text, work, name)
+    output, messages, cpu = run_ngspice(text, work, name)
     check_messages(output, messages)
-    log(f"{name} done in {time.monotonic() - started:.0f} s")
+    log(f"{name} done in {time.monotonic() - started:.0f} s, {cpu:.1f} s of CPU time")
     return output
 
 
@@ -835,7 +863,6 @@ def main():
                 f"transistors {chain[worst]:.5f} V")
         # compare with the transistors
         figures = {"dc_err_pct": worst_dc_error(chain, sweeps)}
-        figures["trim_step_min_lsb"], figures["trim_step_max_lsb"] = trim_steps(codes)
 
         # run the waveforms through the model and compare
         waves = wave_runs(runnables, params_path, work, slots)

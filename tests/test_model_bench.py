@@ -18,9 +18,6 @@ spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-FS_V = 0.5
-LSB_V = 0.774 / 100 * FS_V
-
 
 def write_table(path, names, columns):
     with open(path, "w") as handle:
@@ -38,10 +35,6 @@ def trim_text(currents):
 
 def linear_trim():
     return {code: code * 20e-9 for code in bench.CODES}
-
-
-def code_levels(lsb_v=LSB_V, offset_v=0.0):
-    return np.array([offset_v + code * lsb_v for code in bench.CODES])
 
 
 # ngspice messages
@@ -271,30 +264,16 @@ def test_simulator_gap_length_mismatch():
         bench.simulator_gap([np.zeros(81)], [np.zeros(80)])
 
 
-def test_trim_steps_of_even_codes():
-    smallest, largest = bench.trim_steps({"icarus": code_levels(), "verilator": code_levels()})
-    assert smallest == pytest.approx(1.0) and largest == pytest.approx(1.0)
+def test_code_lines_set_each_pin_in_place():
+    lines = bench.code_lines(-5)
+    assert lines == [f"alter @e.xpins.et{bit}[gain] = {level}"
+                     for bit, level in zip(range(5, -1, -1), (0, 0, 0, 1, 0, 1))]
+    assert bench.code_lines(31)[0] == "alter @e.xpins.et5[gain] = 1"
 
 
-def test_trim_steps_sign_follows_vdet():
-    smallest, largest = bench.trim_steps({"icarus": code_levels(-LSB_V)})
-    assert smallest == pytest.approx(-1.0) and largest == pytest.approx(-1.0)
-
-
-def test_trim_steps_worse_simulator_either_order():
-    narrow, wide = code_levels(), code_levels()
-    narrow[31:] += 0.4 * LSB_V          # step from 0 to 1 grows to 1.4 LSB
-    wide[10:] -= 0.3 * LSB_V            # one step shrinks to 0.7 LSB
-    wide[50:] += 0.2 * LSB_V            # another grows to 1.2 LSB
-    for order in ((narrow, wide), (wide, narrow)):
-        smallest, largest = bench.trim_steps(dict(zip(("icarus", "verilator"), order)))
-        assert smallest == pytest.approx(0.7)
-        assert largest == pytest.approx(1.4)
-
-
-def test_trim_steps_missing_code():
-    with pytest.raises(bench.MeasureError):
-        bench.trim_steps({"icarus": code_levels()[:-1]})
+def test_code_outside_range_fails():
+    with pytest.raises(bench.trim.MeasureError):
+        bench.code_lines(32)
 
 
 # decks
@@ -324,6 +303,17 @@ def test_trim_deck_sets_every_code():
     text = bench.trim_deck("h", "n")
     assert text.count("\nop\n") == 63
     assert text.count('echo "trim_op') == 63
+    # a reset re-reads the whole netlist, so the codes are altered in place
+    assert "reset" not in text and "alterparam" not in text
+    assert text.count("alter @e.xpins.et") == 63 * 6
+
+
+def test_opamp_deck_without_ac():
+    sweep = np.linspace(-0.4e-6, 2.0e-6, 13)
+    text = bench.opamp_deck("h", "n", sweep, ac=False)
+    assert "dc Itest -4e-07 2e-06 2e-07" in text
+    assert "ac dec" not in text and "opamp_ac.txt" not in text
+    assert "dc Itest -8e-06 8e-06 2e-07" in bench.opamp_deck("h", "n")
 
 
 # whole script
