@@ -93,12 +93,15 @@ pins: layout
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, then the time that each part and bench took
 signoff:
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config || { status=1; break; }; \
+	done; \
+	$(PYTHON) scripts/ci_times.py build/signoff || [ $$status -ne 0 ] || status=1; \
+	exit $$status
 
 check: layout test signoff
 
