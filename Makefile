@@ -28,6 +28,8 @@ layout:
 		> magic.log 2>&1 < /dev/null || { tail -20 magic.log; echo "layout: magic failed"; exit 1; }
 	@test -s $(LAYOUT_GDS) || { echo "layout: $(LAYOUT_GDS) not written"; exit 1; }
 	@echo "layout: wrote $(LAYOUT_GDS)"
+	@echo "layout: $$(grep -ci warning build/layout/magic.log) Magic warnings in build/layout/magic.log"
+	@grep -i warning build/layout/magic.log | sort | uniq -c | sort -rn || true
 
 # picture of the drawn core for the datasheet
 layout-png: layout
