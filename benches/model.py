@@ -57,6 +57,9 @@ GRID_TOLERANCE = 1e-12
 WAVE_SETTLE_S = 8e-6
 WAVE_MEASURE_S = 2e-6
 WAVE_STEP_S = 1e-9
+# The transistors may take 2 ns steps, which moves their means by at most 0.013 %FS and the
+# ripple by 0.25 % at tt and costs a third of the time of 1 ns steps.
+WAVE_MAX_STEP_S = 2e-9
 SQUARE_EDGE_S = 10e-9
 MEAN_WAVES = ("sine_2p5mhz", "square_4mhz")
 RIPPLE_WAVE = "sine_1mhz"
@@ -339,7 +342,7 @@ def wave_deck(header, netlist, name, wave):
     ]
     lines += control([
         "save v(vout) v(vref) i(vic)",
-        f"tran {WAVE_STEP_S:g} {wave.stop:g} 0 {WAVE_STEP_S:g}",
+        f"tran {WAVE_STEP_S:g} {wave.stop:g} 0 {WAVE_MAX_STEP_S:g}",
         "let vdet = v(vout) - v(vref)",
         "let icore = -i(vic)",
         f"wrdata {name}.txt vdet icore",
