@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
-	crossings hd2-junction offset-samples records pins
+	crossings hd2-junction offset-samples records pins integration-decks iin-mean iin-cap settling
 
 all: check
 
@@ -91,6 +91,41 @@ offset-samples: layout
 pins: layout
 	$(SIGNOFF) sim benches/pins.toml pins loop --samples 0 -j $(JOBS) --out build/work_pins/pins
 	$(SIGNOFF) sim benches/range.toml loop_range --samples 0 -j $(JOBS) --out build/work_pins/range
+
+# the front end's limits on IIN (outside CI): its residual mean at tt, its source capacitance
+# at ff_hot, and the settling of the mean at each corner from the model's tau
+INTEGRATION := build/integration
+IIN_MEANS ?= 1u,0,-1u
+CIN_STEPS ?= 0,1p,1.3p,1.6p,2p
+PARAMS_DIR := build/signoff/lusca_power.sim.model/spec/model
+
+# both decks are the benches' own with one line changed, so check that the change took
+integration-decks:
+	@mkdir -p $(INTEGRATION)
+	sed -e '1a .param iin_mean=0' -e 's#^Iin 0 iin dc 0$$#Iin 0 iin dc {iin_mean}#' \
+		-e 's#^\.include \.\./cells/#.include $(CURDIR)/cells/#' \
+		-e 's#^\.include fixture\.spice#.include $(CURDIR)/benches/fixture.spice#' \
+		benches/offset.sp > $(INTEGRATION)/offset_mean.sp
+	@grep -q '^Iin 0 iin dc {iin_mean}$$' $(INTEGRATION)/offset_mean.sp || \
+		{ echo "integration: benches/offset.sp has no 'Iin 0 iin dc 0' line"; exit 1; }
+	sed -e '1a .param cin_extra=0' -e '/^Iin 0 iin /a Cin_extra iin 0 {cin_extra}' \
+		-e 's#^\.include \.\./cells/#.include $(CURDIR)/cells/#' \
+		-e 's#^\.include fixture\.spice#.include $(CURDIR)/benches/fixture.spice#' \
+		benches/hd2.sp > $(INTEGRATION)/hd2_cap.sp
+	@grep -q '^Cin_extra iin 0 {cin_extra}$$' $(INTEGRATION)/hd2_cap.sp || \
+		{ echo "integration: benches/hd2.sp has no Iin line"; exit 1; }
+
+iin-mean: layout integration-decks
+	$(SIGNOFF) sim benches/integration.toml offset --corner tt --samples 0 --at iin_mean=$(IIN_MEANS) \
+		-j $(JOBS) --out build/work_integration/iin_mean
+
+iin-cap: layout integration-decks
+	$(SIGNOFF) sim benches/integration.toml hd2 --corner ff_hot --samples 0 --at cin_extra=$(CIN_STEPS) \
+		-j $(JOBS) --out build/work_integration/iin_cap
+
+settling: layout
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 3
+	$(PYTHON) scripts/settling.py $(PARAMS_DIR)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
