@@ -14,7 +14,7 @@ PARTS = (
     ("lusca_power faults", "lusca_power", ("faults",), 3),
 )
 COMMAND_LIMIT_S = 300
-CPU_LINE = re.compile(r"done in \d+ s, ([0-9.]+) s of CPU time\s*$", re.MULTILINE)
+CPU_LINE = re.compile(r"^\w+: done in \d+ s, ([0-9.]+) s of CPU time\s*$", re.MULTILINE)
 SAMPLE = re.compile(r"_sample_\d+$")
 
 

@@ -105,6 +105,12 @@ def test_command_bench_reports_its_own_cpu(tmp_path):
     assert ci_times.run_seconds(str(tmp_path)) == (250.0, "command", "cpu")
 
 
+def test_unfinished_command_bench_takes_elapsed(tmp_path):
+    # a deck's own line is not the bench's total
+    write_run(tmp_path, "command", 1000, 1090, "model: chain done in 80 s, 79.5 s of CPU time\n")
+    assert ci_times.run_seconds(str(tmp_path)) == (90.0, "command", "elapsed")
+
+
 def test_command_bench_without_cpu_line_takes_elapsed(tmp_path):
     write_run(tmp_path, "command", 1000, 1075, "trim: tt, seed ?: search\n")
     assert ci_times.run_seconds(str(tmp_path)) == (75.0, "command", "elapsed")
