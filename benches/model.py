@@ -41,6 +41,8 @@ BLOCK_FREQS = (1e6, 2.5e6)
 BLOCK_SETTLE_S = 2e-6
 BLOCK_PERIODS = 2
 BLOCK_STEP_S = 1e-9
+# 2 ns steps move the block runs' mean, f and 2f currents by at most 0.5 nA at tt
+BLOCK_MAX_STEP_S = 2e-9
 REPLICA_STEP_S = 0.5e-9
 SPLIT_AC_START = 1e3
 SPLIT_AC_STOP = 100e6
@@ -252,7 +254,7 @@ def block_wave_deck(header, netlist, freq):
     lines += squarer_lines()
     lines += control([
         "save i(viq)",
-        f"tran {BLOCK_STEP_S:g} {block_stop(freq):.6g} 0 {BLOCK_STEP_S:g}",
+        f"tran {BLOCK_STEP_S:g} {block_stop(freq):.6g} 0 {BLOCK_MAX_STEP_S:g}",
         "let isq = -i(viq)",
         f"wrdata {block_name(freq)}.txt isq",
     ])
