@@ -71,7 +71,15 @@ Vdet follows the mean square of the input through the averaging pole, τ = R·C.
 step in modulation power, the mean settles in τ·ln(96). The time constant is taken from
 the model bench, which measures it on the op-amp with its R and C at each corner.
 
-SETTLING_TABLE
+| corner | τ | τ·ln(96) |
+|---|---|---|
+| tt | 0.997 µs | 4.55 µs |
+| ss_cold | 1.246 µs | 5.69 µs |
+| ff_hot | 0.784 µs | 3.58 µs |
+
+Allow 5.7 µs after a change in modulation power before you read Vdet. The time constants
+come from `signoff sim signoff/lusca_power.toml model --corner CORNER --samples 0` at each
+corner, and the settling times from `scripts/settling.py` on the three parameter files.
 
 You can repeat it with `make settling`, which runs the model bench at the three corners
 with `signoff sim signoff/lusca_power.toml model --samples 0 -j 3` and then
