@@ -148,12 +148,21 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", nargs="?", default="build/signoff", help="signoff's output folder")
     args = parser.parse_args(argv)
+    configs = sorted({config for _, config, _, _ in PARTS})
+    folders = {config: os.path.join(args.root, config) for config in configs}
+    reports, failed = {}, False
+
+    # read each report, carrying on past a missing one
+    for config, folder in folders.items():
+        try:
+            reports[config] = read_report(folder)
+        except TimeError as error:
+            print(f"ci_times: {error}", file=sys.stderr)
+            failed = True
     try:
-        configs = sorted({config for _, config, _, _ in PARTS})
-        folders = {config: os.path.join(args.root, config) for config in configs}
-        reports = {config: read_report(folder) for config, folder in folders.items()}
-        print_parts(part_seconds(reports))
-        for config in configs:
+        if not failed:
+            print_parts(part_seconds(reports))
+        for config in reports:
             print(f"ci: {config} checks: " + ", ".join(f"{name} {seconds:.0f} s"
                                                        for name, seconds in reports[config].items()))
             print_benches(f"{config} benches", bench_seconds(folders[config]))
@@ -164,7 +173,7 @@ def main(argv):
     except TimeError as error:
         print(f"ci_times: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -170,3 +170,11 @@ def test_main_prints_every_part(tmp_path, capsys):
 
 def test_main_without_reports_fails(tmp_path, capsys):
     assert ci_times.main([str(tmp_path)]) == 1
+
+
+def test_one_report_missing_prints_the_other_and_fails(tmp_path, capsys):
+    write_report(tmp_path / "lusca_core", {"drc": 60, "spec": 240})
+    assert ci_times.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "lusca_core checks: drc 60 s, spec 240 s" in captured.out
+    assert "lusca_power" in captured.err
