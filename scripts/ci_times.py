@@ -136,12 +136,12 @@ def print_parts(parts):
 
 def print_benches(title, table):
     print(f"ci: {title}, seconds per corner")
-    print(f"  {'bench':<12} {'corner':<20} {'runs':>4} {'total':>8} {'longest':>8}  measure")
+    print(f"  {'bench':<12} {'corner':<24} {'runs':>4} {'total':>8} {'longest':>8}  measure")
     for (bench, corner), (runs, total, longest, kind, how) in table.items():
         mark = ""
         if kind == "command" and longest > COMMAND_LIMIT_S:
             mark = f"  over {COMMAND_LIMIT_S / 60:g} CPU-minutes"
-        print(f"  {bench:<12} {corner:<20} {runs:4d} {total:8.1f} {longest:8.1f}  {how}{mark}")
+        print(f"  {bench:<12} {corner:<24} {runs:4d} {total:8.1f} {longest:8.1f}  {how}{mark}")
 
 
 def main(argv):
