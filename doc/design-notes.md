@@ -170,6 +170,40 @@ by more than 2 % of the reference between its last two input periods.
 disagree" feedback entries when the top cell is written. Both DRC decks (KLayout and Magic)
 report zero errors, so the entries were left alone.
 
+## Convergence of the whole chain
+
+Every operating point of the whole chain starts cold. Under the sign-off's ngspice set-up
+(`ngbehavior=hsa`), an `op` repeated at the same point took the same 1,171 Newton iterations
+again, and each point of a `.dc` sweep cost as much as a fresh `op`, so no bench profits from
+the previous point's solution. Only `.nodeset` lines give Newton a start. The counts below
+are ngspice's `rusage` totals for one operating point at zero input, the core extracted with
+resistance (4,242 equations), from decks run outside sign-off on 2026-12-25.
+
+| circuit, tt unless named | iterations |
+|---|---|
+| whole chain, TRIM = 0, +31 and −31 | 1,171, 2,144 and about 1,240, every one through dynamic gmin stepping |
+| whole chain at ss_cold and ff_hot, codes 0 and ±31 | 1,067 to 2,114, every one through gmin stepping |
+| lusca_split alone, ideal bias | 599; 19 to 42 with a nodeset on any one of its bias lines (IBS, NB, NQ, PC) |
+| lusca_ota in its loop with R and C, ideal bias | 367; 11 with a nodeset on the pair's tail |
+| lusca_core alone, extracted with resistance (schematic) | 360 (93); 5 with nodesets on its labelled nets |
+| lusca_trim alone with SUM held, TRIM5 = 0 | 45 to 54 at any code |
+| lusca_trim alone with SUM held, TRIM5 = 1 | 504 to 837; about 50 with a nodeset on the sink mirror's input (OUT, NM) |
+| whole chain from its own solution written as nodesets (927 nodes) | 7 at codes 0, +31 and −31 |
+| the same nodesets, then a step of one code (31 to 30) | 2,118 |
+| the same nodesets, then 1.71 V or IIN = 5 µA | 10 and 9 |
+| 79 key nodes (bias lines, divider, labelled core nets) set to each corner's own values | 40 at codes 0 and −1, gmin stepping at +1 and ±31 |
+| the same 79 nodes set to the tt values at ss_cold or ff_hot | gmin stepping |
+
+Three things follow. Each block needs a start on its bias lines, because from all nodes at
+0 V its PMOS diodes see the whole supply. The trim's steering nodes (the bank's drains, OUT,
+the dump and the sink mirror) move by hundreds of millivolts between codes, and the sink
+mirror and the dump node carry no current at some codes, so a nodeset from one code does not
+start the next. A nodeset costs time in every iteration (about 0.15 ms per node per
+iteration here), so a full solution written back as nodesets makes each point slower than
+the iterations it saves: 927 nodesets gave 8 iterations a point at 0.146 s an iteration.
+Nodesets with fixed values do not carry from one corner to the next, because the PMOS diode
+lines move by up to 0.3 V between ss_cold and ff_hot.
+
 ## Simulation traps
 
 - A `.param ln=...` shadows ngspice's `ln()` and breaks the kit's nfet models with
