@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan of lusca-power was reviewed before any design work. Reviewers who had no part in the
-plan worked concrete cases through it by hand from the kit's model files and ran no simulation.
-Each finding below was checked against the plan, and the plan was changed as stated. No limit of
-the specification was eased. The last column names the row or run of this project that covers
-the finding. A row name refers to ``signoff/lusca_power.toml``.
+The plan of lusca-power was reviewed before any design work and again before each later step.
+Reviewers who had no part in the plan worked concrete cases through it. The first three
+readings were done by hand from the kit's model files, without simulation. The later readings
+simulated the design as it then stood, and each section says what was run. Each finding was
+checked against the plan, and the plan was changed as stated. No limit of the specification
+was eased. The last column names the row or run of this project that covers the finding. A
+row name refers to ``signoff/lusca_power.toml``.
 
 Plan review
 -----------
