@@ -9,11 +9,18 @@ at a mean-square input of 100 µA².
 ## Block diagram
 
     IREF 5 µA ──► lusca_bias ──► bias currents to every block
+
     IIN ──► lusca_split ──α·Iin──► lusca_core ──I3+I4−2IB──┐
-    TRIM[5:0] ──► lusca_trim ──±Itrim (V0 over a bar matched to R)┤
-                                                  SUM ──► lusca_ota (−) ──► VOUT
-                                        VREF ───────────► lusca_ota (+)
-                                        R ∥ C (200 kΩ, 5 pF) from VOUT back to SUM
+                                                           │
+    TRIM[5:0] ──► lusca_trim ──±Itrim──────────────────────┤
+                                                           ▼
+                                          ┌──────────────► SUM ──► lusca_ota (−) ──┬──► VOUT
+                                          │                VREF ──► lusca_ota (+)  │
+                                          └──── lusca_fb: R ∥ C, 200 kΩ ∥ 5 pF ◄───┘
+
+The core's output and the trim current meet at the summing node SUM, which the op-amp holds
+at VREF through the feedback network. The trim's unit current is V0 over a bar matched to R,
+with V0 taken from a buffered copy of SUM.
 
 ## Results
 
@@ -90,6 +97,7 @@ that everything that failed is on the list of open items, `signoff/pending`.
 |---|---|
 | `make sim` | draws the core, runs the whole circuit at tt with the function pattern on its extraction, and prints the detected against the applied mean square |
 | `make check` | draws the core, runs the tests of the measurement scripts and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the tests of the measurement scripts, the model and the netlist writer (pytest) |
 | `make layout` | draws lusca_core in batch Magic into `build/layout/lusca_core.gds` |
 | `make layout-png` | draws `doc/plots/lusca_core_layout.png` from that GDS |
 | `make pattern` | writes the function bench's input pattern again |
