@@ -312,3 +312,136 @@ as it then stood.
      - minor
      - Both budget lines were rewritten with measured figures.
      - trim_drift_samples; square_law on the RC extraction
+
+Review of the trim as built and of the start-up search plan
+-----------------------------------------------------------
+
+A fourth reading looked at the trim as built, at CI's time and at the IP from a new user's
+side, and a further reading reviewed the plan for the start-up trim search by hand. The
+start-up case was run with the power bench at codes −31 and +31 at ss_cold and with a
+transient of its own to 80 µs. The convergence case was counted with ngspice's ``rusage`` on
+single operating points of the whole chain, and the CI case comes from a clean-clone run on a
+slower machine. The other figures are hand calculations. Findings 36, 38, 41, 42, 44 and 46
+concern the start-up search, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - A trimmed part starts late or not at all. The bank's gate line carries about 50 pF and
+       only the master current V0/Rs, about 0.6 µA, pulled it down from VDD. At ss_cold code
+       −31 settled in 50 µs and was −123 mV at 80 µs against −130 mV at its operating point.
+       Code +31 sat at −0.3 mV for the whole 60 µs run, and the bench reported 8.9 µs, met,
+       because it judged against its own last sample. Every bench ran at TRIM = 0.
+     - serious
+     - A start-up pull-down on the gate line. The power bench runs codes 0, +31 and −31 and
+       judges each against its own operating point.
+     - startup at codes 0 and ±31; the fault ``trim_pulldown``
+   * - 32
+     - The trim's two local loops (the buffer that copies SUM onto the divider, and the loop
+       that forces V0 across Rs) had no stability evidence at any corner.
+     - serious
+     - The trim_loops bench breaks each loop in AC on a probed copy of the cell.
+     - trim_buffer_pm, trim_vi_pm at every corner and at codes 0 and ±31
+   * - 33
+     - The sink mirror that carries positive codes ran from zero current at code 0, so a step
+       to a positive code started it from cut-off, near 5 µs. A search trial of 8 cycles at
+       1.2 MHz would end a code off.
+     - serious
+     - The sink mirror carries a standing current, taken back at its output by a matched copy,
+       and has less gate area.
+     - trim_tau at every corner
+   * - 34
+     - The residue budget of the search left out the steps' spread, and reached 0.62 %FS
+       against its 0.6 %FS row.
+     - serious
+     - The comparator's offset is held to 0.25 mV on samples.
+     - the start-up search, not built yet
+   * - 35
+     - With a unit that follows nothing, and an offset that falls about 12 % from 0 to 85 °C,
+       a part trimmed by 14 %FS at 0 °C moves 1.7 %FS by 85 °C. Every drift row trimmed at
+       1.8 V and 27 °C.
+     - serious
+     - The trim bench also trims at 1.71 V, 0 °C and at 1.89 V, 85 °C, and runs a part of
+       about 20 %FS offset.
+     - trim_drift_ends at every corner
+   * - 36
+     - The search's model had no half unit, so a correct search on the model would end one code
+       off its nearest code.
+     - serious
+     - The model gains the half unit with the search.
+     - the start-up search, not built yet
+   * - 37
+     - The sink mirror's drain-end devices left saturation at code +31 with VREF = 0.90 V
+       (−52 mV of margin at ss_cold and ff_hot). The step rows ran at VREF = 1.00 V only.
+     - serious
+     - The cascode tap moved up the divider, and the step rows run at both VREF ends.
+     - trim_step_min, trim_step_max at VREF = 0.90 and 1.00 V
+   * - 38
+     - CI took 64 minutes against the specification's 30. The trim bench's 60 sampled runs each
+       solved 63 codes as cold operating points, and the trim wiring fault reran the whole
+       model bench at every corner.
+     - serious
+     - The steps on samples come from 11 codes by superposition with check codes at the
+       carries, and the trim wiring fault aims at the short model_trim bench.
+     - CI's printed time by part and bench; ``make superposition``
+   * - 39
+     - The loop sources reach VSS through 46 to 47 Ω each, a spread of 0.143 mV at full input
+       against the 0.1 mV budget.
+     - minor
+     - The budget is restated from the measured figure.
+     - square_law on the RC extraction
+   * - 40
+     - The documents disagreed with each other and with the runs (three drift figures, two LSB
+       definitions, four bandwidth figures), the review's header said that no simulation was
+       done, and the datasheet had no pin table and no limit on IIN's mean or source
+       capacitance.
+     - minor
+     - One figure per quantity, each naming its run, one LSB definition, and the front end's
+       limits from runs.
+     - the README and ``doc/datasheet.md``, read against the sign-off run
+   * - 41
+     - A half unit steered through the sign switch would lower Vdet at code 0 and at every
+       negative code, and every part with a positive offset would end one code high.
+     - serious
+     - The half unit gets its own switch pair into the sink mirror's input or the dump.
+     - the start-up search, not built yet
+   * - 42
+     - The comparator's offset row cannot be met by matching at the planned area.
+     - serious
+     - The comparator stores its offset on capacitors.
+     - the start-up search, not built yet
+   * - 43
+     - A release of the start-up pull-down on the V-to-I loop's own settling would come while
+       the gate line is still high, because the follower carries V0/Rs from the line's charge
+       too.
+     - serious
+     - The release senses the gate line itself and latches until the next power-up.
+     - startup at codes ±31, which prints the line's distance from its operating point at the
+       release; the fault ``trim_pulldown``
+   * - 44
+     - A search started on CAL's edge either never starts after a reset with CAL held high or
+       decides its first trial inside the start-up.
+     - serious
+     - The search starts from CAL's level after a 32-cycle hold.
+     - the start-up search, not built yet
+   * - 45
+     - The rows' 15-minute budget did not close at about 1.7 s a cold operating point.
+     - serious
+     - CI prints each bench's time, and the budget is kept per bench.
+     - CI's printed time by bench
+   * - 46
+     - On a slower machine the model bench ran past sign-off's 30-minute time-out. Nine DC
+       points of the whole chain took 4,670 Newton iterations, and every point fell to gmin
+       stepping.
+     - serious
+     - Every operating point starts cold under the sign-off's ngspice set-up. The iteration
+       counts per block and per point are recorded in ``doc/design-notes.md``, and each command
+       bench is held to 5 CPU-minutes a corner.
+     - CI's printed CPU time per bench
