@@ -321,7 +321,7 @@ side, and a further reading reviewed the plan for the start-up trim search by ha
 start-up case was run with the power bench at codes −31 and +31 at ss_cold and with a
 transient of its own to 80 µs. The convergence case was counted with ngspice's ``rusage`` on
 single operating points of the whole chain, and the CI case comes from a clean-clone run on a
-slower machine. The other figures are hand calculations. Findings 36, 38, 41, 42, 44 and 46
+slower machine. The other figures are hand calculations. Findings 34, 36, 41, 42 and 44
 concern the start-up search, which is not built yet.
 
 .. list-table::
