@@ -212,7 +212,41 @@ def inverters():
     return lines
 
 
-def netlist():
+# loop break points for the stability bench: the device whose gate is moved off the loop
+# node, and that node
+PROBES = {"buffer": ("XNb1", "FIX"), "vi": ("XPi2", "rt")}
+
+
+def probed(text, probe):
+    """A copy of the cell under its own name with a series AC probe at one loop's break point."""
+    device, node = PROBES[probe]
+    name = f"lusca_trim_{probe}_probe"
+    lines = text.splitlines()
+    moved = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == device:
+            if words[2] != node:
+                raise ValueError(f"{device} has its gate on {words[2]}, not {node}")
+            words[2] = f"{node}_probe"
+            lines[index] = " ".join(words)
+            moved += 1
+        elif words[:2] == [".subckt", "lusca_trim"]:
+            lines[index] = line.replace("lusca_trim", name, 1)
+        elif words == [".ends", "lusca_trim"]:
+            # Tian's method: a voltage run, then a current run into the driven side
+            lines[index:index + 1] = [
+                "* loop probe, both sources zero in DC",
+                f"Vprobe {node}_probe {node} dc 0 ac 0",
+                f"Iprobe 0 {node} dc 0 ac 0",
+                f".ends {name}",
+            ]
+    if moved != 1:
+        raise ValueError(f"{moved} devices named {device}")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(probe=None):
     lines = [HEAD.rstrip("\n"), *divider(), SCALE.rstrip("\n"), *scale_resistor(), MASTER.rstrip("\n")]
     for index in range(MASTER_UNITS):
         lines += unit(f"d{index + 1}", "ya", "ya")
@@ -228,7 +262,8 @@ def netlist():
     lines.append(DECODE.rstrip("\n"))
     lines += inverters()
     lines.append(END.rstrip("\n"))
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    return probed(text, probe) if probe else text
 
 
 def main():
