@@ -71,8 +71,9 @@ XPb2 bo2 bo1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 * would pull the buffer output below its input pair's headroom at 1.71 V.
 * It sits inside the loop, so its mismatch does not reach the trim.
 XPpass FIX bo2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Miller capacitor across the pass device, about 0.8 pF
-XCc bo2 FIX sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Miller capacitor across the pass device, about 1.8 pF, the largest single MIM plate.
+* The load mirror's pole sits near 1 MHz, and 0.8 pF left 48 deg of phase margin at ff_hot.
+XCc bo2 FIX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Divide FIX into the taps
 * {DIVIDER_BARS} bars of the averaging resistor's size, 0.2 % sigma each, so V0 / FIX holds
@@ -105,8 +106,9 @@ XPit itail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * 8/16 NMOS load, 128 um2 each at a lower gm than the pair
 XNl1 ia ia VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNl2 gp ia VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 0.4 pF on the amplifier output sets the loop's one dominant pole
-XCs gp VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* About 1.6 pF on the amplifier output sets the dominant pole. The load mirror's pole and
+* the follower's pole at rt (XPi2's gate) lie near 0.3 and 1 MHz, and 0.4 pF left 28 deg.
+XCs gp VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * wide low-Vt follower, so its drain keeps saturation with the master at 0.41 V (ss, 1.71 V, 0 C)
 XNp ya gp rt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Rs is {SCALE_BARS} bars of exactly the averaging resistor's width and length, so the
