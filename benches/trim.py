@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """lusca-power trim bench"""
 
+import math
 import os
+import re
+import resource
 import subprocess
 import sys
 
@@ -14,8 +17,17 @@ PICK_SUPPLY = 1.8
 PICK_TEMP = 27.0
 DRIFT_SUPPLIES = (1.71, 1.8, 1.89)
 DRIFT_TEMPS = (0.0, 27.0, 85.0)
-# the upper end of the VREF window gives the widest steps, so the full sweep runs there
-WIDE_VREF = 1.00
+# where a start-up search may trim, besides 1.8 V, 27 C
+END_POINTS = {"cold": (1.71, 0.0), "hot": (1.89, 85.0)}
+TRIM_POINTS = {"pick": (PICK_SUPPLY, PICK_TEMP), **END_POINTS}
+# Steps on samples come from these codes by superposition, checked at the carries.
+BIT_CODES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
+CARRY_CODES = (7, 8, 15, 16, 31, -7, -8, -15, -16, -31)
+SUPERPOSITION_TOLERANCE_LSB = 0.05
+# The part of about -20 %FS offset at tt (-14.3 %FS at factor 3): this seed with the kit's mismatch
+# factor raised, run at every corner.
+BIG_SEED = 1
+BIG_MISMATCH_FACTOR = 4.2
 SUM_WINDOW_V = 0.02
 SUPPLY_TOLERANCE_V = 1e-4
 TEMP_TOLERANCE = 1e-3
@@ -28,7 +40,7 @@ FAILED_OP_MARKS = ("Transient op started", "source stepping failed")
 
 # echoed point: tag, code, Vdet, SUM, VREF pin, supply, temperature
 POINT_WORDS = 8
-TAGS = ("pick", "own", "sweep", "hold")
+TAGS = ("pick", "own", "cold", "hot", "sweep", "hold")
 
 
 class MeasureError(Exception):
@@ -84,11 +96,10 @@ def searched_code(vdet):
     raise MeasureError(f"the search measured no sign change next to codes {codes}")
 
 
-def drift_pct(held):
-    """Largest move of Vdet from its 1.8 V, 27 C value over the held points, %FS."""
-    key = (PICK_SUPPLY, PICK_TEMP)
+def drift_pct(held, key=(PICK_SUPPLY, PICK_TEMP)):
+    """Largest move of Vdet from its value at the trim point key over the held points, %FS."""
     if key not in held:
-        raise MeasureError("no held point at 1.8 V, 27 C")
+        raise MeasureError(f"no held point at {key[0]:g} V, {key[1]:g} C")
     wanted = {(supply, temp) for supply in DRIFT_SUPPLIES for temp in DRIFT_TEMPS}
     if set(held) != wanted:
         raise MeasureError(f"held points {sorted(held)} are not the 3 x 3 grid")
@@ -121,7 +132,9 @@ def add_point(table, code, vdet):
 def parse_log(text, messages="", points=None, vref=None):
     """Points of every tag and ngspice's picks from the ngspice output and its messages.
 
-    points maps the tags pick and own to the supply and temperature they were run at.
+    points maps the searched tags (pick, own, cold, hot) to the supply and temperature they
+    were run at. Held points are keyed by code, supply and temperature, swept points by
+    supply and temperature, and a sweep must run at one of the searched points.
     """
     points = points or {"pick": (PICK_SUPPLY, PICK_TEMP)}
     for mark in FAILED_OP_MARKS:
@@ -131,7 +144,6 @@ def parse_log(text, messages="", points=None, vref=None):
         if line.strip().lower().startswith("error"):
             raise MeasureError(f"ngspice reported an error: {line.strip()}")
     found = {tag: {} for tag in TAGS}
-    sweep_point = None
     picks = {}
     for line in text.splitlines():
         words = line.split()
@@ -149,21 +161,27 @@ def parse_log(text, messages="", points=None, vref=None):
                 raise MeasureError(f"code {code} outside -31..31")
             if tag in points:
                 supply, temp = points[tag]
+            elif tag in ("pick", "own", "cold", "hot"):
+                raise MeasureError(f"a {tag} point in a run that has none")
             else:
-                supply, temp = (float(word) for word in words[6:8])
+                try:
+                    supply, temp = (float(word) for word in words[6:8])
+                except ValueError:
+                    raise MeasureError(f"garbled point line: {line}")
             vdet, supply, temp = check_point(words[3:], supply, temp, vref)
+            key = (round(supply, 3), round(temp, 1))
             if tag == "hold":
-                key = (round(supply, 3), round(temp, 1))
-                if key in found["hold"]:
-                    raise MeasureError(f"point {key} held twice")
-                found["hold"][key] = (code, vdet)
+                if (code,) + key in found["hold"]:
+                    raise MeasureError(f"code {code} held twice at {key}")
+                found["hold"][(code,) + key] = vdet
             elif tag == "sweep":
-                if sweep_point not in (None, (supply, temp)):
-                    raise MeasureError("the sweep ran at two points")
-                sweep_point = (supply, temp)
-                if code in found["sweep"]:
-                    raise MeasureError(f"code {code} swept twice")
-                found["sweep"][code] = vdet
+                if not any(abs(supply - at[0]) < SUPPLY_TOLERANCE_V and abs(temp - at[1]) < TEMP_TOLERANCE
+                           for at in points.values()):
+                    raise MeasureError(f"a sweep ran at {key}, which is no searched point")
+                swept = found["sweep"].setdefault(key, {})
+                if code in swept:
+                    raise MeasureError(f"code {code} swept twice at {key}")
+                swept[code] = vdet
             else:
                 add_point(found[tag], code, vdet)
         elif words[0] == "trim_pick":
@@ -176,7 +194,7 @@ def parse_log(text, messages="", points=None, vref=None):
     for tag in points:
         if not found[tag]:
             raise MeasureError(f"no points measured at the {tag} point")
-    return found, picks, sweep_point
+    return found, picks
 
 
 def point_figures(vdet, picked=None, spans=True):
@@ -193,6 +211,40 @@ def point_figures(vdet, picked=None, spans=True):
     return figures
 
 
+def superposed(vdet):
+    """Every code's Vdet from code 0 and the single-bit codes of each sign."""
+    missing = [code for code in BIT_CODES if code not in vdet]
+    if missing:
+        raise MeasureError(f"no Vdet for bit codes {missing}")
+    base = vdet[0]
+    table = {}
+    for code in CODES:
+        sign = 1 if code > 0 else -1
+        table[code] = base + sum(vdet[sign * (1 << bit)] - base
+                                 for bit in range(5) if (abs(code) >> bit) & 1)
+    return table
+
+
+def superposition_error_lsb(vdet, codes):
+    """Largest miss of the superposed table at the given measured codes, in nominal LSB."""
+    table = superposed(vdet)
+    missing = [code for code in codes if code not in vdet]
+    if missing:
+        raise MeasureError(f"no Vdet for check codes {missing}")
+    return max(abs(pct(table[code] - vdet[code])) / LSB_PCT for code in codes)
+
+
+def superposed_figures(vdet):
+    """Steps from the bit codes, with the measured carries in place; the carries must agree."""
+    error = superposition_error_lsb(vdet, CARRY_CODES)
+    if error > SUPERPOSITION_TOLERANCE_LSB:
+        raise MeasureError(f"superposition misses a carry code by {error:.3f} LSB")
+    table = superposed(vdet)
+    table.update({code: vdet[code] for code in BIT_CODES + CARRY_CODES})
+    steps = steps_lsb(table)
+    return {"step_min_lsb": min(steps), "step_max_lsb": max(steps)}
+
+
 def sweep_figures(sweep):
     """Smallest and largest step of a full sweep, in nominal LSB."""
     if len(sweep) != len(CODES):
@@ -201,8 +253,11 @@ def sweep_figures(sweep):
     return {"step_min_lsb": min(steps), "step_max_lsb": max(steps)}
 
 
-def window_figures(found, picks, own, wide):
-    """Figures of a run at one VREF: both points, and the steps where the window is widest."""
+def window_figures(found, picks, own, full):
+    """Figures of a run at one VREF: both points, and the steps of every swept point.
+
+    full holds the points swept over all 63 codes; the others are taken by superposition.
+    """
     figures = point_figures(found["pick"], picks.get("pick"))
     own_figures = point_figures(found["own"], picks.get("own")) if own else figures
     result = {
@@ -215,25 +270,50 @@ def window_figures(found, picks, own, wide):
         "resid_own_pct": own_figures["resid_pct"],
         "code_own": own_figures["code"],
     }
-    if wide:
-        result.update(sweep_figures(found["sweep"]))
-    elif found["sweep"]:
-        raise MeasureError("a sweep ran away from the widest VREF")
+    wanted = {(PICK_SUPPLY, PICK_TEMP)} | ({own} if own else set())
+    swept = found["sweep"]
+    if set(swept) != {(round(supply, 3), round(temp, 1)) for supply, temp in wanted}:
+        raise MeasureError(f"swept at {sorted(swept)}, where both searched points were wanted")
+    steps = []
+    errors = []
+    for key, sweep in swept.items():
+        if key in {(round(supply, 3), round(temp, 1)) for supply, temp in full}:
+            steps.append(sweep_figures(sweep))
+            errors.append(superposition_error_lsb(sweep, CODES))
+        else:
+            steps.append(superposed_figures(sweep))
+    result["step_min_lsb"] = min(step["step_min_lsb"] for step in steps)
+    result["step_max_lsb"] = max(step["step_max_lsb"] for step in steps)
+    if errors:
+        result["superposition_lsb"] = max(errors)
     return result
 
 
-def drift_figures(found, picks):
-    """The held code's drift; it must be the searched code and repeat its Vdet at 1.8 V, 27 C."""
-    figures = point_figures(found["pick"], picks.get("pick"), spans=False)
-    held = found["hold"]
-    codes = {code for code, _ in held.values()}
-    if codes != {figures["code"]}:
-        raise MeasureError(f"held codes {sorted(codes)} where the search found {figures['code']}")
-    values = {key: vdet for key, (_, vdet) in held.items()}
-    reference = values.get((PICK_SUPPLY, PICK_TEMP))
-    if reference is None or abs(reference - found["pick"][figures["code"]]) > REPEAT_TOLERANCE_V:
-        raise MeasureError("the held code does not repeat its searched Vdet at 1.8 V, 27 C")
-    return {"drift_pct": drift_pct(values), "code": figures["code"]}
+def drift_figures(found, picks, ends=True):
+    """Drift of the code searched at each trim point, held over the grid.
+
+    Every searched code must repeat its searched Vdet where it is held at its own trim point.
+    """
+    tags = ("pick", "cold", "hot") if ends else ("pick",)
+    drifts = {}
+    codes = {}
+    for tag in tags:
+        code = point_figures(found[tag], picks.get(tag), spans=False)["code"]
+        supply, temp = TRIM_POINTS[tag]
+        key = (round(supply, 3), round(temp, 1))
+        held = {point[1:]: vdet for point, vdet in found["hold"].items() if point[0] == code}
+        if abs(held.get(key, math.inf) - found[tag][code]) > REPEAT_TOLERANCE_V:
+            raise MeasureError(f"code {code} held at {supply:g} V, {temp:g} C does not repeat its searched Vdet")
+        drifts[tag] = drift_pct(held, key)
+        codes[tag] = code
+    stray = {point[0] for point in found["hold"]} - set(codes.values())
+    if stray:
+        raise MeasureError(f"held codes {sorted(stray)} that no search found")
+    result = {"drift_pct": drifts["pick"], "code": codes["pick"]}
+    if ends:
+        result.update({"drift_ends_pct": max(drifts["cold"], drifts["hot"]),
+                       "code_cold": codes["cold"], "code_hot": codes["hot"]})
+    return result
 
 
 # deck
@@ -346,39 +426,75 @@ def point_lines(tag, supply, temp, span=True):
     return lines
 
 
-def sweep_lines(supply, temp):
+def sweep_lines(supply, temp, codes=None):
+    """Every code in turn, or only the given codes."""
+    codes = CODES if codes is None else codes
     return [
-        "let k = -31",
-        "while k < 32",
+        "compose sweep_codes values " + " ".join(str(code) for code in codes),
+        "let n = 0",
+        f"while n < {len(codes)}",
+        "  let k = sweep_codes[n]",
         *["  " + line for line in measure_lines("sweep", supply, temp)],
-        "  let k = k + 1",
+        "  let n = n + 1",
         "end",
     ]
 
 
-def window_deck(header, netlist, root, vref, own):
-    """Spans and residue at 1.8 V, 27 C and at the corner's own point; the steps at the wider one."""
+def partial_codes():
+    return sorted(set(BIT_CODES + CARRY_CODES))
+
+
+def window_deck(header, netlist, root, vref, own, full):
+    """Spans and residue at 1.8 V, 27 C and at the corner's own point, then the steps at both.
+
+    full lists the points swept over all 63 codes; the others get the bit and carry codes.
+    """
     lines = head_lines(f"* lusca-power trim at VREF = {vref:g} V", header, netlist, root, vref)
     lines += point_lines("pick", PICK_SUPPLY, PICK_TEMP)
     if own:
         lines += point_lines("own", *own)
-    if vref >= WIDE_VREF - 1e-9:
-        if own:
-            lines += [f"if (vtop_own - vbottom_own) > (vtop_pick - vbottom_pick)",
-                      *sweep_lines(*own), "else", *sweep_lines(PICK_SUPPLY, PICK_TEMP), "end"]
-        else:
-            lines += sweep_lines(PICK_SUPPLY, PICK_TEMP)
+    for point in [(PICK_SUPPLY, PICK_TEMP)] + ([own] if own else []):
+        lines += sweep_lines(*point, None if point in full else partial_codes())
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def drift_deck(header, netlist, root):
-    """Search the nearest code at 1.8 V, 27 C, hold it over supply and temperature."""
+def hold_lines(code):
+    return [line for supply in DRIFT_SUPPLIES for temp in DRIFT_TEMPS
+            for line in measure_lines("hold", supply, temp, code)]
+
+
+def drift_deck(header, netlist, root, ends=True):
+    """Search the nearest code at each trim point and hold every code found over the grid."""
     lines = head_lines("* lusca-power trim search and drift", header, netlist, root)
     lines += point_lines("pick", PICK_SUPPLY, PICK_TEMP, span=False)
-    for supply in DRIFT_SUPPLIES:
-        for temp in DRIFT_TEMPS:
-            lines += measure_lines("hold", supply, temp, "pick_pick")
+    lines += hold_lines("pick_pick")
+    if ends:
+        lines += point_lines("cold", *END_POINTS["cold"], span=False)
+        lines += point_lines("hot", *END_POINTS["hot"], span=False)
+        # a code already held is not held again
+        lines += ["if abs(pick_cold - pick_pick) > 0.5", *hold_lines("pick_cold"), "end",
+                  "if abs(pick_hot - pick_pick) > 0.5",
+                  "  if abs(pick_hot - pick_cold) > 0.5", *hold_lines("pick_hot"), "  end",
+                  "end"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def big_header(header, work):
+    """The corner's header with mismatch on, the kit's factor raised and the big part's seed."""
+    with open(header) as handle:
+        text = handle.read()
+    replaced = 0
+    for pattern, line in ((r"^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=1"),
+                          (r"^\.param mismatch_factor=\S+", f".param mismatch_factor={BIG_MISMATCH_FACTOR:g}"),
+                          (r"^\.option seed=\S+", f".option seed={BIG_SEED}")):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        replaced += count
+    if replaced != 3:
+        raise MeasureError(f"{header} lacks the mismatch switch, factor or seed")
+    path = os.path.join(work, "big_header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def run_ngspice(text, work, name):
@@ -435,35 +551,63 @@ def own_of(supply, temp):
     return (supply, temp)
 
 
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def drift_run(header, netlist, work, name):
+    output, messages = run_ngspice(drift_deck(header, netlist, os.getcwd()), work, name)
+    found, picks = parse_log(output, messages, TRIM_POINTS)
+    return found, drift_figures(found, picks)
+
+
 def main():
+    full_sweep = "--full-sweep" in sys.argv[1:]
     try:
         header, netlist, work = environment()
         own = own_of(*corner_point())
         vref = window_vref()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        seed = os.environ.get("SIGNOFF_SEED", "?")
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        nominal = seed == ""
         points = {"pick": (PICK_SUPPLY, PICK_TEMP)}
         if own:
             points["own"] = own
+        name = f"{corner}, {'nominal' if nominal else f'seed {seed}'}"
         if vref is None:
-            print(f"trim: {corner}, seed {seed}: search at 1.8 V, 27 C, then 9 held points", file=sys.stderr)
-            output, messages = run_ngspice(drift_deck(header, netlist, os.getcwd()), work, "trim")
-            found, picks, _ = parse_log(output, messages, {"pick": points["pick"]})
-            result = drift_figures(found, picks)
+            print(f"trim: {name}: search at 1.8 V, 27 C, 1.71 V, 0 C and 1.89 V, 85 C, "
+                  "each code held on the 3 x 3 grid", file=sys.stderr)
+            _, result = drift_run(header, netlist, work, "trim")
+            if nominal:
+                print(f"trim: {name}: the part of seed {BIG_SEED} at mismatch factor "
+                      f"{BIG_MISMATCH_FACTOR:g}, searched and held alike", file=sys.stderr)
+                found, big = drift_run(big_header(header, work), netlist, work, "trim_big")
+                result.update({
+                    "offset_big_pct": pct(found["pick"][0]),
+                    "code_big": big["code"],
+                    "drift_big_pct": max(big["drift_pct"], big["drift_ends_pct"]),
+                })
         else:
-            wide = vref >= WIDE_VREF - 1e-9
-            print(f"trim: {corner}, seed {seed}, VREF {vref:g} V: spans and search at {len(points)} "
-                  f"point(s){', then 63 codes' if wide else ''}", file=sys.stderr)
-            output, messages = run_ngspice(window_deck(header, netlist, os.getcwd(), vref, own), work, "trim")
-            found, picks, sweep_point = parse_log(output, messages, points, vref)
-            result = window_figures(found, picks, own, wide)
-            if wide:
-                print(f"trim: steps swept at {sweep_point[0]:g} V, {sweep_point[1]:g} C", file=sys.stderr)
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}")
+            if full_sweep:
+                full = set(points.values())
+            elif nominal:
+                full = {own or points["pick"]}
+            else:
+                full = set()
+            swept = ", ".join(f"{supply:g} V, {temp:g} C over {'63' if (supply, temp) in full else len(partial_codes())} codes"
+                              for supply, temp in points.values())
+            print(f"trim: {name}, VREF {vref:g} V: spans and search, then steps at {swept}", file=sys.stderr)
+            output, messages = run_ngspice(window_deck(header, netlist, os.getcwd(), vref, own, full), work, "trim")
+            found, picks = parse_log(output, messages, points, vref)
+            result = window_figures(found, picks, own, full)
+        for key, value in result.items():
+            print(f"{key} = {value:.6g}")
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    print(f"trim: {cpu_seconds():.0f} s of CPU time", file=sys.stderr)
     return 0
 
 

@@ -11,7 +11,7 @@ from trim import MeasureError  # noqa: E402
 
 def parse_log(text, supply, temp, messages=""):
     """Searched points and ngspice's pick, each point checked against the corner."""
-    found, picks, _ = trim.parse_log(text, messages, {"pick": (supply, temp)})
+    found, picks = trim.parse_log(text, messages, {"pick": (supply, temp)})
     for tag in ("own", "sweep", "hold"):
         if found[tag]:
             raise MeasureError(f"{len(found[tag])} {tag} points in a run that has none")

@@ -44,7 +44,7 @@ def log_text(points, picks=None, vref=0.95):
 
 
 def held_log(offset_v, code, moves=None):
-    """A drift run: the search at 1.8 V, 27 C, then the code held on the grid."""
+    """A drift run at 1.8 V, 27 C alone: the search, then the code held on the grid."""
     table = searched(offset_v)
     moves = moves or {}
     points = {("pick", 1.8, 27.0): table}
@@ -55,10 +55,29 @@ def held_log(offset_v, code, moves=None):
     return text
 
 
-def window_log(pick, own, vref=1.0, sweep=None, sweep_at=(1.8, 27.0)):
+def offset_at(temp, offset_v, slope):
+    """An offset that moves by slope per degree from its 27 C value."""
+    return offset_v * (1 + slope * (temp - 27.0))
+
+
+def ends_log(offset_v, slope=0.0, codes=None):
+    """A drift run with all three trim points; each distinct code is held once on the grid."""
+    tables = {tag: searched(offset_at(temp, offset_v, slope)) for tag, (_, temp) in trim.TRIM_POINTS.items()}
+    picks = codes or {tag: trim.searched_code(table) for tag, table in tables.items()}
+    points = {(tag,) + trim.TRIM_POINTS[tag]: table for tag, table in tables.items()}
+    text = log_text(points, picks)
+    for code in dict.fromkeys(picks.values()):
+        for supply, temp in GRID:
+            vdet = offset_at(temp, offset_v, slope) + code * LSB_V
+            text += point("hold", code, vdet, supply, temp) + "\n"
+    return text
+
+
+def window_log(pick, own, vref=1.0, sweeps=None):
+    """sweeps: (supply, temp) -> {code: vdet}."""
     points = {("pick", 1.8, 27.0): pick, ("own",) + OWN: own}
-    if sweep is not None:
-        points[("sweep",) + sweep_at] = sweep
+    for at, sweep in (sweeps or {}).items():
+        points[("sweep",) + at] = sweep
     return log_text(points, {"pick": trim.searched_code(pick), "own": trim.searched_code(own)}, vref)
 
 
@@ -198,64 +217,210 @@ def test_drift_needs_the_whole_grid():
 
 def test_drift_run_figures():
     print("offset 10 mV, code -3 held, 3 mV move at 1.89 V, 85 C")
-    found, picks, _ = trim.parse_log(held_log(0.010, -3, {(1.89, 85.0): 0.003}))
-    result = trim.drift_figures(found, picks)
+    found, picks = trim.parse_log(held_log(0.010, -3, {(1.89, 85.0): 0.003}))
+    result = trim.drift_figures(found, picks, ends=False)
     assert result["code"] == -3
     assert result["drift_pct"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_drift_run_rejects_a_wrong_pick():
-    found, picks, _ = trim.parse_log(held_log(0.010, -2))
+    found, picks = trim.parse_log(held_log(0.010, -2))
     with pytest.raises(trim.MeasureError):
-        trim.drift_figures(found, picks)
+        trim.drift_figures(found, picks, ends=False)
 
 
 def test_drift_run_rejects_a_held_code_that_moved():
     text = held_log(0.010, -3).replace("trim_point hold -3 ", "trim_point hold -2 ", 1)
-    found, picks, _ = trim.parse_log(text)
+    found, picks = trim.parse_log(text)
     with pytest.raises(trim.MeasureError):
-        trim.drift_figures(found, picks)
+        trim.drift_figures(found, picks, ends=False)
 
 
 def test_drift_run_accepts_a_tie_within_echo_digits():
     table = {-1: -0.0010005, 0: 0.0010000, 31: 0.12, -31: -0.12}
     text = log_text({("pick", 1.8, 27.0): table}, {"pick": -1})
-    found, picks, _ = trim.parse_log(text)
+    found, picks = trim.parse_log(text)
     assert trim.point_figures(found["pick"], picks["pick"], spans=False)["code"] == -1
+
+
+# drift from the ends
+
+def test_drift_ends_known_answer():
+    print("a 60 mV offset falling 0.15 % a degree, trimmed at 0 C and at 85 C")
+    offset_v, slope = 0.060, -0.0015
+    found, picks = trim.parse_log(ends_log(offset_v, slope), points=trim.TRIM_POINTS)
+    result = trim.drift_figures(found, picks)
+    cold = trim.searched_code(searched(offset_at(0.0, offset_v, slope)))
+    hot = trim.searched_code(searched(offset_at(85.0, offset_v, slope)))
+    assert (result["code_cold"], result["code_hot"]) == (cold, hot)
+    span_v = offset_at(0.0, offset_v, slope) - offset_at(85.0, offset_v, slope)
+    assert result["drift_ends_pct"] == pytest.approx(span_v / 0.5 * 100, rel=1e-6)
+    assert result["drift_pct"] == pytest.approx(offset_v * 58 * 0.0015 / 0.5 * 100, rel=1e-6)
+
+
+def test_drift_ends_either_end():
+    print("the larger end wins whichever way the offset moves")
+    for slope in (-0.0015, 0.0015):
+        found, picks = trim.parse_log(ends_log(0.060, slope), points=trim.TRIM_POINTS)
+        result = trim.drift_figures(found, picks)
+        assert result["drift_ends_pct"] == pytest.approx(0.060 * 85 * 0.0015 / 0.5 * 100, rel=1e-6)
+
+
+def test_drift_ends_one_code_held_once():
+    found, picks = trim.parse_log(ends_log(0.001), points=trim.TRIM_POINTS)
+    assert {point[0] for point in found["hold"]} == {0}
+    assert trim.drift_figures(found, picks)["drift_ends_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_ends_need_the_end_searches():
+    text = "\n".join(line for line in ends_log(0.060, -0.0015).splitlines() if " hot " not in line)
+    with pytest.raises(trim.MeasureError, match="hot"):
+        trim.parse_log(text, points=trim.TRIM_POINTS)
+
+
+def test_drift_ends_need_every_held_code():
+    offset_v, slope = 0.060, -0.0015
+    cold = trim.searched_code(searched(offset_at(0.0, offset_v, slope)))
+    text = "\n".join(line for line in ends_log(offset_v, slope).splitlines()
+                     if not line.startswith(f"trim_point hold {cold} "))
+    found, picks = trim.parse_log(text, points=trim.TRIM_POINTS)
+    with pytest.raises(trim.MeasureError):
+        trim.drift_figures(found, picks)
+
+
+def test_drift_ends_reject_a_stray_held_code():
+    text = ends_log(0.001) + point("hold", 5, 0.001, 1.8, 27.0) + "\n"
+    found, picks = trim.parse_log(text, points=trim.TRIM_POINTS)
+    with pytest.raises(trim.MeasureError, match="no search"):
+        trim.drift_figures(found, picks)
+
+
+def test_end_point_at_the_wrong_temperature_fails():
+    text = ends_log(0.060, -0.0015).replace(" 1.89 85\n", " 1.89 27\n")
+    with pytest.raises(trim.MeasureError):
+        trim.parse_log(text, points=trim.TRIM_POINTS)
+
+
+def test_big_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 \n.temp 27\n")
+    text = open(trim.big_header(str(header), str(tmp_path))).read()
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert f".param mismatch_factor={trim.BIG_MISMATCH_FACTOR:g}\n" in text
+    assert f".option seed={trim.BIG_SEED} \n" in text
+
+
+def test_big_header_without_the_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param mismatch_factor=1\n.option seed=1\n")
+    with pytest.raises(trim.MeasureError):
+        trim.big_header(str(header), str(tmp_path))
+
+
+# superposition
+
+def bank(offset_v, weights_pos, weights_neg):
+    """A bank whose bits add exactly: weights are each bit's step in LSB, by sign."""
+    table = {}
+    for code in trim.CODES:
+        weights = weights_pos if code > 0 else weights_neg
+        table[code] = offset_v + LSB_V * sum(weights[bit] for bit in range(5) if (abs(code) >> bit) & 1) * (1 if code > 0 else -1)
+    return table
+
+
+def test_superposition_rebuilds_an_additive_bank():
+    print("uneven bits, each sign its own")
+    table = bank(0.004, [1.1, 2.0, 4.2, 7.9, 16.3], [0.9, 2.1, 3.8, 8.2, 15.7])
+    rebuilt = trim.superposed({code: table[code] for code in trim.BIT_CODES})
+    assert all(rebuilt[code] == pytest.approx(table[code], abs=1e-12) for code in trim.CODES)
+
+
+def test_superposed_steps_match_the_full_sweep():
+    table = bank(0.004, [1.1, 2.0, 4.2, 7.9, 16.3], [0.9, 2.1, 3.8, 8.2, 15.7])
+    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
+    assert trim.superposed_figures(partial) == pytest.approx(trim.sweep_figures(table))
+    assert trim.sweep_figures(table)["step_min_lsb"] == pytest.approx(7.9 - 4.2 - 2.0 - 1.1)
+
+
+def test_superposition_fails_on_a_missed_carry():
+    print("code +31 sits 0.2 LSB off the sum of its bits")
+    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
+    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
+    partial[31] += 0.2 * LSB_V
+    with pytest.raises(trim.MeasureError, match="carry"):
+        trim.superposed_figures(partial)
+
+
+def test_superposition_error_of_a_full_sweep():
+    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
+    table[-23] -= 0.03 * LSB_V
+    assert trim.superposition_error_lsb(table, trim.CODES) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_superposition_needs_the_bit_codes():
+    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
+    del table[-4]
+    with pytest.raises(trim.MeasureError, match="bit codes"):
+        trim.superposed(table)
 
 
 # window runs from their logs
 
 def test_window_run_figures():
-    print("pick point 2 mV offset at 1.1 LSB; own point -3 mV at 0.9 LSB; a sweep at 1.8 V, 27 C")
+    print("pick point 2 mV offset at 1.1 LSB; own point -3 mV at 0.9 LSB; both swept")
     pick = searched(0.002, 1.1 * LSB_V)
     own = searched(-0.003, 0.9 * LSB_V)
-    sweep = linear(0.002, 1.1 * LSB_V)
-    found, picks, at = trim.parse_log(window_log(pick, own, 1.0, sweep), points=POINTS, vref=1.0)
-    result = trim.window_figures(found, picks, OWN, wide=True)
-    assert at == (1.8, 27.0)
+    sweeps = {(1.8, 27.0): linear(0.002, 1.1 * LSB_V), OWN: linear(-0.003, 0.9 * LSB_V)}
+    found, picks = trim.parse_log(window_log(pick, own, 1.0, sweeps), points=POINTS, vref=1.0)
+    result = trim.window_figures(found, picks, OWN, {OWN})
     assert result["span_pos_pct"] == pytest.approx(31 * 1.1 * trim.LSB_PCT, rel=1e-6)
     assert result["span_neg_own_pct"] == pytest.approx(31 * 0.9 * trim.LSB_PCT, rel=1e-6)
     assert result["code"] == 0
     assert result["resid_pct"] == pytest.approx(0.4, rel=1e-6)
     assert result["code_own"] == 1
     assert result["resid_own_pct"] == pytest.approx(abs(-0.003 + 0.9 * LSB_V) / 0.5 * 100, rel=1e-6)
-    assert result["step_min_lsb"] == pytest.approx(1.1)
+    assert result["step_min_lsb"] == pytest.approx(0.9)
+    assert result["step_max_lsb"] == pytest.approx(1.1)
+    assert result["superposition_lsb"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_window_run_at_the_narrow_end_has_no_steps():
+def test_window_run_steps_from_either_point():
+    print("the narrow and the wide steps each come from the other point, both orders")
     pick = searched(0.002)
-    found, picks, _ = trim.parse_log(window_log(pick, pick, 0.9), points=POINTS, vref=0.9)
-    result = trim.window_figures(found, picks, OWN, wide=False)
-    assert "step_min_lsb" not in result
-    assert result["span_pos_own_pct"] == pytest.approx(31 * trim.LSB_PCT, rel=1e-6)
+    for narrow_at, wide_at in (((1.8, 27.0), OWN), (OWN, (1.8, 27.0))):
+        sweeps = {narrow_at: linear(0.0, 0.8 * LSB_V), wide_at: linear(0.0, 1.3 * LSB_V)}
+        found, picks = trim.parse_log(window_log(pick, pick, 0.9, sweeps), points=POINTS, vref=0.9)
+        result = trim.window_figures(found, picks, OWN, {OWN})
+        assert result["step_min_lsb"] == pytest.approx(0.8)
+        assert result["step_max_lsb"] == pytest.approx(1.3)
 
 
-def test_window_run_at_the_wide_end_needs_its_sweep():
+def test_window_run_on_a_sample_takes_superposition():
     pick = searched(0.002)
-    found, picks, _ = trim.parse_log(window_log(pick, pick, 1.0), points=POINTS, vref=1.0)
+    partial = {code: value for code, value in linear(0.0, 1.2 * LSB_V).items()
+               if code in trim.BIT_CODES + trim.CARRY_CODES}
+    sweeps = {(1.8, 27.0): partial, OWN: partial}
+    found, picks = trim.parse_log(window_log(pick, pick, 0.9, sweeps), points=POINTS, vref=0.9)
+    result = trim.window_figures(found, picks, OWN, set())
+    assert result["step_min_lsb"] == pytest.approx(1.2)
+    assert "superposition_lsb" not in result
     with pytest.raises(trim.MeasureError):
-        trim.window_figures(found, picks, OWN, wide=True)
+        trim.window_figures(found, picks, OWN, {OWN})
+
+
+def test_window_run_needs_both_sweeps():
+    pick = searched(0.002)
+    sweeps = {OWN: linear(0.002)}
+    found, picks = trim.parse_log(window_log(pick, pick, 1.0, sweeps), points=POINTS, vref=1.0)
+    with pytest.raises(trim.MeasureError, match="swept"):
+        trim.window_figures(found, picks, OWN, {OWN})
+
+
+def test_window_run_sweep_off_the_searched_points_fails():
+    pick = searched(0.002)
+    sweeps = {(1.89, 85.0): linear(0.002)}
+    with pytest.raises(trim.MeasureError, match="no searched point"):
+        trim.parse_log(window_log(pick, pick, 1.0, sweeps), points=POINTS, vref=1.0)
 
 
 def test_window_run_at_another_vref_fails():
@@ -321,9 +486,9 @@ def test_log_sum_not_held():
 
 def test_log_hold_off_the_grid():
     text = held_log(0.0, 0).replace(" 1.71 85\n", " 1.7 85\n")
-    found, picks, _ = trim.parse_log(text)
+    found, picks = trim.parse_log(text)
     with pytest.raises(trim.MeasureError):
-        trim.drift_figures(found, picks)
+        trim.drift_figures(found, picks, ends=False)
 
 
 # the script as signoff runs it
