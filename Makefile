@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
-	crossings hd2-junction offset-samples records pins
+	crossings hd2-junction offset-samples records pins \
+	trim-superposition
 
 all: check
 
@@ -89,6 +90,12 @@ offset-samples: layout
 pins: layout
 	$(SIGNOFF) sim benches/pins.toml pins loop --samples 0 -j $(JOBS) --out build/work_pins/pins
 	$(SIGNOFF) sim benches/range.toml loop_range --samples 0 -j $(JOBS) --out build/work_pins/range
+
+# the trim's steps by superposition against all 63 codes on mismatch samples (outside CI)
+SUPERPOSITION_SAMPLES ?= 5
+trim-superposition: layout
+	$(SIGNOFF) sim benches/superposition.toml trim_superposition --samples $(SUPERPOSITION_SAMPLES) \
+		-j $(JOBS) --out build/work_superposition
 
 test: deps
 	$(PYTHON) -m pytest -q tests

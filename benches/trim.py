@@ -430,7 +430,8 @@ def sweep_lines(supply, temp, codes=None):
     """Every code in turn, or only the given codes."""
     codes = CODES if codes is None else codes
     return [
-        "compose sweep_codes values " + " ".join(str(code) for code in codes),
+        # compose reads "-31 -30" as a difference, so every value is bracketed
+        "compose sweep_codes values " + " ".join(f"({code})" for code in codes),
         "let n = 0",
         f"while n < {len(codes)}",
         "  let k = sweep_codes[n]",

@@ -526,3 +526,15 @@ def test_script_fails_on_a_garbled_vref(tmp_path):
     result = run_script(tmp_path, header, vref="0.9V")
     assert result.returncode != 0
     assert "span_pos_pct" not in result.stdout
+
+
+def test_sweep_codes_reach_ngspice_signed(tmp_path):
+    print("the partial sweep's codes through ngspice's compose")
+    lines = [line for line in trim.sweep_lines(1.8, 27.0, trim.partial_codes()) if line.startswith("compose")]
+    deck = ["* compose", ".control", *lines, "let n = 0", f"while n < {len(trim.partial_codes())}",
+            "  let k = sweep_codes[n]", '  echo "code $&k"', "  let n = n + 1", "end", ".endc", ".end"]
+    (tmp_path / "compose.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "compose.sp"], cwd=tmp_path,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    codes = [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("code ")]
+    assert codes == trim.partial_codes()
