@@ -23,7 +23,10 @@ TRIM_POINTS = {"pick": (PICK_SUPPLY, PICK_TEMP), **END_POINTS}
 # Steps on samples come from these codes by superposition, checked at the carries.
 BIT_CODES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
 CARRY_CODES = (7, 8, 15, 16, 31, -7, -8, -15, -16, -31)
-SUPERPOSITION_TOLERANCE_LSB = 0.05
+# The sink mirror compresses the top positive codes at VREF = 0.90 V, so superposition
+# misses +31 by 0.048 LSB on the nominal part at ss_cold. The steps sit at least 0.35 LSB
+# inside their limits.
+SUPERPOSITION_TOLERANCE_LSB = 0.1
 # The part of about -20 %FS offset at tt (-14.3 %FS at factor 3): this seed with the kit's mismatch
 # factor raised, run at every corner.
 BIG_SEED = 1
@@ -235,13 +238,19 @@ def superposition_error_lsb(vdet, codes):
 
 
 def superposed_figures(vdet):
-    """Steps from the bit codes, with the measured carries in place; the carries must agree."""
+    """Steps from the bit codes, each carry step from its two measured codes.
+
+    Mixing a measured code into the superposed table would put the superposition's error
+    into one step, so only steps whose two codes are both measured are taken as measured.
+    """
     error = superposition_error_lsb(vdet, CARRY_CODES)
     if error > SUPERPOSITION_TOLERANCE_LSB:
         raise MeasureError(f"superposition misses a carry code by {error:.3f} LSB")
     table = superposed(vdet)
-    table.update({code: vdet[code] for code in BIT_CODES + CARRY_CODES})
-    steps = steps_lsb(table)
+    steps = []
+    for low, high in zip(CODES, CODES[1:]):
+        pair = vdet if low in vdet and high in vdet else table
+        steps.append(pct(pair[high] - pair[low]) / LSB_PCT)
     return {"step_min_lsb": min(steps), "step_max_lsb": max(steps)}
 
 

@@ -342,11 +342,24 @@ def test_superposed_steps_match_the_full_sweep():
     assert trim.sweep_figures(table)["step_min_lsb"] == pytest.approx(7.9 - 4.2 - 2.0 - 1.1)
 
 
+def test_superposed_steps_of_a_compressed_top():
+    print("codes above +16 lose 0.003 LSB a code, as the sink mirror does at VREF = 0.90 V")
+    table = bank(0.0, [1.02, 2.04, 4.08, 8.16, 16.32], [1.02, 2.04, 4.08, 8.16, 16.32])
+    for code in range(17, 32):
+        table[code] -= 0.003 * (code - 16) * LSB_V
+    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
+    full = trim.sweep_figures(table)
+    superposed = trim.superposed_figures(partial)
+    assert full["step_min_lsb"] == pytest.approx(1.017)
+    assert superposed["step_min_lsb"] == pytest.approx(full["step_min_lsb"], abs=0.005)
+    assert superposed["step_max_lsb"] == pytest.approx(full["step_max_lsb"], abs=0.005)
+
+
 def test_superposition_fails_on_a_missed_carry():
-    print("code +31 sits 0.2 LSB off the sum of its bits")
+    print("code +31 sits 0.15 LSB off the sum of its bits")
     table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
     partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
-    partial[31] += 0.2 * LSB_V
+    partial[31] += 0.15 * LSB_V
     with pytest.raises(trim.MeasureError, match="carry"):
         trim.superposed_figures(partial)
 
