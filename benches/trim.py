@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 FULL_SCALE_V = 0.5
 LSB_PCT = 0.774
 LSB_V = LSB_PCT / 100 * FULL_SCALE_V
@@ -23,10 +25,9 @@ TRIM_POINTS = {"pick": (PICK_SUPPLY, PICK_TEMP), **END_POINTS}
 # Steps on samples come from these codes by superposition, checked at the carries.
 BIT_CODES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
 CARRY_CODES = (7, 8, 15, 16, 31, -7, -8, -15, -16, -31)
-# The sink mirror compresses the top positive codes at VREF = 0.90 V, so superposition
-# misses +31 by 0.048 LSB on the nominal part at ss_cold. The steps sit at least 0.35 LSB
-# inside their limits.
-SUPERPOSITION_TOLERANCE_LSB = 0.1
+SUPERPOSITION_TOLERANCE_LSB = 0.05
+# powers of the sink mirror's transfer, through the origin
+MIRROR_POWERS = (1, 2, 3)
 # The part of about -20 %FS offset at tt (-14.3 %FS at factor 3): this seed with the kit's mismatch
 # factor raised, run at every corner.
 BIG_SEED = 1
@@ -215,26 +216,41 @@ def point_figures(vdet, picked=None, spans=True):
 
 
 def superposed(vdet):
-    """Every code's Vdet from code 0 and the single-bit codes of each sign."""
+    """Every code's Vdet from the measured codes.
+
+    Negative codes source the units straight into SUM, so their bits add. Positive codes pass
+    the sink mirror, whose gain on a mismatch sample depends on its current, so each positive
+    code is a cubic in the current of the same magnitude, fitted to the measured positive codes.
+    """
     missing = [code for code in BIT_CODES if code not in vdet]
     if missing:
         raise MeasureError(f"no Vdet for bit codes {missing}")
     base = vdet[0]
-    table = {}
-    for code in CODES:
-        sign = 1 if code > 0 else -1
-        table[code] = base + sum(vdet[sign * (1 << bit)] - base
-                                 for bit in range(5) if (abs(code) >> bit) & 1)
+
+    def drawn(magnitude):
+        return sum(base - vdet[-(1 << bit)] for bit in range(5) if (magnitude >> bit) & 1) / LSB_V
+
+    positive = sorted(code for code in vdet if code > 0)
+    currents = np.array([drawn(code) for code in positive])
+    rises = np.array([(vdet[code] - base) / LSB_V for code in positive])
+    powers = np.vstack([currents ** power for power in MIRROR_POWERS]).T
+    coefficients = np.linalg.lstsq(powers, rises, rcond=None)[0]
+    table = {0: base}
+    for magnitude in range(1, 32):
+        current = drawn(magnitude)
+        table[-magnitude] = base - current * LSB_V
+        table[magnitude] = base + LSB_V * sum(coefficient * current ** power
+                                             for coefficient, power in zip(coefficients, MIRROR_POWERS))
     return table
 
 
-def superposition_error_lsb(vdet, codes):
-    """Largest miss of the superposed table at the given measured codes, in nominal LSB."""
+def superposition_error_lsb(vdet, reference, codes):
+    """Largest miss of the table built from vdet against the reference at codes, in nominal LSB."""
     table = superposed(vdet)
-    missing = [code for code in codes if code not in vdet]
+    missing = [code for code in codes if code not in reference]
     if missing:
         raise MeasureError(f"no Vdet for check codes {missing}")
-    return max(abs(pct(table[code] - vdet[code])) / LSB_PCT for code in codes)
+    return max(abs(pct(table[code] - reference[code])) / LSB_PCT for code in codes)
 
 
 def superposed_figures(vdet):
@@ -243,9 +259,9 @@ def superposed_figures(vdet):
     Mixing a measured code into the superposed table would put the superposition's error
     into one step, so only steps whose two codes are both measured are taken as measured.
     """
-    error = superposition_error_lsb(vdet, CARRY_CODES)
+    error = superposition_error_lsb(vdet, vdet, [code for code in vdet])
     if error > SUPERPOSITION_TOLERANCE_LSB:
-        raise MeasureError(f"superposition misses a carry code by {error:.3f} LSB")
+        raise MeasureError(f"superposition misses a measured code by {error:.3f} LSB")
     table = superposed(vdet)
     steps = []
     for low, high in zip(CODES, CODES[1:]):
@@ -288,7 +304,8 @@ def window_figures(found, picks, own, full):
     for key, sweep in swept.items():
         if key in {(round(supply, 3), round(temp, 1)) for supply, temp in full}:
             steps.append(sweep_figures(sweep))
-            errors.append(superposition_error_lsb(sweep, CODES))
+            subset = {code: sweep[code] for code in partial_codes()}
+            errors.append(superposition_error_lsb(subset, sweep, CODES))
         else:
             steps.append(superposed_figures(sweep))
     result["step_min_lsb"] = min(step["step_min_lsb"] for step in steps)

@@ -319,59 +319,68 @@ def test_big_header_without_the_switch_fails(tmp_path):
 
 # superposition
 
-def bank(offset_v, weights_pos, weights_neg):
-    """A bank whose bits add exactly: weights are each bit's step in LSB, by sign."""
-    table = {}
-    for code in trim.CODES:
-        weights = weights_pos if code > 0 else weights_neg
-        table[code] = offset_v + LSB_V * sum(weights[bit] for bit in range(5) if (abs(code) >> bit) & 1) * (1 if code > 0 else -1)
+def bank(offset_v, weights, mirror=lambda current: current):
+    """A bank whose units add, each bit's weight in LSB; positive codes pass mirror(current in LSB)."""
+    table = {0: offset_v}
+    for magnitude in range(1, 32):
+        current = sum(weights[bit] for bit in range(5) if (magnitude >> bit) & 1)
+        table[-magnitude] = offset_v - current * LSB_V
+        table[magnitude] = offset_v + mirror(current) * LSB_V
     return table
 
 
-def test_superposition_rebuilds_an_additive_bank():
-    print("uneven bits, each sign its own")
-    table = bank(0.004, [1.1, 2.0, 4.2, 7.9, 16.3], [0.9, 2.1, 3.8, 8.2, 15.7])
-    rebuilt = trim.superposed({code: table[code] for code in trim.BIT_CODES})
-    assert all(rebuilt[code] == pytest.approx(table[code], abs=1e-12) for code in trim.CODES)
+UNEVEN = [1.1, 2.0, 4.2, 7.9, 16.3]
+
+
+def compressing(current):
+    """A sink mirror whose gain falls 0.1 % an LSB of current."""
+    return 1.03 * current * (1 - 0.001 * current)
+
+
+def partial(table):
+    return {code: table[code] for code in trim.partial_codes()}
+
+
+def test_superposition_rebuilds_a_bank():
+    print("uneven bits through a linear and a compressing sink mirror")
+    for mirror in (lambda current: 1.05 * current, compressing):
+        table = bank(0.004, UNEVEN, mirror)
+        rebuilt = trim.superposed(partial(table))
+        assert all(rebuilt[code] == pytest.approx(table[code], abs=1e-6 * LSB_V) for code in trim.CODES)
 
 
 def test_superposed_steps_match_the_full_sweep():
-    table = bank(0.004, [1.1, 2.0, 4.2, 7.9, 16.3], [0.9, 2.1, 3.8, 8.2, 15.7])
-    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
-    assert trim.superposed_figures(partial) == pytest.approx(trim.sweep_figures(table))
-    assert trim.sweep_figures(table)["step_min_lsb"] == pytest.approx(7.9 - 4.2 - 2.0 - 1.1)
+    table = bank(0.004, UNEVEN, compressing)
+    assert trim.superposed_figures(partial(table)) == pytest.approx(trim.sweep_figures(table), abs=1e-6)
+    # the narrowest step is the carry from 23 to 24, where the mirror has compressed most
+    assert trim.sweep_figures(table)["step_min_lsb"] == pytest.approx(1.03 * (0.6 - 0.001 * (24.2 ** 2 - 23.6 ** 2)))
 
 
-def test_superposed_steps_of_a_compressed_top():
-    print("codes above +16 lose 0.003 LSB a code, as the sink mirror does at VREF = 0.90 V")
-    table = bank(0.0, [1.02, 2.04, 4.08, 8.16, 16.32], [1.02, 2.04, 4.08, 8.16, 16.32])
-    for code in range(17, 32):
-        table[code] -= 0.003 * (code - 16) * LSB_V
-    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
-    full = trim.sweep_figures(table)
-    superposed = trim.superposed_figures(partial)
-    assert full["step_min_lsb"] == pytest.approx(1.017)
-    assert superposed["step_min_lsb"] == pytest.approx(full["step_min_lsb"], abs=0.005)
-    assert superposed["step_max_lsb"] == pytest.approx(full["step_max_lsb"], abs=0.005)
+def test_superposition_sees_a_mirror_that_adds_no_bits():
+    print("a sink mirror that doubles: the positive steps double, the negative do not")
+    table = bank(0.0, [1, 2, 4, 8, 16], lambda current: 2 * current)
+    figures = trim.superposed_figures(partial(table))
+    assert figures["step_min_lsb"] == pytest.approx(1)
+    assert figures["step_max_lsb"] == pytest.approx(2)
 
 
 def test_superposition_fails_on_a_missed_carry():
-    print("code +31 sits 0.15 LSB off the sum of its bits")
-    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
-    partial = {code: table[code] for code in trim.BIT_CODES + trim.CARRY_CODES}
-    partial[31] += 0.15 * LSB_V
-    with pytest.raises(trim.MeasureError, match="carry"):
-        trim.superposed_figures(partial)
+    print("code +15 sits 0.15 LSB off the mirror's curve, then code -15 off the sum of its bits")
+    for code in (15, -15):
+        table = partial(bank(0.0, UNEVEN, compressing))
+        table[code] += 0.15 * LSB_V
+        with pytest.raises(trim.MeasureError, match="misses"):
+            trim.superposed_figures(table)
 
 
-def test_superposition_error_of_a_full_sweep():
-    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
+def test_superposition_error_against_a_full_sweep():
+    table = bank(0.0, UNEVEN, compressing)
     table[-23] -= 0.03 * LSB_V
-    assert trim.superposition_error_lsb(table, trim.CODES) == pytest.approx(0.03, rel=1e-6)
+    assert trim.superposition_error_lsb(partial(table), table, trim.CODES) == pytest.approx(0.03, rel=1e-4)
 
 
 def test_superposition_needs_the_bit_codes():
-    table = bank(0.0, [1, 2, 4, 8, 16], [1, 2, 4, 8, 16])
+    table = partial(bank(0.0, UNEVEN))
     del table[-4]
     with pytest.raises(trim.MeasureError, match="bit codes"):
         trim.superposed(table)
@@ -410,9 +419,8 @@ def test_window_run_steps_from_either_point():
 
 def test_window_run_on_a_sample_takes_superposition():
     pick = searched(0.002)
-    partial = {code: value for code, value in linear(0.0, 1.2 * LSB_V).items()
-               if code in trim.BIT_CODES + trim.CARRY_CODES}
-    sweeps = {(1.8, 27.0): partial, OWN: partial}
+    subset = partial(linear(0.0, 1.2 * LSB_V))
+    sweeps = {(1.8, 27.0): subset, OWN: subset}
     found, picks = trim.parse_log(window_log(pick, pick, 0.9, sweeps), points=POINTS, vref=0.9)
     result = trim.window_figures(found, picks, OWN, set())
     assert result["step_min_lsb"] == pytest.approx(1.2)
