@@ -278,10 +278,11 @@ def sweep_figures(sweep):
     return {"step_min_lsb": min(steps), "step_max_lsb": max(steps)}
 
 
-def window_figures(found, picks, own, full):
+def window_figures(found, picks, own, full, swept_at):
     """Figures of a run at one VREF: both points, and the steps of every swept point.
 
-    full holds the points swept over all 63 codes; the others are taken by superposition.
+    swept_at holds the points whose steps were taken, full those swept over all 63 codes; the
+    others are taken by superposition.
     """
     figures = point_figures(found["pick"], picks.get("pick"))
     own_figures = point_figures(found["own"], picks.get("own")) if own else figures
@@ -295,10 +296,9 @@ def window_figures(found, picks, own, full):
         "resid_own_pct": own_figures["resid_pct"],
         "code_own": own_figures["code"],
     }
-    wanted = {(PICK_SUPPLY, PICK_TEMP)} | ({own} if own else set())
     swept = found["sweep"]
-    if set(swept) != {(round(supply, 3), round(temp, 1)) for supply, temp in wanted}:
-        raise MeasureError(f"swept at {sorted(swept)}, where both searched points were wanted")
+    if set(swept) != {(round(supply, 3), round(temp, 1)) for supply, temp in swept_at}:
+        raise MeasureError(f"swept at {sorted(swept)}, where {sorted(swept_at)} were wanted")
     steps = []
     errors = []
     for key, sweep in swept.items():
@@ -471,17 +471,19 @@ def partial_codes():
     return sorted(set(BIT_CODES + CARRY_CODES))
 
 
-def window_deck(header, netlist, root, vref, own, full):
-    """Spans and residue at 1.8 V, 27 C and at the corner's own point, then the steps at both.
+def window_deck(header, netlist, root, vref, own, full, swept_at):
+    """Spans and residue at 1.8 V, 27 C and at the corner's own point, then the steps.
 
-    full lists the points swept over all 63 codes; the others get the bit and carry codes.
+    full lists the points swept over all 63 codes; the others in swept_at get the bit and
+    carry codes.
     """
     lines = head_lines(f"* lusca-power trim at VREF = {vref:g} V", header, netlist, root, vref)
     lines += point_lines("pick", PICK_SUPPLY, PICK_TEMP)
     if own:
         lines += point_lines("own", *own)
     for point in [(PICK_SUPPLY, PICK_TEMP)] + ([own] if own else []):
-        lines += sweep_lines(*point, None if point in full else partial_codes())
+        if point in swept_at:
+            lines += sweep_lines(*point, None if point in full else partial_codes())
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -617,18 +619,23 @@ def main():
                     "drift_big_pct": max(big["drift_pct"], big["drift_ends_pct"]),
                 })
         else:
+            # A sample takes its steps at the corner's own point alone, where the search
+            # trims and the sink mirror has least headroom, to keep its run short.
             if full_sweep:
-                full = set(points.values())
+                full = swept_at = set(points.values())
             elif nominal:
                 full = {own or points["pick"]}
+                swept_at = set(points.values())
             else:
                 full = set()
+                swept_at = {own or points["pick"]}
             swept = ", ".join(f"{supply:g} V, {temp:g} C over {'63' if (supply, temp) in full else len(partial_codes())} codes"
-                              for supply, temp in points.values())
+                              for supply, temp in points.values() if (supply, temp) in swept_at)
             print(f"trim: {name}, VREF {vref:g} V: spans and search, then steps at {swept}", file=sys.stderr)
-            output, messages = run_ngspice(window_deck(header, netlist, os.getcwd(), vref, own, full), work, "trim")
+            output, messages = run_ngspice(window_deck(header, netlist, os.getcwd(), vref, own, full, swept_at),
+                                           work, "trim")
             found, picks = parse_log(output, messages, points, vref)
-            result = window_figures(found, picks, own, full)
+            result = window_figures(found, picks, own, full, swept_at)
         for key, value in result.items():
             print(f"{key} = {value:.6g}")
     except MeasureError as error:

@@ -16,6 +16,7 @@ LSB_V = trim.LSB_V
 GRID = [(supply, temp) for supply in trim.DRIFT_SUPPLIES for temp in trim.DRIFT_TEMPS]
 OWN = (1.71, 0.0)
 POINTS = {"pick": (trim.PICK_SUPPLY, trim.PICK_TEMP), "own": OWN}
+BOTH = {(trim.PICK_SUPPLY, trim.PICK_TEMP), OWN}
 
 
 def linear(offset_v, lsb_v=LSB_V, codes=trim.CODES):
@@ -394,7 +395,7 @@ def test_window_run_figures():
     own = searched(-0.003, 0.9 * LSB_V)
     sweeps = {(1.8, 27.0): linear(0.002, 1.1 * LSB_V), OWN: linear(-0.003, 0.9 * LSB_V)}
     found, picks = trim.parse_log(window_log(pick, own, 1.0, sweeps), points=POINTS, vref=1.0)
-    result = trim.window_figures(found, picks, OWN, {OWN})
+    result = trim.window_figures(found, picks, OWN, {OWN}, BOTH)
     assert result["span_pos_pct"] == pytest.approx(31 * 1.1 * trim.LSB_PCT, rel=1e-6)
     assert result["span_neg_own_pct"] == pytest.approx(31 * 0.9 * trim.LSB_PCT, rel=1e-6)
     assert result["code"] == 0
@@ -412,29 +413,28 @@ def test_window_run_steps_from_either_point():
     for narrow_at, wide_at in (((1.8, 27.0), OWN), (OWN, (1.8, 27.0))):
         sweeps = {narrow_at: linear(0.0, 0.8 * LSB_V), wide_at: linear(0.0, 1.3 * LSB_V)}
         found, picks = trim.parse_log(window_log(pick, pick, 0.9, sweeps), points=POINTS, vref=0.9)
-        result = trim.window_figures(found, picks, OWN, {OWN})
+        result = trim.window_figures(found, picks, OWN, {OWN}, BOTH)
         assert result["step_min_lsb"] == pytest.approx(0.8)
         assert result["step_max_lsb"] == pytest.approx(1.3)
 
 
-def test_window_run_on_a_sample_takes_superposition():
+def test_window_run_on_a_sample_takes_superposition_at_its_own_point():
     pick = searched(0.002)
-    subset = partial(linear(0.0, 1.2 * LSB_V))
-    sweeps = {(1.8, 27.0): subset, OWN: subset}
+    sweeps = {OWN: partial(linear(0.0, 1.2 * LSB_V))}
     found, picks = trim.parse_log(window_log(pick, pick, 0.9, sweeps), points=POINTS, vref=0.9)
-    result = trim.window_figures(found, picks, OWN, set())
+    result = trim.window_figures(found, picks, OWN, set(), {OWN})
     assert result["step_min_lsb"] == pytest.approx(1.2)
     assert "superposition_lsb" not in result
     with pytest.raises(trim.MeasureError):
-        trim.window_figures(found, picks, OWN, {OWN})
+        trim.window_figures(found, picks, OWN, {OWN}, {OWN})
 
 
-def test_window_run_needs_both_sweeps():
+def test_window_run_needs_every_wanted_sweep():
     pick = searched(0.002)
     sweeps = {OWN: linear(0.002)}
     found, picks = trim.parse_log(window_log(pick, pick, 1.0, sweeps), points=POINTS, vref=1.0)
     with pytest.raises(trim.MeasureError, match="swept"):
-        trim.window_figures(found, picks, OWN, {OWN})
+        trim.window_figures(found, picks, OWN, {OWN}, BOTH)
 
 
 def test_window_run_sweep_off_the_searched_points_fails():
