@@ -22,14 +22,15 @@ DRIFT_TEMPS = (0.0, 27.0, 85.0)
 # where a start-up search may trim, besides 1.8 V, 27 C
 END_POINTS = {"cold": (1.71, 0.0), "hot": (1.89, 85.0)}
 TRIM_POINTS = {"pick": (PICK_SUPPLY, PICK_TEMP), **END_POINTS}
-# Steps on samples come from these codes by superposition, checked at the carries.
+# codes that a sample's steps are built from
 BIT_CODES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
 CARRY_CODES = (7, 8, 15, 16, 31, -7, -8, -15, -16, -31)
 SUPERPOSITION_TOLERANCE_LSB = 0.05
 # powers of the sink mirror's transfer, through the origin
 MIRROR_POWERS = (1, 2, 3)
-# The part of about -20 %FS offset at tt (-14.3 %FS at factor 3): this seed with the kit's mismatch
-# factor raised, run at every corner.
+# The part of about 20 %FS offset (-19.8 %FS at tt): this seed's draw with the kit's mismatch
+# factor raised. The draw moves when a device is added to any block, so check the offset
+# again after such an edit.
 BIG_SEED = 1
 BIG_MISMATCH_FACTOR = 4.2
 SUM_WINDOW_V = 0.02
