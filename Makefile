@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
-	crossings hd2-junction offset-samples records pins integration-decks iin-mean iin-cap settling
+	crossings hd2-junction offset-samples records pins \
+	trim-superposition integration-decks iin-mean iin-cap settling
 
 all: check
 
@@ -127,6 +128,12 @@ iin-cap: layout integration-decks
 settling: layout
 	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 3
 	$(PYTHON) scripts/settling.py $(PARAMS_DIR)
+
+# the trim's steps by superposition against all 63 codes on mismatch samples (outside CI)
+SUPERPOSITION_SAMPLES ?= 5
+trim-superposition: layout
+	$(SIGNOFF) sim benches/superposition.toml trim_superposition --samples $(SUPERPOSITION_SAMPLES) \
+		-j $(JOBS) --out build/work_superposition
 
 test: deps
 	$(PYTHON) -m pytest -q tests
