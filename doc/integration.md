@@ -9,7 +9,8 @@ This page gives the figures for all three, each from a recorded run.
 Every bench condition not named here is the specification's (IIN already carries 0.5 pF,
 VREF is 0.95 V, TRIM = 000000). lusca_core is its layout extracted with resistance
 (`parasitics = "rc"` from build/layout/lusca_core.gds), and the other blocks are their
-schematics. The runs were made on 2026-12-25.
+schematics. The runs were made on 2026-12-25, before the trim's two local loops got their
+larger compensation capacitors, and were not repeated after that change.
 
 ## Mean current on IIN
 
