@@ -12,9 +12,15 @@ UNIT_W = 1
 UNIT_L = 16
 MASTER_UNITS = 32
 # sink mirror half: devices in series, each w/l in um
-SINK_DEVICES = 4
+SINK_DEVICES = 2
 SINK_W = 8
 SINK_L = 16
+# units that feed the sink mirror's input at every code, and as many that return it at SUM
+STANDING_UNITS = 4
+# start-up: the buffer's tail in copies of IBT, and the units that sense the release
+PULLDOWN_TAIL = 64
+REPLICA_UNITS = 8
+KICK_UNITS = 4
 GROUP_LETTERS = "abcdefghijklmnop"
 # the bar of the averaging resistor R, and how many of them form the scale resistor
 BAR_W = 1
@@ -23,13 +29,25 @@ SCALE_BARS = 11
 DIVIDER_BARS = 27
 # taps, counted in bars above VSS
 V0_TAP = 7
-CASCODE_TAP = 20
+CASCODE_TAP = 23
 DUMP_TAP = 11
 
 
 def pfet(name, drain, gate, source, w, l):
     area = 0.29 * w
     return (f"{name} {drain} {gate} {source} VDD sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} "
+            f"ad={area:g} as={area:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}")
+
+
+def nfet(name, drain, gate, source, w, l, kind="nfet_01v8"):
+    area = 0.29 * w
+    return (f"{name} {drain} {gate} {source} VSS sky130_fd_pr__{kind} w={w:g} l={l:g} "
+            f"ad={area:g} as={area:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}")
+
+
+def pmos(name, drain, gate, source, w, l, kind="pfet_01v8"):
+    area = 0.29 * w
+    return (f"{name} {drain} {gate} {source} VDD sky130_fd_pr__{kind} w={w:g} l={l:g} "
             f"ad={area:g} as={area:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}")
 
 
@@ -161,7 +179,9 @@ XSn out s SUM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XSp out s nm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sink positive codes from SUM
-* Both halves are cascoded from the tap d{CASCODE_TAP}, 0.70 V, so that they share one VDS.
+* Both halves are cascoded from the tap d{CASCODE_TAP}, 0.81 V, so that they share one VDS.
+* The tap sits high enough that the drain-end devices stay saturated at code +31 with
+* VREF = 0.90 V, and low enough that the cascodes do at VREF = 1.00 V.
 * Without it the output half sees SUM while the diode sees its own VGS, and
 * DIBL at 20 nA makes the first positive step 5 % larger than the others.
 * The halves' VDS differ by the cascodes' offset, and the stack's current follows its
@@ -186,7 +206,8 @@ Cw5 dump VSS 10f
 """
 
 def sink_mirror():
-    lines = [f"* {SINK_DEVICES} nfet_01v8 {SINK_W}/{SINK_L} in series per half, {SINK_DEVICES * SINK_W * SINK_L} um2, for about 0.2 % ratio sigma"]
+    lines = [f"* {SINK_DEVICES} nfet_01v8 {SINK_W}/{SINK_L} in series per half, {SINK_DEVICES * SINK_W * SINK_L} um2, "
+             "for about 0.5 % ratio sigma at a quarter of the former gate"]
     for side, top, gate in (("Nm", "nmd", "nm"), ("Nmo", "nmod", "nm")):
         drain = top
         for index in range(SINK_DEVICES):
@@ -196,6 +217,84 @@ def sink_mirror():
                          f"w={SINK_W:g} l={SINK_L:g} ad={area:g} as={area:g} "
                          f"pd={2 * SINK_W + 0.58:g} ps={2 * SINK_W + 0.58:g}")
             drain = source
+    lines += [
+        "",
+        "* Keep the sink mirror conducting at every code",
+        f"* {STANDING_UNITS} units feed its input whatever the code, so that a step to a positive code",
+        "* starts from a live mirror, and as many units return the same current at SUM.",
+    ]
+    for index in range(STANDING_UNITS):
+        lines += unit(f"s{index + 1}", "nm", "ya")
+    for index in range(STANDING_UNITS):
+        lines += unit(f"r{index + 1}", "SUM", "ya")
+    return lines
+
+
+def startup():
+    lines = [
+        "",
+        "* Pull the gate line down at power-up",
+        "* Only V0 / Rs discharges ya from VDD, so a buffer forces it onto a replica line yr",
+        "* until the line itself comes within about 10 mV of yr. yr is one unit device at eight",
+        "* units of current, the same density as a unit chain, fed by a copy of the divider current",
+        "* (V0 / Rs times 11 / 7), so it settles fast.",
+        "* The switches open at the release, and then nothing here draws current.",
+        pmos("XPcs", "cs", "rel", "VDD", 1, 0.15),
+        "* 1/12 of the pass device's W/L, so the replica runs near 1.05 units a chain",
+        pmos("XPc", "cpy", "bo2", "cs", 2, 7, "pfet_01v8_lvt"),
+        nfet("XNc1", "cpy", "cpy", "VSS", 2, 8),
+        nfet("XNc2", "yr", "cpy", "VSS", 2, 8),
+        pmos("XPy", "yr", "yr", "VDD", UNIT_W, UNIT_L),
+    ]
+    lines += [
+        "",
+        "* Buffer yr onto ya",
+        f"* {PULLDOWN_TAIL} copies of IBT, about 19 uA, all of it sunk from ya while ya is far above yr.",
+        "* ya drives two matched inputs, one for the buffer and one for the release.",
+        "* The tail and the release's sink repeat the 1/4 bias devices, since a wide device",
+        "* carries about 2.5 times less per width at ss, 0 C. The tail hangs from its own diode,",
+        "* so that its gate load and the release edge stay off pbias and the V-to-I loop.",
+        nfet("XNpt", "pbt", "IBT", "VSS", 1, 4),
+        pmos("XPpt", "pbt", "pbt", "VDD", 1, 4),
+        pmos("XPts", "ts", "rel", "VDD", 4, 0.15),
+        *[pmos(f"XPt{index + 1}", "tail", "pbt", "ts", 1, 4) for index in range(PULLDOWN_TAIL)],
+        "* Long devices, since ya and pdn sit up to 0.3 V apart and DIBL would offset the buffer",
+        "* Charge the sink mirror's gate too, which its standing current alone takes 20 us to do.",
+        "* As much again goes into SUM, so that the mirror's share leaves Vdet alone.",
+        pmos("XPks", "ks", "rel", "VDD", 1, 0.15),
+        *[pmos(f"XPk{index + 1}", "nm", "pbt", "ks", 1, 4) for index in range(KICK_UNITS)],
+        *[pmos(f"XPj{index + 1}", "SUM", "pbt", "ks", 1, 4) for index in range(KICK_UNITS)],
+        pmos("XPa1", "ya", "ya", "tail", 16, 4, "pfet_01v8_lvt"),
+        pmos("XPa2", "pdn", "yr", "tail", 16, 4, "pfet_01v8_lvt"),
+        nfet("XNa2", "pdn", "pdn", "VSS", 4, 4),
+        nfet("XNa1", "ya", "pdn", "VSS", 4, 4),
+        "* Empty pdn at the release, or XNa1 keeps sinking after XPa1 stops and ya dips 9 mV",
+        nfet("XNr", "pdn", "rel", "VSS", 1, 0.15),
+        "",
+        f"* Release once {REPLICA_UNITS} units on ya deliver 0.85 of their share of the copy",
+        "* A unit's drain current lags ya while its channel fills from VDD, and the filling",
+        "* couples back onto ya, so the release waits for a unit's own output.",
+        nfet("XNc3", "rep", "cpy", "VSS", 1.7, 8),
+    ]
+    for index in range(REPLICA_UNITS):
+        lines += unit(f"q{index + 1}", "rep", "ya")
+    lines += [
+        "* rep couples to VDD during the ramp while the copy is still off, so a capacitor holds it",
+        "* down and the set waits for IBT as well.",
+        "XCrep rep VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
+        "",
+        "* Hold the release until the next power-up",
+        "* Both inverters are skewed, and the capacitors start rel low, towards the pull-down",
+        "* state, at any supply ramp.",
+        pmos("XPla", "reln", "rel", "VDD", 0.42, 8),
+        nfet("XNla", "reln", "rel", "VSS", 0.42, 2),
+        pmos("XPlb", "rel", "reln", "VDD", 0.42, 2),
+        nfet("XNlb", "rel", "reln", "VSS", 1, 0.15),
+        nfet("XNs", "reln", "rep", "set", 2, 0.15),
+        nfet("XNs2", "set", "IBT", "VSS", 4, 0.15),
+        "XCrel rel VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
+        "XCreln VDD reln sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
+    ]
     return lines
 
 
@@ -225,6 +324,7 @@ def netlist():
             lines += unit(f"u{group}{letter}", f"u{group}", "ya")
     lines.append(TAIL.rstrip("\n"))
     lines += sink_mirror()
+    lines += startup()
     lines.append(DECODE.rstrip("\n"))
     lines += inverters()
     lines.append(END.rstrip("\n"))
