@@ -18,6 +18,21 @@ LEVEL_SQUARE = 50e-12
 IDEAL_GAIN = 5e9
 # largest change of a 2f amplitude between its last two input periods, as a share of the reference
 HD2_DRIFT_SHARE = 0.02
+# power bench: each part's code, the averaging time constant at its slowest corner, and how many
+# of them the output must stay in band before the run ends
+POWER_CODES = (("0", 0), ("p31", 31), ("m31", -31))
+TAU_MAX_S = 1.25e-6
+FLAT_TAUS = 5
+# trim_settle: each part's codes before and after its step, the step's time, and what a unit
+# may carry over the corners
+SETTLE_STEPS = ((0, 1), (0, -1), (0, 16), (0, -16), (15, 16), (-15, -16), (31, 30), (-31, -30))
+SETTLE_STEP_S = 2.005e-6
+UNIT_RANGE_A = (12e-9, 30e-9)
+# a settled step moves less than this share of itself over the last 2 us
+SETTLE_FLAT_SHARE = 0.02
+SETTLE_FLAT_S = 2e-6
+# ngspice falls back to a transient when every DC method fails
+FAILED_OP_MARKS = ("Transient op started", "source stepping failed", "gmin stepping failed")
 
 
 class MeasureError(Exception):
@@ -109,19 +124,6 @@ def bandwidth(freqs, amplitudes):
     return float(10 ** (math.log10(freqs[low]) + share * math.log10(freqs[high] / freqs[low])))
 
 
-def settle_time(t, vdd, vdet, vdd_final):
-    """Time from VDD crossing 90 % to Vdet staying within 1 %FS of its end value."""
-    cross = np.flatnonzero(vdd >= 0.9 * vdd_final)
-    if len(cross) == 0:
-        raise MeasureError("VDD never reaches 90 %")
-    n = cross[0]
-    t90 = t[n - 1] + (0.9 * vdd_final - vdd[n - 1]) * (t[n] - t[n - 1]) / (vdd[n] - vdd[n - 1]) if n else t[0]
-    outside = np.flatnonzero(np.abs(vdet - vdet[-1]) > SETTLE_BAND_V)
-    if len(outside) == 0:
-        return 0.0
-    return float(max(t[outside[-1] + 1] - t90, 0.0))
-
-
 def function_figures(t, vdet, pts):
     """Gain error of the sine in % and the worse tracking error in %FS."""
     means = {name: window_mean(t, vdet, t0, t1) for name, t0, t1 in pattern.WINDOWS}
@@ -192,11 +194,180 @@ def run_hd2(folder):
     print(f"bw_mhz = {bandwidth(freqs, amplitudes) / 1e6:.3f}")
 
 
+def vdd_cross_time(t, vdd, vdd_final):
+    """Time at which VDD first reaches 90 % of its final value."""
+    cross = np.flatnonzero(vdd >= 0.9 * vdd_final)
+    if len(cross) == 0:
+        raise MeasureError("VDD never reaches 90 %")
+    n = cross[0]
+    if n == 0:
+        return float(t[0])
+    return float(t[n - 1] + (0.9 * vdd_final - vdd[n - 1]) * (t[n] - t[n - 1]) / (vdd[n] - vdd[n - 1]))
+
+
+def settle_to(t, vdd, vdet, reference, vdd_final):
+    """Time from VDD crossing 90 % to Vdet staying within 1 %FS of reference.
+
+    The run must end with Vdet in band for FLAT_TAUS averaging time constants.
+    """
+    t90 = vdd_cross_time(t, vdd, vdd_final)
+    outside = np.flatnonzero(np.abs(vdet - reference) > SETTLE_BAND_V)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"Vdet ends {abs(vdet[-1] - reference) * 1e3:.2f} mV from its operating point")
+    entered = float(t[last + 1])
+    if t[-1] - entered < FLAT_TAUS * TAU_MAX_S * (1 - 1e-9):
+        raise MeasureError(f"Vdet is in band for only {(t[-1] - entered) * 1e6:.2f} us before the run ends")
+    return max(entered - t90, 0.0)
+
+
+def release_point(t, rel, ya, vdd_final):
+    """Time of the pull-down's release and the gate line's voltage then."""
+    high = np.flatnonzero(rel >= 0.5 * vdd_final)
+    if len(high) == 0:
+        raise MeasureError("the start-up pull-down never releases")
+    n = high[0]
+    if n == 0:
+        raise MeasureError("the start-up pull-down is released from the first sample")
+    if np.any(rel[n:] < 0.5 * vdd_final):
+        raise MeasureError("the start-up pull-down re-engages after its release")
+    return float(t[n]), float(ya[n])
+
+
+def check_op_log(folder):
+    """The operating points in run.log converged."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read()
+    for mark in FAILED_OP_MARKS:
+        if mark in text:
+            raise MeasureError(f"an operating point did not converge ({mark})")
+
+
+def read_op(path, names):
+    """One row of operating-point values from a wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row")
+    header, row = lines
+    if len(row) != len(header):
+        raise MeasureError(f"{path}: {len(row)} values, header has {len(header)}")
+    try:
+        values = dict(zip(header, (float(word) for word in row)))
+    except ValueError:
+        raise MeasureError(f"{path}: not a number row")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if not all(np.isfinite(values[name]) for name in names):
+        raise MeasureError(f"{path}: non-finite value")
+    return [values[name] for name in names]
+
+
+def power_figures(folder):
+    """Supply current at code 0, worst settling and the gate line's distance at release."""
+    check_op_log(folder)
+    names = ["time", "idd_0"]
+    for tag, _ in POWER_CODES:
+        names += [f"vdd_{tag}", f"vdet_{tag}", f"ya_{tag}", f"rel_{tag}"]
+    columns = dict(zip(names, read_table(os.path.join(folder, "power.txt"), names)))
+    op_names = ["op_vdd"] + [f"op_{kind}_{tag}" for kind in ("vdet", "ya", "rel") for tag, _ in POWER_CODES]
+    op = dict(zip(op_names, read_op(os.path.join(folder, "power_op.txt"), op_names)))
+    t = columns["time"]
+    vdd_final = op["op_vdd"]
+    results = []
+    for tag, code in POWER_CODES:
+        if op[f"op_rel_{tag}"] < 0.5 * vdd_final:
+            raise MeasureError(f"code {code:+d}: the operating point holds the pull-down on")
+        vdd = columns[f"vdd_{tag}"]
+        if abs(vdd[-1] - vdd_final) > 1e-3:
+            raise MeasureError(f"code {code:+d}: supply ends at {vdd[-1]:g} V, the operating point is at {vdd_final:g} V")
+        settle = settle_to(t, vdd, columns[f"vdet_{tag}"], op[f"op_vdet_{tag}"], vdd_final)
+        released, ya = release_point(t, columns[f"rel_{tag}"], columns[f"ya_{tag}"], vdd_final)
+        results.append((code, settle, released, ya - op[f"op_ya_{tag}"], op[f"op_vdet_{tag}"]))
+    mean = window_mean(t, columns["idd_0"], t[-1] - IDD_WINDOW_S, t[-1])
+    return abs(mean), results
+
+
 def run_power(folder):
-    t, vdd, vdet, idd = read_table(os.path.join(folder, "power.txt"), ["time", "v(vdd)", "vdet", "idd"])
-    mean = window_mean(t, idd, t[-1] - IDD_WINDOW_S, t[-1])
-    print(f"idd_ua = {abs(mean) * 1e6:.3f}")
-    print(f"settle_us = {settle_time(t, vdd, vdet, vdd[-1]) * 1e6:.3f}")
+    idd, results = power_figures(folder)
+    for code, settle, released, offset, vdet in results:
+        print(f"power: code {code:+3d}: Vdet {vdet * 1e3:8.3f} mV at its operating point, settled {settle * 1e6:6.3f} us "
+              f"after VDD at 90 %, released at {released * 1e6:6.3f} us with the gate line {offset * 1e3:+7.2f} mV "
+              "from its operating point")
+    worst_settle = max(results, key=lambda result: result[1])
+    worst_release = max(results, key=lambda result: abs(result[3]))
+    print(f"idd_ua = {idd * 1e6:.3f}")
+    print(f"settle_us = {worst_settle[1] * 1e6:.3f}")
+    print(f"settle_code = {worst_settle[0]}")
+    print(f"release_mv = {abs(worst_release[3]) * 1e3:.3f}")
+    print(f"release_code = {worst_release[0]}")
+
+
+def step_tau(t, current, step_at=SETTLE_STEP_S):
+    """Time from the step to the last crossing of 63.2 % of the way to the final current."""
+    before_window = (t > step_at - 0.5e-6) & (t < step_at - 0.01e-6)
+    if not np.any(before_window) or t[-1] - step_at < 2 * SETTLE_FLAT_S:
+        raise MeasureError("the record does not cover the step")
+    before = float(np.mean(current[before_window]))
+    late = t >= t[-1] - SETTLE_FLAT_S
+    final = float(current[-1])
+    change = final - before
+    if change == 0:
+        raise MeasureError("the current does not step")
+    if np.max(np.abs(current[late] - final)) > SETTLE_FLAT_SHARE * abs(change):
+        raise MeasureError(f"the current still moves more than {SETTLE_FLAT_SHARE:.0%} of its step at the end of the run")
+    after = t > step_at
+    share = (current[after] - before) / change
+    short = np.flatnonzero(share < 1 - math.exp(-1))
+    ta, sa = t[after], share
+    if len(short) == 0:
+        return 0.0, change
+    n = short[-1]
+    if n == len(ta) - 1:
+        raise MeasureError("the current ends short of 63 % of its step")
+    cross = ta[n] + (1 - math.exp(-1) - sa[n]) * (ta[n + 1] - ta[n]) / (sa[n + 1] - sa[n])
+    return float(cross - step_at), change
+
+
+def settle_figures(folder):
+    """Each step's time constant and current change, checked against the code step."""
+    names = ["time", "supply"] + [f"step_{index + 1}" for index in range(len(SETTLE_STEPS))] + \
+        [f"rel_{index + 1}" for index in range(len(SETTLE_STEPS))]
+    columns = dict(zip(names, read_table(os.path.join(folder, "trim_settle.txt"), names)))
+    t = columns["time"]
+    results = []
+    for index, (first, second) in enumerate(SETTLE_STEPS, 1):
+        if np.any(columns[f"rel_{index}"] < 0.5 * columns["supply"]):
+            raise MeasureError(f"step {first:+d} to {second:+d}: the start-up pull-down is not released")
+        tau, change = step_tau(t, columns[f"step_{index}"])
+        codes = second - first
+        # a higher code sinks more from SUM
+        if change * codes <= 0:
+            raise MeasureError(f"step {first:+d} to {second:+d}: the current moves {change * 1e9:+.2f} nA, the wrong way")
+        unit = abs(change / codes)
+        if not UNIT_RANGE_A[0] <= unit <= UNIT_RANGE_A[1]:
+            raise MeasureError(f"step {first:+d} to {second:+d}: {unit * 1e9:.2f} nA a code, outside "
+                               f"{UNIT_RANGE_A[0] * 1e9:g} to {UNIT_RANGE_A[1] * 1e9:g} nA")
+        results.append((first, second, change, tau))
+    return results
+
+
+def run_trim_settle(folder):
+    results = settle_figures(folder)
+    for first, second, change, tau in results:
+        print(f"trim_settle: {first:+3d} to {second:+3d}: {change * 1e9:+8.3f} nA more sunk from SUM, tau {tau * 1e6:.3f} us")
+    worst = max(results, key=lambda result: result[3])
+    print(f"tau_us = {worst[3] * 1e6:.4f}")
+    print(f"tau_from = {worst[0]}")
+    print(f"tau_to = {worst[1]}")
 
 
 def run_func(folder):
@@ -213,7 +384,8 @@ def run_func(folder):
     print(f"track_err_pct = {track:.4f}")
 
 
-BENCHES = {"core_dc": run_core_dc, "window": run_window, "hd2": run_hd2, "power": run_power, "func": run_func}
+BENCHES = {"core_dc": run_core_dc, "window": run_window, "hd2": run_hd2, "power": run_power,
+           "trim_settle": run_trim_settle, "func": run_func}
 
 
 def main(argv):

@@ -158,35 +158,150 @@ def test_bandwidth_reference_above_1mhz_fails():
 
 # start-up
 
-def startup_record(tau, start):
+POWER_TAGS = ("0", "p31", "m31")
+
+
+def startup_record(tau, start, final=0.02):
     t = np.linspace(0, 60e-6, 6001)
     vdd = np.minimum(t / 10e-6, 1.0) * 1.8
-    vdet = np.where(t < start, -0.9, 0.02 - 0.92 * np.exp(-(t - start) / tau))
+    vdet = np.where(t < start, -0.9, final - (final + 0.9) * np.exp(-(t - start) / tau))
     return t, vdd, vdet
 
 
-def test_settle_time_of_exponential():
+def test_settle_of_exponential():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     expected = 10e-6 + 1e-6 * math.log(0.92 / 0.005) - 9e-6
-    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(expected, abs=2e-8)
+    assert post.settle_to(t, vdd, vdet, 0.02, 1.8) == pytest.approx(expected, abs=2e-8)
 
 
-def test_settle_time_takes_last_exit():
+def test_settle_is_judged_against_the_operating_point():
+    # a part that never leaves -0.3 mV is settled on its own last sample, not against +129 mV
+    t, vdd, _ = startup_record(1e-6, 10e-6)
+    vdet = np.full_like(t, -0.3e-3)
+    assert post.settle_to(t, vdd, vdet, float(vdet[-1]), 1.8) == 0.0
+    with pytest.raises(post.MeasureError):
+        post.settle_to(t, vdd, vdet, 0.129, 1.8)
+
+
+def test_settle_takes_last_exit():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     vdet = vdet + np.where((t > 30e-6) & (t < 31e-6), 0.02, 0.0)
-    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(31e-6 - 9e-6, abs=2e-8)
+    assert post.settle_to(t, vdd, vdet, 0.02, 1.8) == pytest.approx(31e-6 - 9e-6, abs=2e-8)
 
 
-def test_settle_time_late_step():
+def test_settle_needs_five_time_constants_in_band():
+    t, vdd, vdet = startup_record(1e-6, 10e-6)
+    late = t > 55e-6
+    vdet = np.where(late, vdet, vdet + 0.1)
+    with pytest.raises(post.MeasureError):
+        post.settle_to(t, vdd, vdet, 0.02, 1.8)
+
+
+def test_settle_ending_out_of_band_fails():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     vdet[-1] += 0.1
-    assert post.settle_time(t, vdd, vdet, 1.8) == pytest.approx(60e-6 - 9e-6, abs=2e-8)
+    with pytest.raises(post.MeasureError):
+        post.settle_to(t, vdd, vdet, 0.02, 1.8)
 
 
-def test_settle_time_without_ramp_fails():
+def test_settle_without_ramp_fails():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     with pytest.raises(post.MeasureError):
-        post.settle_time(t, 0.5 * vdd, vdet, 1.8)
+        post.settle_to(t, 0.5 * vdd, vdet, 0.02, 1.8)
+
+
+def release_record(at):
+    t = np.linspace(0, 60e-6, 6001)
+    rel = np.where(t >= at, 1.8, 0.0)
+    ya = 0.5 + 0.1 * np.exp(-t / 5e-6)
+    return t, rel, ya
+
+
+def test_release_point():
+    t, rel, ya = release_record(14e-6)
+    released, line = post.release_point(t, rel, ya, 1.8)
+    assert released == pytest.approx(14e-6, abs=1e-8)
+    assert line == pytest.approx(0.5 + 0.1 * math.exp(-14 / 5), abs=1e-4)
+
+
+def test_release_that_never_comes_fails():
+    t, rel, ya = release_record(70e-6)
+    with pytest.raises(post.MeasureError):
+        post.release_point(t, rel, ya, 1.8)
+
+
+def test_release_that_comes_back_fails():
+    t, rel, ya = release_record(14e-6)
+    rel[(t > 30e-6) & (t < 31e-6)] = 0.0
+    with pytest.raises(post.MeasureError):
+        post.release_point(t, rel, ya, 1.8)
+
+
+def write_power_run(folder, settles, releases, op_offsets=(0.0, 0.0, 0.0), rel_op=1.8, log="Note: fine\n"):
+    t = np.linspace(0, 60e-6, 6001)
+    vdd = np.minimum(t / 10e-6, 1.0) * 1.8
+    columns = {"time": t, "idd_0": -np.where(t > 50e-6, 100e-6, 90e-6)}
+    op = {"op_vdd": 1.8}
+    for tag, settle, release, offset in zip(POWER_TAGS, settles, releases, op_offsets):
+        final = {"0": 0.0, "p31": 0.13, "m31": -0.13}[tag]
+        columns[f"vdd_{tag}"] = vdd
+        columns[f"vdet_{tag}"] = np.where(t < 9e-6 + settle, final + 0.05, final)
+        columns[f"ya_{tag}"] = np.full_like(t, 0.5 + offset)
+        columns[f"rel_{tag}"] = np.where(t >= release, 1.8, 0.0)
+        op[f"op_vdet_{tag}"] = final
+        op[f"op_ya_{tag}"] = 0.5
+        op[f"op_rel_{tag}"] = rel_op
+    names = list(columns)
+    write_table(os.path.join(folder, "power.txt"), names, [columns[name] for name in names])
+    with open(os.path.join(folder, "power_op.txt"), "w") as handle:
+        handle.write(" ".join(op) + "\n" + " ".join(f"{value:.9e}" for value in op.values()) + "\n")
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+
+
+def run_post(folder, bench):
+    return subprocess.run([sys.executable, POST, bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("settles", [(3e-6, 12e-6, 7e-6), (12e-6, 3e-6, 7e-6), (3e-6, 7e-6, 12e-6)])
+def test_power_prints_the_worst_code(tmp_path, settles):
+    write_power_run(tmp_path, settles, (12e-6, 13e-6, 14e-6), op_offsets=(0.001, -0.004, 0.002))
+    result = run_post(tmp_path, "power")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(12.0, abs=0.02)
+    assert found["settle_code"] == {0: 0, 1: 31, 2: -31}[settles.index(12e-6)]
+    assert found["release_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert found["release_code"] == 31
+    assert found["idd_ua"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_power_fails_where_the_operating_point_holds_the_pull_down(tmp_path):
+    write_power_run(tmp_path, (3e-6, 4e-6, 5e-6), (12e-6, 13e-6, 14e-6), rel_op=0.1)
+    assert run_post(tmp_path, "power").returncode != 0
+
+
+def test_power_fails_on_a_failed_operating_point(tmp_path):
+    write_power_run(tmp_path, (3e-6, 4e-6, 5e-6), (12e-6, 13e-6, 14e-6), log="Transient op started\n")
+    assert run_post(tmp_path, "power").returncode != 0
+
+
+def test_power_fails_without_its_operating_point(tmp_path):
+    write_power_run(tmp_path, (3e-6, 4e-6, 5e-6), (12e-6, 13e-6, 14e-6))
+    os.remove(os.path.join(tmp_path, "power_op.txt"))
+    assert run_post(tmp_path, "power").returncode != 0
+
+
+def test_power_fails_on_a_garbled_operating_point(tmp_path):
+    write_power_run(tmp_path, (3e-6, 4e-6, 5e-6), (12e-6, 13e-6, 14e-6))
+    with open(os.path.join(tmp_path, "power_op.txt"), "a") as handle:
+        handle.write("1 2 3\n")
+    assert run_post(tmp_path, "power").returncode != 0
 
 
 # function pattern
@@ -308,3 +423,64 @@ def test_committed_pattern_is_current():
     for (t_old, i_old), (t_new, i_new) in zip(committed, fresh):
         assert t_old == pytest.approx(t_new, abs=1e-15)
         assert i_old == pytest.approx(i_new, abs=1e-12)
+
+
+# trim settling
+
+def settle_run(folder, taus, unit=19e-9, rel=1.8, ends=None):
+    t = np.linspace(0, 14e-6, 2801)
+    columns = {"time": t, "supply": np.full_like(t, 1.8)}
+    for index, ((first, second), tau) in enumerate(zip(post.SETTLE_STEPS, taus), 1):
+        before, after = first * unit, second * unit
+        if ends is not None:
+            after = ends(index, after)
+        rise = np.where(t > post.SETTLE_STEP_S, 1 - np.exp(-(t - post.SETTLE_STEP_S) / tau), 0.0)
+        columns[f"step_{index}"] = before + (after - before) * rise
+        columns[f"rel_{index}"] = np.full_like(t, rel)
+    names = list(columns)
+    write_table(os.path.join(folder, "trim_settle.txt"), names, [columns[name] for name in names])
+
+
+def test_step_tau_of_exponential():
+    t = np.linspace(0, 14e-6, 2801)
+    current = np.where(t > post.SETTLE_STEP_S, 19e-9 * (1 - np.exp(-(t - post.SETTLE_STEP_S) / 0.7e-6)), 0.0)
+    tau, change = post.step_tau(t, current)
+    assert tau == pytest.approx(0.7e-6, abs=0.01e-6)
+    assert change == pytest.approx(19e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("slow", [0, 3, 7])
+def test_trim_settle_prints_the_slowest_step(tmp_path, slow):
+    taus = [0.3e-6] * len(post.SETTLE_STEPS)
+    taus[slow] = 0.9e-6
+    taus[(slow + 1) % len(taus)] = 0.6e-6
+    settle_run(tmp_path, taus)
+    result = run_post(tmp_path, "trim_settle")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["tau_us"] == pytest.approx(0.9, abs=0.01)
+    assert (found["tau_from"], found["tau_to"]) == post.SETTLE_STEPS[slow]
+
+
+def test_trim_settle_fails_on_a_swapped_sign(tmp_path):
+    settle_run(tmp_path, [0.3e-6] * 8, ends=lambda index, after: -after if index == 1 else after)
+    assert run_post(tmp_path, "trim_settle").returncode != 0
+
+
+def test_trim_settle_fails_on_a_double_step(tmp_path):
+    settle_run(tmp_path, [0.3e-6] * 8, ends=lambda index, after: 2 * after if index == 2 else after)
+    assert run_post(tmp_path, "trim_settle").returncode != 0
+
+
+def test_trim_settle_fails_while_still_moving(tmp_path):
+    settle_run(tmp_path, [0.3e-6] * 7 + [5e-6])
+    assert run_post(tmp_path, "trim_settle").returncode != 0
+
+
+def test_trim_settle_fails_with_the_pull_down_on(tmp_path):
+    settle_run(tmp_path, [0.3e-6] * 8, rel=0.0)
+    assert run_post(tmp_path, "trim_settle").returncode != 0
+
+
+def test_trim_settle_fails_without_its_record(tmp_path):
+    assert run_post(tmp_path, "trim_settle").returncode != 0
