@@ -19,8 +19,8 @@ SINK_L = 16
 STANDING_UNITS = 4
 # start-up: the buffer's tail in copies of IBT, and the units that sense the release
 PULLDOWN_TAIL = 64
-REPLICA_UNITS = 8
-KICK_UNITS = 4
+REPLICA_UNITS = 2
+KICK_UNITS = 2
 GROUP_LETTERS = "abcdefghijklmnop"
 # the bar of the averaging resistor R, and how many of them form the scale resistor
 BAR_W = 1
@@ -241,7 +241,7 @@ def startup():
         "* The switches open at the release, and then nothing here draws current.",
         pmos("XPcs", "cs", "rel", "VDD", 1, 0.15),
         "* 1/12 of the pass device's W/L, so the replica runs near 1.05 units a chain",
-        pmos("XPc", "cpy", "bo2", "cs", 2, 7, "pfet_01v8_lvt"),
+        pmos("XPc", "cpy", "bo2", "cs", 2, 6.8, "pfet_01v8_lvt"),
         nfet("XNc1", "cpy", "cpy", "VSS", 2, 8),
         nfet("XNc2", "yr", "cpy", "VSS", 2, 8),
         pmos("XPy", "yr", "yr", "VDD", UNIT_W, UNIT_L),
@@ -273,15 +273,17 @@ def startup():
         "",
         f"* Release once {REPLICA_UNITS} units on ya deliver 0.85 of their share of the copy",
         "* A unit's drain current lags ya while its channel fills from VDD, and the filling",
-        "* couples back onto ya, so the release waits for a unit's own output.",
-        nfet("XNc3", "rep", "cpy", "VSS", 1.7, 8),
+        "* couples back onto ya, so the release waits for a unit's own output. Only two units",
+        "* sense it, since rep's swing at the release couples through their gates onto ya",
+        "* (8.6 mV with eight units at ss, 0 C).",
+        nfet("XNc3", "rep", "cpy", "VSS", 0.43, 8),
     ]
     for index in range(REPLICA_UNITS):
         lines += unit(f"q{index + 1}", "rep", "ya")
     lines += [
         "* rep couples to VDD during the ramp while the copy is still off, so a capacitor holds it",
         "* down and the set waits for IBT as well.",
-        "XCrep rep VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
+        "XCrep rep VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
         "",
         "* Hold the release until the next power-up",
         "* Both inverters are skewed, and the capacitors start rel low, towards the pull-down",
