@@ -312,28 +312,35 @@ def run_power(folder):
 
 
 def step_tau(t, current, step_at=SETTLE_STEP_S):
-    """Time from the step to the last crossing of 63.2 % of the way to the final current."""
+    """Time from the step to the last crossing of 63.2 % of the way to the final current.
+
+    The final current is the mean of the last half of SETTLE_FLAT_S, and it must differ from
+    the mean of the half before by less than SETTLE_FLAT_SHARE of the step; means keep a
+    single rejected time point from deciding it.
+    """
     before_window = (t > step_at - 0.5e-6) & (t < step_at - 0.01e-6)
     if not np.any(before_window) or t[-1] - step_at < 2 * SETTLE_FLAT_S:
         raise MeasureError("the record does not cover the step")
-    before = float(np.mean(current[before_window]))
-    late = t >= t[-1] - SETTLE_FLAT_S
-    final = float(current[-1])
+    before = window_mean(t, current, step_at - 0.5e-6, step_at - 0.01e-6)
+    half = SETTLE_FLAT_S / 2
+    final = window_mean(t, current, t[-1] - half, t[-1])
+    earlier = window_mean(t, current, t[-1] - 2 * half, t[-1] - half)
     change = final - before
     if change == 0:
         raise MeasureError("the current does not step")
-    if np.max(np.abs(current[late] - final)) > SETTLE_FLAT_SHARE * abs(change):
-        raise MeasureError(f"the current still moves more than {SETTLE_FLAT_SHARE:.0%} of its step at the end of the run")
+    if abs(final - earlier) > SETTLE_FLAT_SHARE * abs(change):
+        raise MeasureError(f"the current still moves more than {SETTLE_FLAT_SHARE:.0%} of its step "
+                           f"over the last {SETTLE_FLAT_S * 1e6:g} us of the run")
     after = t > step_at
+    ta = t[after]
     share = (current[after] - before) / change
     short = np.flatnonzero(share < 1 - math.exp(-1))
-    ta, sa = t[after], share
     if len(short) == 0:
         return 0.0, change
     n = short[-1]
     if n == len(ta) - 1:
         raise MeasureError("the current ends short of 63 % of its step")
-    cross = ta[n] + (1 - math.exp(-1) - sa[n]) * (ta[n + 1] - ta[n]) / (sa[n + 1] - sa[n])
+    cross = ta[n] + (1 - math.exp(-1) - share[n]) * (ta[n + 1] - ta[n]) / (share[n + 1] - share[n])
     return float(cross - step_at), change
 
 

@@ -484,3 +484,18 @@ def test_trim_settle_fails_with_the_pull_down_on(tmp_path):
 
 def test_trim_settle_fails_without_its_record(tmp_path):
     assert run_post(tmp_path, "trim_settle").returncode != 0
+
+
+def test_trim_settle_ignores_one_stray_point(tmp_path):
+    settle_run(tmp_path, [0.4e-6] * 8)
+    path = os.path.join(tmp_path, "trim_settle.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    words = lines[-3].split()
+    words[3] = f"{float(words[3]) * 1.5:.12e}"
+    lines[-3] = " ".join(words) + "\n"
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    result = run_post(tmp_path, "trim_settle")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["tau_us"] == pytest.approx(0.4, abs=0.01)
