@@ -20,7 +20,7 @@ STANDING_UNITS = 4
 # start-up: the buffer's tail in copies of IBT, and the units that sense the release
 PULLDOWN_TAIL = 64
 REPLICA_UNITS = 2
-KICK_UNITS = 2
+KICK_UNITS = 1
 GROUP_LETTERS = "abcdefghijklmnop"
 # the bar of the averaging resistor R, and how many of them form the scale resistor
 BAR_W = 1
