@@ -21,7 +21,7 @@ STANDING_UNITS = 4
 PULLDOWN_TAIL = 64
 REPLICA_UNITS = 2
 KICK_UNITS = 1
-RELEASE_SERIES = 5
+RELEASE_SERIES = 6
 GROUP_LETTERS = "abcdefghijklmnop"
 # the bar of the averaging resistor R, and how many of them form the scale resistor
 BAR_W = 1
@@ -272,12 +272,12 @@ def startup():
         "* Empty pdn at the release, or XNa1 keeps sinking after XPa1 stops and ya dips 9 mV",
         nfet("XNr", "pdn", "rel", "VSS", 1, 0.15),
         "",
-        f"* Release once {REPLICA_UNITS} units on ya deliver 0.8 of their share of the copy",
+        f"* Release once {REPLICA_UNITS} units on ya deliver 0.67 of their share of the copy",
         "* A unit's drain current lags ya while its channel fills from VDD, and the filling",
         "* couples back onto ya, so the release waits for a unit's own output. Only two units",
         "* sense it, since rep's swing at the release couples through their gates onto ya",
         "* (8.6 mV with eight units at ss, 0 C).",
-        "* five copies of XNc2 in series, so that the ratio holds without a narrow device",
+        "* six copies of XNc2 in series, so that the ratio holds without a narrow device",
         *[nfet(f"XNc3_{index + 1}", "rep" if index == 0 else f"rs{index}_c", "cpy",
                "VSS" if index == RELEASE_SERIES - 1 else f"rs{index + 1}_c", 2, 8)
           for index in range(RELEASE_SERIES)],
