@@ -48,6 +48,8 @@ set wr_vecnames
 save i(v.xs1.vit) i(v.xs2.vit) i(v.xs3.vit) i(v.xs4.vit) i(v.xs5.vit) i(v.xs6.vit) i(v.xs7.vit) i(v.xs8.vit)
 save v(xs1.xtrim.rel) v(xs2.xtrim.rel) v(xs3.xtrim.rel) v(xs4.xtrim.rel) v(xs5.xtrim.rel) v(xs6.xtrim.rel) v(xs7.xtrim.rel) v(xs8.xtrim.rel)
 save v(vdd)
+* gear, since trapezoidal steps ring in the current of the ideal source that holds SUM
+option method=gear
 tran 5n 20u 0 20n
 
 * the current each part's trim sinks from SUM, and the release of its start-up latch
