@@ -13,7 +13,7 @@ LAYOUT_GDS := build/layout/lusca_core.gds
 
 .PHONY: all deps sim check test signoff layout layout-png pattern headroom plots lock clean \
 	crossings hd2-junction offset-samples records pins \
-	trim-superposition integration-decks iin-mean iin-cap settling
+	trim-superposition drift-ends-samples integration-decks iin-mean iin-cap settling
 
 all: check
 
@@ -134,6 +134,11 @@ SUPERPOSITION_SAMPLES ?= 5
 trim-superposition: layout
 	$(SIGNOFF) sim benches/superposition.toml trim_superposition --samples $(SUPERPOSITION_SAMPLES) \
 		-j $(JOBS) --out build/work_superposition
+
+# the trim's drift from the end trim points on 30 samples at tt (outside CI, for CI's time)
+drift-ends-samples: layout
+	$(SIGNOFF) sim benches/drift_ends.toml trim_ends --corner tt --samples 30 \
+		-j $(JOBS) --out build/work_drift_ends
 
 test: deps
 	$(PYTHON) -m pytest -q tests

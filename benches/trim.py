@@ -587,14 +587,16 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def drift_run(header, netlist, work, name):
-    output, messages = run_ngspice(drift_deck(header, netlist, os.getcwd()), work, name)
-    found, picks = parse_log(output, messages, TRIM_POINTS)
-    return found, drift_figures(found, picks)
+def drift_run(header, netlist, work, name, ends=True):
+    output, messages = run_ngspice(drift_deck(header, netlist, os.getcwd(), ends), work, name)
+    points = TRIM_POINTS if ends else {"pick": TRIM_POINTS["pick"]}
+    found, picks = parse_log(output, messages, points)
+    return found, drift_figures(found, picks, ends)
 
 
 def main():
     full_sweep = "--full-sweep" in sys.argv[1:]
+    ends_on_samples = "--ends-on-samples" in sys.argv[1:]
     try:
         header, netlist, work = environment()
         own = own_of(*corner_point())
@@ -607,9 +609,11 @@ def main():
             points["own"] = own
         name = f"{corner}, {'nominal' if nominal else f'seed {seed}'}"
         if vref is None:
-            print(f"trim: {name}: search at 1.8 V, 27 C, 1.71 V, 0 C and 1.89 V, 85 C, "
-                  "each code held on the 3 x 3 grid", file=sys.stderr)
-            _, result = drift_run(header, netlist, work, "trim")
+            # The end searches on samples run outside CI, where they fit the time budget.
+            ends = nominal or ends_on_samples
+            searched = "1.8 V, 27 C, 1.71 V, 0 C and 1.89 V, 85 C" if ends else "1.8 V, 27 C"
+            print(f"trim: {name}: search at {searched}, each code held on the 3 x 3 grid", file=sys.stderr)
+            _, result = drift_run(header, netlist, work, "trim", ends)
             if nominal:
                 print(f"trim: {name}: the part of seed {BIG_SEED} at mismatch factor "
                       f"{BIG_MISMATCH_FACTOR:g}, searched and held alike", file=sys.stderr)

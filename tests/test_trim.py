@@ -559,3 +559,12 @@ def test_sweep_codes_reach_ngspice_signed(tmp_path):
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     codes = [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("code ")]
     assert codes == trim.partial_codes()
+
+
+def test_drift_deck_without_ends_searches_one_point():
+    print("drift deck without the end searches")
+    with_ends = trim.drift_deck("h.spice", "n.spice", "/root", ends=True)
+    without = trim.drift_deck("h.spice", "n.spice", "/root", ends=False)
+    assert 'trim_pick cold' in with_ends and 'trim_pick hot' in with_ends
+    assert 'trim_pick cold' not in without and 'trim_pick hot' not in without
+    assert 'trim_pick pick' in without
