@@ -48,7 +48,7 @@ Plan review
      - serious
      - The feed is a cascode of low-Vdsat devices. Margins of 50 mV are tabulated at ss_cold, fs
        and sf.
-     - headroom table in ``cells/lusca_core.spice`` (``make headroom``)
+     - headroom table in ``doc/headroom.md`` (``make headroom``)
    * - 5
      - An uncascoded feed's VDS follows the stack top over temperature while the cancellation's
        does not, a drift term the budget lacked.
@@ -123,7 +123,7 @@ simulation.
      - serious
      - Both the IB feed and the cancellation are cascoded with low-Vdsat devices, so neither
        depends on the stack top. The headroom table covers ff_hot.
-     - headroom table in ``cells/lusca_core.spice``; trim_drift
+     - headroom table in ``doc/headroom.md``; trim_drift
    * - 14
      - The VREF window assumed nominal R at ss_cold, where R is high. With VREF = 1.01 V and
        R 15 % high, a ±10 µA input needs VOUT = 1.585 V and clips.

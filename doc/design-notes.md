@@ -42,7 +42,7 @@ line and A raise the figure to 15.4 MHz on the whole chain.
 cascodes were 58 mV short of the 50 mV margin. nfet_05v0_nvt 4/0.9 leaves XN3 40 mV short at
 −10 µA, XN1 28 mV short and XN6 2 mV short. Each is matched by a partner at the same current,
 so the shortfall only moves D1, D2 and D3 by a few millivolts, which the zero-input and
-square-law figures already include. The headroom table in `cells/lusca_core.spice` lists them.
+square-law figures already include. The headroom table in `doc/headroom.md` lists them.
 
 ## Bias and trim
 
@@ -503,3 +503,128 @@ signoff/lusca_power.toml offset power func --corner tt --samples 0`). The trim i
 3.22 µA from VDD at codes 0 and +31, besides its 0.29 µA bias line. The model bench at tt
 gives trim steps of 1.077 to 1.081 LSB, and with the trim wiring fault applied −1.08 to
 2.16 LSB, so model_trim_step_min fails as it should.
+
+## Trim start-up, local loops and drift
+
+The figures in this section come from `signoff sim signoff/lusca_power.toml BENCH --samples 0`
+on the core extracted with resistance and the other blocks from their schematics, unless a
+line names a deck of its own ("scratch"). Scratch decks ran bias and trim alone with SUM held
+and are not kept in the project.
+
+**Start-up of the bank's gate line.** The line ya carries about 50 pF of gate near its
+operating point, and only V0/Rs (about 0.6 µA) discharged it from VDD. At ss_cold it fell at
+about 41 mV/µs (about 15 pF during the swing) and then settled with a 9 µs time constant. A
+trimmed part started late: code −31 took 50 µs at ss_cold, and code +31 sat at −0.3 mV for
+the whole run while the power bench reported 8.9 µs, because it judged against its own last
+sample. A buffer now forces ya onto a replica line yr (one unit device at eight units of
+current, fed by a 1/6.8 copy of the divider's pass device) and releases when two units on ya
+deliver two thirds of their share of a copy of the replica current. A skewed latch holds the
+release until the next power-up. The power bench now runs codes 0, +31 and −31 and judges
+each against its own operating point: 14.94 µs at tt, 15.27 µs at ss_cold and 16.36 µs at
+ff_hot, against 20 µs. The planted fault `trim_pulldown` removes the buffer's output device,
+and the line then sits at 0.717 V at 60 µs at ss_cold against 0.420 V at its operating point.
+
+**Start-up buffer's tail.** A single pfet_01v8 64/4 mirrored from a 1/4 bias diode carried
+7.0 µA instead of 18.6 µA at ss, 0 °C, because a narrow device carries about 2.5 times more
+per width there. The tail is now 64 repeated 1/4 devices on a bias diode of its own (pbt).
+Hung from pbias, the tail had slowed the V-to-I loop's bias at power-up, and the release edge
+dipped rt to 0.12 V at tt (scratch ramp). A pfet_01v8 input pair left the tail device in
+triode at ss_cold with ya at 0.40 V, so the pair is pfet_01v8_lvt.
+
+**Early and late releases.** The latch's sensing node coupled to VDD during the ramp and
+released at VDD ≈ 1.1 V while IBT was still off; a capacitor now holds it down, and the set
+waits for IBT. A release that sensed ya against yr came while the unit chains' channels were
+still filling from VDD, and the filling pushed ya back up, so the release now waits for units
+on ya to deliver their current. With eight sensing units the release coupled 8.6 mV onto ya
+at ss_cold; two units and an emptied buffer mirror remove it. A release sink 0.43 µm wide
+never tripped at ff_hot, so six copies of the replica sink in series set the threshold. At
+ff_hot the release still comes 11 to 14 mV below the line's operating point, because the copy
+that sets the replica line follows temperature.
+
+**Sink mirror from cut-off.** The sink mirror that carries positive codes ran from zero
+current at code 0, so a step to a positive code started from cut-off. It now carries a
+standing current of four units at its input, returned at SUM by four matched units, and it
+has 256 µm² of gate per half instead of 1,024 µm² in all. The cascode tap moved from d20 to
+d23, which leaves the drain-end devices 74 mV or more above saturation at code +31 with
+VREF = 0.90 V at ss_cold and ff_hot (scratch op). The standing current alone took about 20 µs
+to charge the mirror's gate at ss_cold, so a start-up charge into nm (a quarter of a bias
+copy, with an equal current into SUM) runs until the release. A whole bias copy let go more
+slowly than SUM and left +13 to +25 mV on Vdet, and startup missed at 23.5 µs.
+
+**Trim settling bench.** The trim_settle bench steps the code with SUM held and prints the
+slowest time to 63 % of a step (0.740 µs at tt, 0.759 µs at ss_cold, 0.767 µs at ff_hot,
+limit 1 µs). With trapezoidal integration the held source's current rang and read 1.53 µs at
+tt and 17.99 µs at ff_hot, so the deck integrates with gear. The 0 to +1 step has a slower
+tail (98 % at 4 µs), about 1.15 µs from a log-slope fit, which the 63 % figure does not show.
+
+**Stability of the trim's local loops.** The trim_loops bench breaks each loop at a gate with
+a series probe (Tian's method) in a copy of lusca_trim, in the whole chain with the op-amp's
+loop closed, at codes 0 and ±31 and VREF = 0.90 and 1.00 V. With 0.8 pF across the buffer's
+pass device and 0.4 pF on the V-to-I amplifier's output, the buffer had 47.9 to 52.9° and the
+V-to-I loop 27.5 to 29.3°, against 55°. The V-to-I loop has 39 dB of gain, a dominant pole near
+4 kHz and two poles near 0.3 and 1 MHz (its load mirror, and rt with XPi2's 2 pF of gate), so
+it crossed at 0.5 MHz with 152° of lag. XCs is now about 1.6 pF and XCc about 1.8 pF, and the
+worst margins are 61.3° (buffer, ff_hot) and 64.8° (V-to-I, ff_hot).
+
+**Drift from the end trim points.** The trim bench also finds the nearest code at 1.71 V,
+0 °C and at 1.89 V, 85 °C and holds each over the supply and temperature grid. Nominal parts
+move less than 0.05 %FS. On 30 samples at tt the worst movement was 1.39 %FS (codes −12 and
+−13) before the start-up pull-down was added; that run is now `make drift-ends-samples`,
+outside CI. A part drawn with the kit's mismatch factor at 4.2 (seed 1) has −19.8, −22.0 and
+−17.3 %FS of offset at tt, ss_cold and ff_hot and moves 2.38, 2.76 and 2.00 %FS. At ss_cold
+its code found at 0 °C reads −0.17, +0.91 and +2.54 %FS at 0, 27 and 85 °C, about 0.0018 %FS
+per °C for each %FS trimmed. A part whose code is within ±13 stays within 1.5 %FS over 0 to
+85 °C. The seed's draw moves whenever a device is added to any block, so the part's offset
+must be checked again after a netlist change.
+
+**Temperature law of the unit, three attempts.** Each attempt sank a share from the master
+line ya: the difference current of a pair of nfet_01v8_lvt replicas at the loop's current per
+square, with one or two divider bars across their gates, a tail copied from IBT and the other
+side mirrored back. Rs grew to hold the LSB. The replica's current falls 15 % from 0 to 85 °C
+where the offset falls about 12 %, and the share also follows R's corner, so the span at
+ff_hot with VREF = 0.90 V caps the share. Scratch runs, own point at ff_hot, VREF = 0.90 V:
+
+| attempt | change | unit at 85 °C over 0 °C (tt) | span | result |
+|---|---|---|---|---|
+| 1 | Rs 14 bars, 2 bars across the pair, tail 1.5 × IBT, share about 21 % | 0.976 | 23.43 %FS | span missed |
+| 2 | Rs 13 bars, 1 bar, tail 2.3 × IBT, share about 15 % | 0.981 | 23.99 %FS | span missed |
+| 3 | Rs 12 bars, 1 bar, tail 1.4 × IBT, share about 9 % | 0.989 | 24.41 %FS | held, drift cut by about 9 % only |
+| kept | no share | 1.000 | 24.51 %FS | every row met |
+
+The drift after trim follows the gap between the offset's law (0.877 from 0 to 85 °C) and the
+unit's. A ±20 %FS part would need about 40 % of the unit to follow gm, which the span rows do
+not allow, so the unit that follows nothing is kept and trim_drift_ends holds on samples. The
+datasheet tells the host to search again after a 30 °C change where the code is beyond ±13.
+
+**Steps at both VREF ends and on samples.** At VREF = 0.90 V the sink mirror compresses the
+top positive codes by about 0.003 LSB a code, and no step fails. On samples plain
+superposition missed code +31 by up to 0.30 LSB, because a mismatched sink mirror's gain
+depends on its current. Negative codes add bit by bit, and each positive code is a cubic
+through the origin in the current of the same magnitude, fitted to the measured positive
+codes. On two samples at tt this table matched all 63 swept codes within 0.010 LSB at both
+VREF ends (`make trim-superposition`).
+
+## CI time and the model bench
+
+**Trim codes stepped with alter.** The model bench's trim deck changed from `alterparam` and
+`reset` to `alter` on the pins' sources. It did not get faster (179 s with reset, 196 to
+213 CPU-s with alter at tt), because each of the 63 operating points went through dynamic gmin
+stepping, so the cold operating point is the cost, not the reset.
+
+**Nodesets on the block ports.** Nodesets on IBC, IBS, IBO, IBT, X, SUM, VOUT and IREF, set to
+the cold solution, took the squarer deck's operating point from 964 to 899 Newton iterations,
+still through gmin stepping. The slow nodes are inside the blocks (see "Convergence of the
+whole chain").
+
+**Transient step of the model bench.** The whole-circuit waveforms were run at tt with 1, 2
+and 5 ns maximum steps. At 2 ns the means moved by at most 0.065 mV and the ripple by at most
+0.25 %, at a third of the time. At 5 ns the 4 MHz square's mean moved 0.32 mV, so 2 ns is used.
+
+**Model bench over its time.** The model bench took 1,355 to 1,475 CPU-s a corner, against
+the 300 s that lets a machine four times slower finish inside sign-off's time-out, and a run
+that shared its CPUs reached the time-out at ss_cold. The decks whose SUM is held apart from
+the trim (squarer, poles, splitter AC, 10 µA blocks, op-amp) now leave the trim out, which is
+most of the circuit's equations. The whole chain's DC transfer runs at 11 points, the squarer's
+at 21 and the op-amp's at 61. The trim table is measured at the bit codes and ±31 and built as
+the trim bench builds its sampled tables. The equal-power waves run as a bench of their own,
+model_wave, which measures its own parameters.
