@@ -23,18 +23,25 @@ import run  # noqa: E402
 import trim  # noqa: E402
 
 FULL_SCALE_V = 0.5
+NOMINAL_R_OHM = 200e3
+# the model bench measures the bits and both ends and builds the other codes, as the trim bench does
+PARTIAL_CODES = tuple(sorted(set(trim.BIT_CODES + (31, -31))))
 CODES = trim.CODES
 SUM_V = 0.95
-IIN_STEP = 0.25e-6
-IIN_POINTS = 81
+IIN_STEP = 1e-6
+IIN_POINTS = 21
 IIN_SWEEP = np.linspace(-10e-6, 10e-6, IIN_POINTS)
+# The whole chain's points each cost a cold operating point of the full circuit.
+CHAIN_STEP = 2e-6
+CHAIN_POINTS = 11
+CHAIN_SWEEP = np.linspace(-10e-6, 10e-6, CHAIN_POINTS)
 SINE_PEAK = 5e-6
 POLE_FREQS = (1e6, 15e6)
 SETTLE_PERIODS = 2
 MEASURE_PERIODS = 2
 STEPS_PER_PERIOD = 200
-TEST_POINTS = 81
-TEST_SWEEP = np.linspace(-8e-6, 8e-6, TEST_POINTS)
+TEST_POINTS = 61
+TEST_SWEEP = np.linspace(-7.5e-6, 7.5e-6, TEST_POINTS)
 # the splitter and core at 10 uA peak, settled over the slow gate lines
 BLOCK_PEAK = 10e-6
 BLOCK_FREQS = (1e6, 2.5e6)
@@ -145,12 +152,21 @@ def head(title, header, netlist):
     ]
 
 
-def blocks(iin_source, split_x="x", core_x="x", core_sum="sum_core", trim_sum="sum_trim"):
+def blocks(iin_source, split_x="x", core_x="x", core_sum="sum_core", trim_sum="sum_trim", with_trim=True,
+           with_squarer=True):
     """The bench pins and every block, joined here rather than through lusca_chain.
 
     Each bias line drives its own block, which then also loads it. The op-amp closes its loop
-    through lusca_fb onto SUM, and the deck decides what else reaches SUM.
+    through lusca_fb onto SUM, and the deck decides what else reaches SUM. A deck whose SUM is
+    held apart from a block may leave that block out, since it loads only its own copy of the
+    bias. The trim is most of the circuit's equations and of each operating point's time.
     """
+    trim_lines = [f"Xtrim vdd_pin 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 {trim_sum} lusca_trim"] if with_trim else []
+    squarer_lines = [f"Xsplit vdd_pin 0 ibs iin {split_x} lusca_split",
+                     f"Xcore vdd_pin 0 ibc {core_x} {core_sum} lusca_core"]
+    if not with_squarer:
+        # hold the pins that the splitter and core would have held, so that no node floats
+        squarer_lines = ["Vhold_iin iin 0 0.23", "Vhold_ibs ibs 0 0.66", "Vhold_ibc ibc 0 0.67"]
     return [
         "",
         "* bench pins",
@@ -161,9 +177,8 @@ def blocks(iin_source, split_x="x", core_x="x", core_sum="sum_core", trim_sum="s
         "",
         "* blocks",
         "Xbias vdd_pin 0 iref ibc ibs ibo ibt lusca_bias",
-        f"Xsplit vdd_pin 0 ibs iin {split_x} lusca_split",
-        f"Xcore vdd_pin 0 ibc {core_x} {core_sum} lusca_core",
-        f"Xtrim vdd_pin 0 ibt trim5 trim4 trim3 trim2 trim1 trim0 {trim_sum} lusca_trim",
+        *squarer_lines,
+        *trim_lines,
         "Xota vdd_pin 0 ibo vref sum vout lusca_ota",
         "Xfb vout sum 0 lusca_fb",
     ]
@@ -192,7 +207,7 @@ def squarer_lines():
 
 def squarer_deck(header, netlist):
     lines = head("squarer DC transfer", header, netlist)
-    lines += blocks("Iin 0 iin dc 0", split_x="x_split", core_x="x_core")
+    lines += blocks("Iin 0 iin dc 0", split_x="x_split", core_x="x_core", with_trim=False)
     lines += squarer_lines()
     lines += control([
         "save i(vix) i(viq)",
@@ -209,7 +224,7 @@ def pole_deck(header, netlist, freq):
     step = period / STEPS_PER_PERIOD
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     lines = head(f"squarer at {freq / 1e6:g} MHz", header, netlist)
-    lines += blocks(f"Iin 0 iin dc 0 sin(0 {SINE_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core")
+    lines += blocks(f"Iin 0 iin dc 0 sin(0 {SINE_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core", with_trim=False)
     lines += squarer_lines()
     lines += control([
         "save i(viq)",
@@ -226,7 +241,7 @@ def pole_name(freq):
 
 def split_ac_deck(header, netlist):
     lines = head("splitter and core small-signal transfer", header, netlist)
-    lines += blocks("Iin 0 iin dc 0 ac 1", split_x="x_split", core_x="x_core")
+    lines += blocks("Iin 0 iin dc 0 ac 1", split_x="x_split", core_x="x_core", with_trim=False)
     lines += squarer_lines()
     lines += control([
         "save i(vix) i(viq)",
@@ -250,7 +265,7 @@ def block_name(freq):
 
 def block_wave_deck(header, netlist, freq):
     lines = head(f"splitter and core at {freq / 1e6:g} MHz, {BLOCK_PEAK * 1e6:g} uA peak", header, netlist)
-    lines += blocks(f"Iin 0 iin dc 0 sin(0 {BLOCK_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core")
+    lines += blocks(f"Iin 0 iin dc 0 sin(0 {BLOCK_PEAK:g} {freq:g})", split_x="x_split", core_x="x_core", with_trim=False)
     lines += squarer_lines()
     lines += control([
         "save i(viq)",
@@ -263,10 +278,10 @@ def block_wave_deck(header, netlist, freq):
 
 def opamp_deck(header, netlist, sweep=TEST_SWEEP, ac=True):
     lines = head("op-amp with its R and C", header, netlist)
-    lines += blocks("Iin 0 iin dc 0")
+    lines += blocks("Iin 0 iin dc 0", with_trim=False, with_squarer=False)
     lines += [
         "",
-        "* the core and the trim held apart from SUM",
+        "* the core and the trim held apart from SUM, and left out",
         *held("sum_core", "core"),
         *held("sum_trim", "trim"),
         "",
@@ -291,7 +306,7 @@ def opamp_deck(header, netlist, sweep=TEST_SWEEP, ac=True):
     return "\n".join(lines)
 
 
-def trim_deck(header, netlist):
+def trim_deck(header, netlist, codes=CODES):
     lines = head("trim currents", header, netlist)
     lines += blocks("Iin 0 iin dc 0")
     lines += [
@@ -302,7 +317,7 @@ def trim_deck(header, netlist):
         *held("sum_held", "sum"),
     ]
     steps = []
-    for code in CODES:
+    for code in codes:
         steps += code_lines(code)
         steps += ["op", "let itrim = -i(vit)", f'echo "trim_op {code} $&itrim"']
     lines += control(["save i(vit)", *steps])
@@ -326,7 +341,7 @@ def chain_deck(header, netlist):
     ]
     lines += control([
         "save v(vout) v(vref)",
-        f"dc Iin {IIN_SWEEP[0]:g} {IIN_SWEEP[-1]:g} {IIN_STEP:g}",
+        f"dc Iin {CHAIN_SWEEP[0]:g} {CHAIN_SWEEP[-1]:g} {CHAIN_STEP:g}",
         "let vdet = v(vout) - v(vref)",
         "wrdata chain.txt vdet",
     ])
@@ -423,8 +438,8 @@ def read_ac(path):
     return freqs, zdet
 
 
-def parse_trim(text):
-    """Trim current of every code, sunk from SUM, from the echoed operating points."""
+def parse_trim(text, codes=CODES):
+    """Trim current of each code, sunk from SUM, from the echoed operating points."""
     currents = {}
     for line in text.splitlines():
         words = line.split()
@@ -436,17 +451,29 @@ def parse_trim(text):
             code, current = int(words[1]), float(words[2])
         except ValueError:
             raise MeasureError(f"garbled trim line: {line}")
-        if code not in CODES:
-            raise MeasureError(f"trim code {code} outside -31..31")
+        if code not in codes:
+            raise MeasureError(f"trim code {code} was not run")
         if code in currents:
             raise MeasureError(f"trim code {code} given twice")
         if not math.isfinite(current):
             raise MeasureError(f"trim code {code}: current is not finite")
         currents[code] = current
-    missing = [code for code in CODES if code not in currents]
+    missing = [code for code in codes if code not in currents]
     if missing:
         raise MeasureError(f"no trim current for codes {missing}")
     return currents
+
+
+def superposed_currents(currents):
+    """Every code's trim current from the bit and carry codes, as the trim bench builds its table.
+
+    The currents are scaled by the nominal R into Vdet, where the trim bench's fit works.
+    """
+    try:
+        table = trim.superposed({code: NOMINAL_R_OHM * current for code, current in currents.items()})
+    except trim.MeasureError as error:
+        raise MeasureError(str(error))
+    return {code: value / NOMINAL_R_OHM for code, value in table.items()}
 
 
 def read_wave(path, wave):
@@ -703,13 +730,12 @@ def spice(text, work, name):
     return output
 
 
-def transistor_runs(header, netlist, work, slots):
-    """The model builds and every deck of the bench; returns the runnables and ngspice's outputs."""
+def transistor_runs(header, netlist, work, slots, wave_names, with_chain=True):
+    """The model builds and the decks of the bench; returns the runnables and ngspice's outputs."""
     jobs = {
         "build_verilator": (run.BUILD_JOBS, run.build, "verilator", work),
         "build_icarus": (1, run.build, "icarus", work),
-        "chain": (1, spice, chain_deck(header, netlist), work, "chain"),
-        "trim": (1, spice, trim_deck(header, netlist), work, "trim"),
+        "trim": (1, spice, trim_deck(header, netlist, PARTIAL_CODES), work, "trim"),
         "opamp": (1, spice, opamp_deck(header, netlist), work, "opamp"),
         "squarer": (1, spice, squarer_deck(header, netlist), work, "squarer"),
     }
@@ -718,8 +744,10 @@ def transistor_runs(header, netlist, work, slots):
     jobs["split_ac"] = (1, spice, split_ac_deck(header, netlist), work, "split_ac")
     for freq in BLOCK_FREQS:
         jobs[block_name(freq)] = (1, spice, block_wave_deck(header, netlist, freq), work, block_name(freq))
-    for name, wave in WAVES.items():
-        jobs[name] = (1, spice, wave_deck(header, netlist, name, wave), work, name)
+    if with_chain:
+        jobs["chain"] = (1, spice, chain_deck(header, netlist), work, "chain")
+    for name in wave_names:
+        jobs[name] = (1, spice, wave_deck(header, netlist, name, WAVES[name]), work, name)
     return run_jobs(jobs, slots)
 
 
@@ -741,19 +769,18 @@ def block_figures(results, work):
     freqs, zdet = read_ac(os.path.join(work, "opamp_ac.txt"))
     opamp = opamp_figures(TEST_SWEEP, vdet, freqs, zdet)
 
-    trim_currents = parse_trim(results["trim"])
-    (chain,) = read_sweep(os.path.join(work, "chain.txt"), ["vdet"], iin)
-    return squarer, dynamic, fx, replica, block_tones(block_runs), opamp, trim_currents, chain
+    trim_currents = superposed_currents(parse_trim(results["trim"], PARTIAL_CODES))
+    return squarer, dynamic, fx, replica, block_tones(block_runs), opamp, trim_currents
 
 
 def model_runs(runnables, params_path, work, slots):
     """Vdet of each simulator held at every IIN at code 0, then at every code at IIN = 0."""
-    levels = [(float(value), 0) for value in IIN_SWEEP] + [(0.0, code) for code in CODES]
+    levels = [(float(value), 0) for value in CHAIN_SWEEP] + [(0.0, code) for code in CODES]
     jobs = {simulator: (1, run.hold_levels, simulator, runnable, params_path, os.path.join(work, "holds"), levels)
             for simulator, runnable in runnables.items()}
     held = run_jobs(jobs, slots)
-    sweeps = {simulator: vdet[:IIN_POINTS] for simulator, vdet in held.items()}
-    codes = {simulator: vdet[IIN_POINTS:] for simulator, vdet in held.items()}
+    sweeps = {simulator: vdet[:CHAIN_POINTS] for simulator, vdet in held.items()}
+    codes = {simulator: vdet[CHAIN_POINTS:] for simulator, vdet in held.items()}
     return sweeps, codes
 
 
@@ -766,17 +793,17 @@ def model_wave(simulator, runnable, params_path, work, name, wave):
     return run.simulate(simulator, runnable, params_path, stem + ".pattern", stem + ".out")
 
 
-def wave_runs(runnables, params_path, work, slots):
-    """Vdet of each simulator on every waveform, by simulator and wave."""
+def wave_runs(runnables, params_path, work, slots, wave_names):
+    """Vdet of each simulator on the named waveforms, by simulator and wave."""
     jobs = {(simulator, name): (1, model_wave, simulator, runnable, params_path, os.path.join(work, "waves"), name,
-                                wave)
-            for simulator, runnable in runnables.items() for name, wave in WAVES.items()}
+                                WAVES[name])
+            for simulator, runnable in runnables.items() for name in wave_names}
     done = run_jobs(jobs, slots)
-    return {simulator: {name: done[(simulator, name)] for name in WAVES} for simulator in runnables}
+    return {simulator: {name: done[(simulator, name)] for name in wave_names} for simulator in runnables}
 
 
-def wave_figures(work, model_waves):
-    """Mean and ripple errors of the model against the whole circuit, and the transistors' own figures."""
+def mean_figures(work, model_waves):
+    """Mean error of the model against the whole circuit on the equal-power waves, and the transistors' means."""
     chain_means, model_means = {}, {simulator: {} for simulator in model_waves}
     for name in MEAN_WAVES:
         wave = WAVES[name]
@@ -786,7 +813,14 @@ def wave_figures(work, model_waves):
             model_means[simulator][name] = wave_mean(*runs[name], wave)
             log(f"{name}: mean Vdet {simulator} {model_means[simulator][name]:.5f} V, "
                 f"transistors {chain_means[name]:.5f} V")
+    figures = {"wave_err_pct": worst_mean_error(chain_means, model_means)}
+    for name in MEAN_WAVES:
+        figures[f"{name}_vdet_v"] = chain_means[name]
+    return figures
 
+
+def ripple_figures(work, model_waves):
+    """Ripple error of the model against the whole circuit at f and 2f, and the transistors' ripple."""
     wave = WAVES[RIPPLE_WAVE]
     t, vdet, _ = read_wave(os.path.join(work, f"{RIPPLE_WAVE}.txt"), wave)
     chain_ripple = ripple(t, vdet, wave)
@@ -795,16 +829,11 @@ def wave_figures(work, model_waves):
         log(f"{RIPPLE_WAVE}: ripple at f and 2f {simulator} "
             + ", ".join(f"{value * 1e3:.3f}" for value in amplitudes) + " mV, transistors "
             + ", ".join(f"{value * 1e3:.3f}" for value in chain_ripple) + " mV peak to peak")
-
-    figures = {
-        "wave_err_pct": worst_mean_error(chain_means, model_means),
+    return {
         "ripple_err_pct": worst_ripple_error(chain_ripple, model_ripple),
+        "sine_1mhz_ripple_f_mv": chain_ripple[0] * 1e3,
+        "sine_1mhz_ripple_2f_mv": chain_ripple[1] * 1e3,
     }
-    for name in MEAN_WAVES:
-        figures[f"{name}_vdet_v"] = chain_means[name]
-    figures["sine_1mhz_ripple_f_mv"] = chain_ripple[0] * 1e3
-    figures["sine_1mhz_ripple_2f_mv"] = chain_ripple[1] * 1e3
-    return figures
 
 
 def sum_shift(work, tones, r_ohm):
@@ -831,21 +860,26 @@ def job_count():
     return count
 
 
-def main():
+def main(argv):
     started = time.monotonic()
+    # The equal-power waves run as a bench of their own, model_wave, so that neither bench
+    # comes near sign-off's time-out on a slow machine.
+    means = "--means" in argv
+    wave_names = MEAN_WAVES if means else (RIPPLE_WAVE,)
     try:
         header, netlist, work = trim.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         jobs = job_count()
-        log(f"{corner}: blocks, whole circuit and model builds, {jobs} at a time")
+        runs = "the equal-power waves" if means else "the whole circuit's DC transfer and the ripple wave"
+        log(f"{corner}: blocks, {runs} and model builds, {jobs} at a time")
 
-        # run every deck and build the model
+        # run the decks and build the model
         slots = Slots(jobs)
-        results = transistor_runs(header, netlist, work, slots)
+        results = transistor_runs(header, netlist, work, slots, wave_names, with_chain=not means)
         runnables = {simulator: results[f"build_{simulator}"] for simulator in SIMULATORS}
 
         # fit the blocks and write the parameters
-        squarer, dynamic, fx, replica, tones, opamp, trim_currents, chain = block_figures(results, work)
+        squarer, dynamic, fx, replica, tones, opamp, trim_currents = block_figures(results, work)
         log(f"alpha {squarer['alpha']:.4f}, G {squarer['g_loop']:.4f}, splitter loses {dynamic['ds'] * 100:.2f} % "
             f"above {dynamic['fs_hz'] / 1e6:.3f} MHz (X pole {fx / 1e6:.1f} MHz), fp {dynamic['fp_hz'] / 1e6:.2f} MHz, "
             f"stack top {dynamic['fa_hz'] / 1e6:.3f} MHz, ga {dynamic['ga']:.4g}, "
@@ -860,22 +894,25 @@ def main():
         params.write(params_path, values, f"lusca-power model parameters at {corner}")
         log(f"wrote {params_path}")
 
-        # hold the model at every input and code
-        sweeps, codes = model_runs(runnables, params_path, work, slots)
-        for simulator, vdet in sweeps.items():
-            worst = int(np.argmax(np.abs(vdet - chain)))
-            log(f"{simulator}: widest gap at IIN = {IIN_SWEEP[worst] * 1e6:g} uA, model {vdet[worst]:.5f} V, "
-                f"transistors {chain[worst]:.5f} V")
-        # compare with the transistors
-        figures = {"dc_err_pct": worst_dc_error(chain, sweeps)}
-
         # run the waveforms through the model and compare
-        waves = wave_runs(runnables, params_path, work, slots)
-        figures.update(wave_figures(work, waves))
-        figures["sim_diff_pct"] = simulator_gap(
-            [sweeps["icarus"], codes["icarus"], *(waves["icarus"][name][1] for name in WAVES)],
-            [sweeps["verilator"], codes["verilator"], *(waves["verilator"][name][1] for name in WAVES)])
-        figures["sum_shift_pct"] = sum_shift(work, tones, opamp["r_ohm"])
+        waves = wave_runs(runnables, params_path, work, slots, wave_names)
+        compared = {simulator: [waves[simulator][name][1] for name in wave_names] for simulator in SIMULATORS}
+        if means:
+            figures = mean_figures(work, waves)
+        else:
+            # hold the model at every input and code, and compare with the whole circuit
+            (chain,) = read_sweep(os.path.join(work, "chain.txt"), ["vdet"], CHAIN_SWEEP)
+            sweeps, codes = model_runs(runnables, params_path, work, slots)
+            for simulator, vdet in sweeps.items():
+                worst = int(np.argmax(np.abs(vdet - chain)))
+                log(f"{simulator}: widest gap at IIN = {CHAIN_SWEEP[worst] * 1e6:g} uA, model {vdet[worst]:.5f} V, "
+                    f"transistors {chain[worst]:.5f} V")
+            figures = {"dc_err_pct": worst_dc_error(chain, sweeps)}
+            figures.update(ripple_figures(work, waves))
+            figures["sum_shift_pct"] = sum_shift(work, tones, opamp["r_ohm"])
+            for simulator in SIMULATORS:
+                compared[simulator] += [sweeps[simulator], codes[simulator]]
+        figures["sim_diff_pct"] = simulator_gap(compared["icarus"], compared["verilator"])
         figures.update({
             "alpha": squarer["alpha"],
             "g_loop": squarer["g_loop"],
@@ -909,4 +946,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -60,8 +60,12 @@ def test_error_line_fails():
 
 # DC sweeps
 
+# the recorded squarer sweep was taken in 0.25 uA steps
+RECORDED_SWEEP = np.linspace(-10e-6, 10e-6, 81)
+
+
 def test_real_squarer_sweep_reads():
-    ix, isq = bench.read_sweep(os.path.join(CASES, "model_squarer.txt"), ["ix", "isq"], bench.IIN_SWEEP)
+    ix, isq = bench.read_sweep(os.path.join(CASES, "model_squarer.txt"), ["ix", "isq"], RECORDED_SWEEP)
     assert len(ix) == 81
     # the core sinks more from SUM at either end, and X follows IIN with the splitter's gain
     assert isq[0] > 2e-6 and isq[-1] > 2e-6 and abs(isq[40]) < 1e-8
@@ -69,8 +73,8 @@ def test_real_squarer_sweep_reads():
 
 
 def test_sweep_figures_of_real_squarer():
-    ix, isq = bench.read_sweep(os.path.join(CASES, "model_squarer.txt"), ["ix", "isq"], bench.IIN_SWEEP)
-    found = bench.squarer_figures(bench.IIN_SWEEP, ix, isq)
+    ix, isq = bench.read_sweep(os.path.join(CASES, "model_squarer.txt"), ["ix", "isq"], RECORDED_SWEEP)
+    found = bench.squarer_figures(RECORDED_SWEEP, ix, isq)
     assert 0.9 < found["alpha"] < 1.0
     assert 1.0 < found["g_loop"] < 1.2
     assert found["fit_resid_pct"] < 1.0
@@ -292,11 +296,60 @@ def test_every_deck_is_one_thread_at_the_corner_supply():
 
 
 def test_block_decks_join_blocks_themselves():
-    for text in (bench.squarer_deck("h", "n"), bench.opamp_deck("h", "n"), bench.trim_deck("h", "n"),
-                 bench.split_ac_deck("h", "n"), bench.block_wave_deck("h", "n", 1e6)):
+    squarer_decks = (bench.squarer_deck("h", "n"), bench.split_ac_deck("h", "n"),
+                     bench.block_wave_deck("h", "n", 1e6), bench.pole_deck("h", "n", 1e6))
+    opamp = bench.opamp_deck("h", "n")
+    trim_text = bench.trim_deck("h", "n")
+    for text in (*squarer_decks, opamp, trim_text):
         assert "lusca_chain" not in text and "lusca_power " not in text and "lusca_fixture" not in text
-        for cell in ("lusca_bias", "lusca_split", "lusca_core", "lusca_trim", "lusca_ota", "lusca_fb"):
+        for cell in ("lusca_bias", "lusca_ota", "lusca_fb"):
             assert f" {cell}" in text
+    for text in (*squarer_decks, trim_text):
+        assert " lusca_split" in text and " lusca_core" in text
+    assert " lusca_trim" in trim_text
+    for text in (*squarer_decks, opamp):
+        assert " lusca_trim" not in text
+    assert " lusca_split" not in opamp and " lusca_core" not in opamp
+    # the pins that the splitter and core would hold must not float
+    for pin in ("iin", "ibs", "ibc"):
+        assert f"Vhold_{pin} {pin} 0 " in opamp
+
+
+def test_trim_deck_runs_the_codes_asked():
+    text = bench.trim_deck("h", "n", bench.PARTIAL_CODES)
+    assert text.count("\nop\n") == len(bench.PARTIAL_CODES) == 13
+    for code in (0, 1, 16, 31, -31, -8):
+        assert f'echo "trim_op {code} ' in text
+
+
+def test_superposed_currents_of_a_linear_bank():
+    # 19.4 nA a code, -1.5 nA at code 0
+    measured = {code: -1.5e-9 + 19.4e-9 * code for code in bench.PARTIAL_CODES}
+    table = bench.superposed_currents(measured)
+    assert sorted(table) == list(range(-31, 32))
+    for code in (-31, -13, 3, 23, 31):
+        assert table[code] == pytest.approx(-1.5e-9 + 19.4e-9 * code, abs=1e-12)
+
+
+def test_superposed_currents_of_a_compressed_sink_side():
+    # the positive side loses 0.01 % a code squared, which the fit must carry
+    def current(code):
+        return 19.4e-9 * code * (1 - 1e-4 * code * code) if code > 0 else 19.4e-9 * code
+    table = bench.superposed_currents({code: current(code) for code in bench.PARTIAL_CODES})
+    assert table[29] == pytest.approx(current(29), rel=1e-3)
+    assert table[29] < 19.4e-9 * 29 * 0.95
+
+
+def test_superposed_currents_need_every_bit_code():
+    measured = {code: 19.4e-9 * code for code in bench.PARTIAL_CODES if code != -4}
+    with pytest.raises(bench.MeasureError):
+        bench.superposed_currents(measured)
+
+
+def test_parse_trim_refuses_a_code_not_run():
+    text = 'trim_op 0 1e-9\ntrim_op 3 5e-8\n'
+    with pytest.raises(bench.MeasureError):
+        bench.parse_trim(text, (0, 1))
 
 
 def test_trim_deck_sets_every_code():
@@ -313,7 +366,7 @@ def test_opamp_deck_without_ac():
     text = bench.opamp_deck("h", "n", sweep, ac=False)
     assert "dc Itest -4e-07 2e-06 2e-07" in text
     assert "ac dec" not in text and "opamp_ac.txt" not in text
-    assert "dc Itest -8e-06 8e-06 2e-07" in bench.opamp_deck("h", "n")
+    assert "dc Itest -7.5e-06 7.5e-06 2.5e-07" in bench.opamp_deck("h", "n")
 
 
 # whole script

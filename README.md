@@ -108,6 +108,9 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
 | `make pins` | runs the pin levels and the loop at the load limit, and the loop gain over the output range at both VREF ends (outside CI) |
 | `make records` | measures the model's parameters at every corner, runs the model on 1 ms patterns and writes `doc/records.md` and its plots (outside CI) |
+| `make trim-superposition` | sweeps all 63 trim codes on mismatch samples at tt and compares them with the table that the sampled runs build from 17 codes (outside CI) |
+| `make drift-ends-samples` | runs the trim's drift from the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C on 30 samples at tt (outside CI) |
+| `make iin-mean`, `make iin-cap`, `make settling` | the front end's limits on IIN's mean and source capacitance, and the mean's settling time, recorded in `doc/integration.md` (outside CI) |
 
 `.ci/run` installs what the checks need and calls `make check`.
 
@@ -130,7 +133,7 @@ The model steps every `STEP_NS` (1 ns by default) with exact exponential updates
     ix    = (IIN − ds·(IIN − islow)) through one pole at fp
     ia    = ix through one pole at fa
     isq   = a0 + a1·ix + a2·ix² + a3·ix³ + ga·(1 − ca·ix²)·(ix − ia)
-    itrim = the measured trim current of the code
+    itrim = the trim current of the code, measured at the bit codes and ±31 and built for the rest
     τ·dVdet/dt = R·(isq + itrim) + Vos − Vdet, clipped to the measured output range
 
 The splitter passes its DC share α of the input below fs and loses a further share ds above
@@ -142,13 +145,13 @@ at the corner by the model bench:
 
 | parameter | measured on | run |
 |---|---|---|
-| a0 to a3 | splitter and core, SUM held at 0.95 V | DC sweep of IIN over ±10 µA, cubic fit |
+| a0 to a3 | splitter and core, SUM held at 0.95 V | DC sweep of IIN over ±10 µA in 1 µA steps, cubic fit |
 | fs, ds | splitter and core, SUM held | AC transfer from IIN to X at zero input, pole-zero fit up to 20 MHz |
 | fp | splitter and core, SUM held | second harmonic of 5 µA sines at 1 and 15 MHz, with the splitter's loss taken out |
 | fa, ga | splitter and core, SUM held | AC transfer from IIN to the core's output over the linear path, high-pass fit up to 3 MHz |
 | ca | splitter and core, SUM held | fundamental of the core's output for 10 µA-peak sines at 1 and 2.5 MHz |
-| R, Vos, output range, τ | op-amp with its R and C, core and trim held apart | DC sweep and AC of a test current into SUM |
-| trim currents | trim into SUM held at 0.95 V | operating point of each of the 63 codes |
+| R, Vos, output range, τ | bias, op-amp and its R and C, with the core and trim left out | DC sweep and AC of a test current into SUM |
+| trim currents | trim into SUM held at 0.95 V | operating points of the bit codes and ±31, the other codes built as the trim bench builds its sampled tables |
 
 To get a corner's parameters, draw the core first and then run the model bench at that corner:
 
@@ -158,15 +161,18 @@ To get a corner's parameters, draw the core first and then run the model bench a
 
 Replace `tt` with `ss_cold` or `ff_hot` for the other corners. The bench runs one ngspice deck
 at a time, and `LUSCA_MODEL_JOBS=3` lets it run three. It also compares the model with the
-whole circuit on transistors, and its rows say how far the model can be trusted:
+whole circuit on transistors. The equal-power waves run in a bench of their own, model_wave,
+which measures its own parameters the same way, and the short model_trim bench measures all
+63 codes of the trim block into the model's table. Their rows say how far the model can be
+trusted:
 
 | row | comparison | limit |
 |---|---|---|
-| model_agreement | DC transfer over ±10 µA at TRIM = 0 | 2 %FS |
+| model_agreement | DC transfer over ±10 µA in 2 µA steps at TRIM = 0 | 2 %FS |
 | model_waveform | mean Vdet on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA with 10 ns edges | 0.5 %FS |
 | model_waveform_ripple | Vdet ripple at f and at 2f on a 1 MHz sine of 10 µA peak | 25 % |
-| model_trim_step_min, model_trim_step_max | steps of the model's trim table | 0.5 to 1.5 LSB |
-| model_simulators | Icarus against Verilator over all of the above | 0.01 %FS |
+| model_trim_step_min, model_trim_step_max | steps of the 63 measured trim currents (model_trim bench) | 0.5 to 1.5 LSB |
+| model_simulators, model_wave_simulators | Icarus against Verilator over the DC transfer, the trim table and every wave | 0.01 %FS |
 
 The model reads its parameters at time 0 from the file named by `+params=FILE` and stops with
 `$fatal` on a missing, repeated, unknown or garbled entry.

@@ -624,7 +624,10 @@ and 5 ns maximum steps. At 2 ns the means moved by at most 0.065 mV and the ripp
 the 300 s that lets a machine four times slower finish inside sign-off's time-out, and a run
 that shared its CPUs reached the time-out at ss_cold. The decks whose SUM is held apart from
 the trim (squarer, poles, splitter AC, 10 µA blocks, op-amp) now leave the trim out, which is
-most of the circuit's equations. The whole chain's DC transfer runs at 11 points, the squarer's
-at 21 and the op-amp's at 61. The trim table is measured at the bit codes and ±31 and built as
+most of the circuit's equations. The op-amp deck also leaves out the splitter and core and
+holds IIN, IBS and IBC at their levels, which took its 61 points from 38 s to under a second
+with R within 0.01 kΩ of the deck with every block (199.97 kΩ at tt). A first try left those
+pins floating, and every point of the op-amp's sweep fell through to a transient operating
+point. The whole chain's DC transfer runs at 11 points, the squarer's at 21. The trim table is measured at the bit codes and ±31 and built as
 the trim bench builds its sampled tables. The equal-power waves run as a bench of their own,
 model_wave, which measures its own parameters.
