@@ -42,6 +42,7 @@ ECHO_RESOLUTION_V = 2e-6
 
 # ngspice falls back to a transient when every DC method fails
 FAILED_OP_MARKS = ("Transient op started", "source stepping failed")
+KLU_LINE = "option klu"
 
 # echoed point: tag, code, Vdet, SUM, VREF pin, supply, temperature
 POINT_WORDS = 8
@@ -371,7 +372,7 @@ def head_lines(title, header, netlist, root, vref=None):
         ".control",
         "set num_threads=1",
         # KLU takes about a third off each operating point of this circuit
-        "option klu",
+        KLU_LINE,
         "setplot const",
         # ngspice cannot index a one-element vector
         "let solved = vector(2)",
@@ -543,6 +544,22 @@ def run_ngspice(text, work, name):
     return result.stdout, result.stderr
 
 
+def solve(text, work, name):
+    """Run a deck; where an operating point fell back to a transient, run it again without KLU.
+
+    On one mismatch sample at ss_cold every DC method failed at one code under KLU, and the
+    transient fallback gave a false point, while the default sparse solver converged.
+    """
+    output, messages = run_ngspice(text, work, name)
+    failed = any(mark in output or mark in messages for mark in FAILED_OP_MARKS)
+    if failed and KLU_LINE in text.splitlines():
+        print(f"trim: {name}: an operating point did not converge with KLU, run again with the default solver",
+              file=sys.stderr)
+        lines = [line for line in text.splitlines() if line != KLU_LINE]
+        output, messages = run_ngspice("\n".join(lines) + "\n", work, f"{name}_sparse")
+    return output, messages
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     values = [os.environ.get(name) for name in names]
@@ -588,7 +605,7 @@ def cpu_seconds():
 
 
 def drift_run(header, netlist, work, name, ends=True):
-    output, messages = run_ngspice(drift_deck(header, netlist, os.getcwd(), ends), work, name)
+    output, messages = solve(drift_deck(header, netlist, os.getcwd(), ends), work, name)
     points = TRIM_POINTS if ends else {"pick": TRIM_POINTS["pick"]}
     found, picks = parse_log(output, messages, points)
     return found, drift_figures(found, picks, ends)
@@ -637,7 +654,7 @@ def main():
             swept = ", ".join(f"{supply:g} V, {temp:g} C over {'63' if (supply, temp) in full else len(partial_codes())} codes"
                               for supply, temp in points.values() if (supply, temp) in swept_at)
             print(f"trim: {name}, VREF {vref:g} V: spans and search, then steps at {swept}", file=sys.stderr)
-            output, messages = run_ngspice(window_deck(header, netlist, os.getcwd(), vref, own, full, swept_at),
+            output, messages = solve(window_deck(header, netlist, os.getcwd(), vref, own, full, swept_at),
                                            work, "trim")
             found, picks = parse_log(output, messages, points, vref)
             result = window_figures(found, picks, own, full, swept_at)

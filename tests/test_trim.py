@@ -568,3 +568,46 @@ def test_drift_deck_without_ends_searches_one_point():
     assert 'trim_pick cold' in with_ends and 'trim_pick hot' in with_ends
     assert 'trim_pick cold' not in without and 'trim_pick hot' not in without
     assert 'trim_pick pick' in without
+
+
+def test_solve_runs_again_without_klu_after_a_transient_fallback(monkeypatch, tmp_path):
+    print("a deck whose operating point fell back to a transient runs again without KLU")
+    decks = []
+
+    def fake(text, work, name):
+        decks.append((text, name))
+        if len(decks) == 1:
+            return "trim_point pick 0 0.2 0.9 0.9 1.8 27\nNote: Transient op started\n", ""
+        return "trim_point pick 0 0.001 0.9 0.9 1.8 27\n", ""
+
+    monkeypatch.setattr(trim, "run_ngspice", fake)
+    output, _ = trim.solve("title\noption klu\nop\n", str(tmp_path), "trim")
+    assert len(decks) == 2
+    assert "option klu" in decks[0][0].splitlines()
+    assert "option klu" not in decks[1][0].splitlines() and "op" in decks[1][0].splitlines()
+    assert decks[1][1] == "trim_sparse"
+    assert "Transient op" not in output
+
+
+def test_solve_keeps_a_clean_run_and_a_second_failure(monkeypatch, tmp_path):
+    print("a clean run is not repeated, and a second failure is handed on")
+    calls = []
+
+    def clean(text, work, name):
+        calls.append(name)
+        return "trim_point pick 0 0.001 0.9 0.9 1.8 27\n", ""
+
+    monkeypatch.setattr(trim, "run_ngspice", clean)
+    trim.solve("title\noption klu\nop\n", str(tmp_path), "trim")
+    assert calls == ["trim"]
+
+    def failing(text, work, name):
+        calls.append(name)
+        return "Note: Transient op started\n", ""
+
+    calls.clear()
+    monkeypatch.setattr(trim, "run_ngspice", failing)
+    output, messages = trim.solve("title\noption klu\nop\n", str(tmp_path), "trim")
+    assert calls == ["trim", "trim_sparse"]
+    with pytest.raises(trim.MeasureError):
+        trim.parse_log(output, messages)
