@@ -25,11 +25,14 @@ with V0 taken from a buffered copy of SUM.
 ## Results
 
 lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted with its wire
-resistance. Every figure below comes from one `signoff run signoff/lusca_power.toml`, the run
-that `make check` (and so `.ci/run`) makes on a clean clone of this revision, and its last
-line is `SIGNOFF PASS`. `signoff/pending` lists the blocks and modes not built yet, which no
-row of this run judges. The whole of `.ci/run` took 64 minutes on 8 cores, most of it the trim
-bench (159 runs, 36 minutes for every row) and the faults (19 minutes).
+resistance. Every figure below comes from one `signoff run signoff/lusca_power.toml` made by
+`.ci/run` on a clean clone of this work (2026-12-25, 18:56 to about 20:05 UTC, 8 cores). That
+run ended in SIGNOFF ERROR, not PASS: one of the 120 sampled trim runs (ss_cold, VREF = 0.90 V,
+sample 27) failed because one operating point fell through every DC method to a false
+transient point. The trim bench now runs such a deck again without KLU, which converges on
+that deck, and the rows below quote the other 119 runs. No whole run of the present revision
+has been made. `signoff/pending` lists the blocks and modes not built yet. The rows took
+46 minutes and lusca_core 12, against the 30-minute aim (see "CI time" below).
 In that run every transistor bench simulates the core's extraction with resistance and the
 other blocks from their schematics, and mismatch samples draw on both. The model rows compare
 the real-number model, whose parameters the same run measures on those blocks, with the whole
@@ -39,50 +42,62 @@ of the mismatch samples where the row has them.
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
 | square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.80 %FS | ss_cold | extracted core | met |
-| offset | zero-input offset, TRIM = 0 | ±5 %FS | +0.065 %FS | ff_hot | extracted core | met |
-| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 5.36 %FS | tt | extracted core | met |
-| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 5.36 %FS | tt | extracted core | missed (stretch, gates nothing) |
-| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.068 %FS | ss_cold | extracted core | met |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | +0.070 %FS | ff_hot | extracted core | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 5.38 %FS | tt | extracted core | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 5.38 %FS | tt | extracted core | missed (stretch, gates nothing) |
+| trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.069 %FS | ss_cold | extracted core | met |
 | trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.84 %FS | tt | extracted core | met |
-| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.1 MHz | ff_hot | extracted core | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.15 MHz | ff_hot | extracted core | met |
 | opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | extracted core | met |
 | opamp_pm | loop phase margin | ≥ 55° | 72.3° | ff_hot | extracted core | met |
-| supply_current | VDD-pin current | ≤ 180 µA | 102.8 µA | tt | extracted core | met |
-| startup | settling after power-up | ≤ 20 µs | 8.8 µs | ss_cold | extracted core | met |
+| supply_current | VDD-pin current, code 0 | ≤ 180 µA | 103.4 µA | tt | extracted core | met |
+| startup | settling after power-up, worst of codes 0, +31 and −31 | ≤ 20 µs | 16.5 µs | ff_hot | extracted core | met |
 | function_typical | gain error of the 1 MHz sine | ±10 % | −2.10 % | tt | extracted core | met |
 | function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | extracted core | met |
-| model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.26 %FS | ff_hot | model and extracted core | met |
+| model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.21 %FS | ff_hot | model and extracted core | met |
+| trim_buffer_pm | phase margin of the trim's buffer loop, codes 0 and ±31 | ≥ 55° | 61.5° | ff_hot | extracted core | met |
+| trim_vi_pm | phase margin of the trim's V-to-I loop, codes 0 and ±31 | ≥ 55° | 64.8° | ff_hot | extracted core | met |
 
-The 200-sample run of `make offset-samples` gives an offset sigma of 4.63 %FS at tt. The
-project's own rows are met at every corner as well:
+The 200-sample run of `make offset-samples` gave an offset sigma of 4.63 %FS at tt before
+the trim's start-up circuit was added. The project's own rows are met at every corner as well:
 
 | own row | figure | limit | worst | where |
 |---|---|---|---|---|
 | vref_window | summing node against VREF over ±10 µA, VREF = 0.90 and 1.00 V | ≤ 2 mV | 0.14 mV | ss_cold, 1.00 V |
 | vref_window_square_law | square-law error at the VREF ends | ≤ 3 %FS | 1.19 %FS | ss_cold, 0.90 V |
-| trim_span_* | span each way at 1.8 V 27 °C and at the corner's own point, VREF = 0.90 and 1.00 V | ≥ 24 %FS | 24.49 %FS, 24.18 %FS on 30 samples | ss_cold, 0.90 V |
-| trim_step_* | steps of the 63 codes at VREF = 1.00 V | 0.5 to 1.5 LSB | 1.087 to 1.191 LSB on 30 samples | ss_cold |
-| trim_residue* | offset left at the nearest code | ≤ 0.45 %FS | 0.385 %FS, 0.436 %FS on 30 samples | ss_cold |
-| model_waveform | model against transistors, mean on a 2.5 MHz sine and a 4 MHz square | ≤ 0.5 %FS | 0.29 %FS | ff_hot |
-| model_waveform_ripple | model against transistors, ripple at f and 2f of a 1 MHz sine | ≤ 25 % | 11.3 % | ss_cold |
-| model_trim_step_* | steps of the model's trim table | 0.5 to 1.5 LSB | 1.077 to 1.082 LSB | all |
-| model_simulators | Icarus against Verilator | ≤ 0.01 %FS | 0 | all |
+| trim_span_* | span each way at 1.8 V 27 °C and at the corner's own point, VREF = 0.90 and 1.00 V | ≥ 24 %FS | 24.34 %FS, 24.23 %FS on 119 sampled runs | ff_hot own point, 0.90 V |
+| trim_step_* | steps between adjacent codes, VREF = 0.90 and 1.00 V, in units of 0.774 %FS | 0.5 to 1.5 | 1.014 to 1.135, 0.976 to 1.194 on samples | all |
+| trim_residue* | offset left at the nearest code | ≤ 0.45 %FS | 0.387 %FS, 0.441 %FS on samples | ss_cold, 0.90 V |
+| trim_drift_ends | drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | ≤ 1.5 %FS | 0.050 %FS | ss_cold |
+| trim_tau | time constant of the trim's answer to a code step | ≤ 1 µs | 0.767 µs | ff_hot |
+| model_waveform | model against transistors, mean on a 2.5 MHz sine and a 4 MHz square | ≤ 0.5 %FS | 0.32 %FS | ff_hot |
+| model_waveform_ripple | model against transistors, ripple at f and 2f of a 1 MHz sine | ≤ 25 % | 11.4 % | ss_cold |
+| model_trim_step_* | steps of the 63 measured trim currents | 0.5 to 1.5 LSB | 1.070 to 1.078 | all |
+| model_simulators, model_wave_simulators | Icarus against Verilator | ≤ 0.01 %FS | 0 | all |
 
-The trim's sampled rows run at tt and at ss_cold, where the span is narrowest at the corner's
-own supply and temperature. The trim figures are measured on the whole chain at zero input,
-with the code found by the search that the datasheet describes.
+trim_drift_ends on 30 samples runs outside CI (`make drift-ends-samples`). Its last run, made
+before the start-up circuit was added, gave 1.39 %FS at worst. A part with about 20 %FS of
+offset drifts 2.0 to 2.8 %FS from its end trim points, so a host that trims at start-up must
+search again after a 30 °C change when the code is beyond ±13 (see the datasheet).
 
-`signoff run signoff/lusca_core.toml` judges the drawn core alone and ends in `SIGNOFF PASS`:
-zero DRC errors in the KLayout deck and in Magic, an LVS match, and a square-law error of at
-most 0.80 %FS on the core extracted with resistance at every corner. Its planted faults are
-caught: `layout_source_strap`, which leaves out the loop's source strap, fails square_law
-(3.44 %FS at tt, 4.01 %FS at ss_cold), and `layout_deep_nwell` fails LVS. The core's bounding
-box is 101.4 × 84.0 µm (8512 µm², the run's figure lusca_core.area_um2).
+`signoff run signoff/lusca_core.toml` judges the drawn core alone and ended in `SIGNOFF PASS`
+in the same CI run: zero DRC errors in the KLayout deck and in Magic, an LVS match, and a
+square-law error of at most 0.80 %FS on the core extracted with resistance at every corner.
+Its planted faults are caught: `layout_source_strap`, which leaves out the loop's source
+strap, fails square_law, and `layout_deep_nwell` fails LVS. The core's bounding box is
+101.4 × 84.0 µm (8512 µm², the run's figure lusca_core.area_um2).
 
-Runs outside CI are recorded in `doc/datasheet.md` and `doc/crossings.md`. `make crossings`
-finds every row met at the seven supply and temperature crossings, with the trim span at
-25.83 %FS or more. `make hd2-junction`, which adds the kit's p-well junction capacitance that
-Magic leaves out, gives 14.3 MHz at ff_hot, and that is the bandwidth to design against.
+**CI time.** Every operating point of the whole chain starts cold under the sign-off's
+ngspice set-up and needs about 1,200 to 2,100 Newton iterations through gmin stepping, so
+CI is over its aim: lusca_core took 12 minutes (budget 10) and the rows of lusca_power
+46 minutes (budget 15), most of it the trim bench's 159 runs. Each command bench stays under
+5 CPU-minutes a corner (model 224 to 244 s, model_wave 219 to 280 s, model_trim 195 to 269 s,
+trim runs 65 to 320 s, in the runs of this work). `signoff/pending` carries CI's time as an
+open item.
+
+Runs outside CI are recorded in `doc/datasheet.md`, `doc/crossings.md` and
+`doc/integration.md`. They were made before the trim's start-up circuit and loop capacitors
+were added, and were not repeated.
 `make pins` gives the pin levels in the table below and the loop gain over the output range.
 
 ## Using it
@@ -207,7 +222,7 @@ that the last column names.
 | pin | bench source or load | what you design with | run |
 |---|---|---|---|
 | VDD, VSS | ideal supply, 1.71 to 1.89 V | 102.8 µA at tt with zero input, 104.1 µA at ff_hot. There is no power-down: the IP draws this current whenever VDD is up. | power, sign-off run |
-| IIN | ideal current ∥ 0.5 pF | mean-removed photocurrent, ±10 µA, positive into the pin. The pin sits at 0.230 V at tt (0.230 at ss_cold, 0.250 at ff_hot) with zero input, and moves from 0.203 to 0.298 V over ±10 µA at the three corners, about 3.6 to 3.9 kΩ. Your front end must deliver its current into that range. | pins |
+| IIN | ideal current ∥ 0.5 pF | mean-removed photocurrent, ±10 µA, positive into the pin. The pin sits at 0.230 V at tt (0.230 at ss_cold, 0.250 at ff_hot) with zero input, and moves from 0.203 to 0.298 V over ±10 µA at the three corners, about 3.6 to 3.9 kΩ. Your front end must deliver its current into that range, hold its mean within about 1 µA (1 µA of mean adds 0.9 to 1.1 %FS at tt) and add at most 1.1 pF to the bench's 0.5 pF (1.12 pF brings the bandwidth to 10 MHz at ff_hot). | pins; `make iin-mean` and `make iin-cap`, `doc/integration.md` |
 | IREF | ideal 5 µA from VDD, 1 pF | 5 µA into the pin. The pin sits at 0.99 V at tt, 1.045 V at ss_cold and 0.931 V at ff_hot, so your reference needs 0.66 V of room below VDD at 1.71 V. The gain goes as 1/IREF, and the model holds at 5 µA only. | pins |
 | VREF | ideal source through 1 kΩ | output zero, 0.90 to 1.00 V (0.95 V in most benches). Both ends are run at every corner. The trim's LSB follows VREF. | window, trim, sign-off run |
 | TRIM5..TRIM0 | 0 or VDD through 1 kΩ, 10 ns edges | static CMOS inputs with no pull-up or pull-down, so never leave one open. Tie unused pins to VSS. TRIM = 000000 is the untrimmed state, and TRIM5 = 1 raises Vdet. | trim |
@@ -245,9 +260,9 @@ trim procedure.
 |---|---|
 | `cells/` | one SPICE file per block and the top cell `lusca_power.spice`, hand-written except `lusca_trim.spice`, which `lusca_trim.py` writes |
 | `layout/` | the Magic script that draws lusca_core |
-| `benches/` | ngspice benches, the trim and model benches, the headroom deck, the measurement scripts, and the configurations of the runs outside CI (`crossings.toml`, `pins.toml`, `range.toml`, `hd2_junction.toml`) |
+| `benches/` | ngspice benches, the trim, trim loop and model benches, the headroom deck, the measurement scripts, and the configurations of the runs outside CI (`crossings.toml`, `pins.toml`, `range.toml`, `hd2_junction.toml`, `superposition.toml`, `drift_ends.toml`, `integration.toml`) |
 | `model/` | the real-number model, its testbench, its parameter file reader and fitting, and the Python runner |
 | `scripts/` | corner headers for stand-alone decks, the datasheet plots, the layout picture, the model records and the runs outside CI |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement scripts, the function pattern (`tests/cases/`) and the planted faults |
-| `doc/` | datasheet, crossings, model records, design notes and the design review |
+| `doc/` | datasheet, crossings, model records, the front end's limits (`integration.md`), the core's headroom table (`headroom.md`), design notes and the design review |

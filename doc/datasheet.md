@@ -25,6 +25,11 @@ because the other four blocks are not drawn yet.
 | reference IREF | 5 µA into the pin |
 | VREF | 0.90 to 1.00 V |
 | VOUT load | 5 pF ∥ 1 MΩ in the benches, 10 pF ∥ 500 kΩ at most |
+| IIN's residual mean | within about 1 µA; 1 µA adds 0.89 to 1.07 %FS at tt |
+| source capacitance added on IIN | 1.1 pF at most; 1.12 pF brings the bandwidth to 10 MHz at ff_hot |
+
+The two limits on IIN come from `make iin-mean` and `make iin-cap`, recorded with their
+runs in `doc/integration.md`. The README's pin table gives each pin's level and load.
 
 The VREF window is the range whose two ends were run at every corner, with the full-scale DC
 transfer of ±10 µA (rows vref_window and vref_window_square_law, with the kit's high resistor
