@@ -55,8 +55,9 @@ ff_hot (core extracted with resistance, `make plots`).*
 
 ## Bandwidth
 
-The squarer's second-harmonic output falls 3 dB at 16.6 MHz at tt, 17.5 MHz at ss_cold and
-15.1 MHz at ff_hot for a 5 µA-peak sine, on the core extracted with resistance.
+The squarer's second-harmonic output falls 3 dB at 16.59 MHz at tt, 17.53 MHz at ss_cold and
+15.15 MHz at ff_hot for a 5 µA-peak sine, on the core extracted with resistance, in the
+clean-clone CI run of 2026-12-25 (18:56 UTC) with the trim as now drawn.
 
 Magic extracts the junction of the isolated p-wells to the deep n-well as area capacitance
 only. `make hd2-junction` adds the kit's pw2dn junction on B and on X, with the area and
@@ -108,21 +109,33 @@ That is 0.796 %FS at VREF = 0.90 V, 0.840 %FS at 0.95 V and 0.884 %FS at 1.00 V.
 at both ends of the VREF window, at every corner, both at 1.8 V and 27 °C and at the corner's
 own supply and temperature, and on 30 samples at tt and at ss_cold:
 
-| figure | corners, both points | 30 samples at tt and ss_cold | limit |
+| figure | corners, both points | samples at tt and ss_cold | limit |
 |---|---|---|---|
-| span up, VREF = 0.90 V | 24.54 %FS or more | 24.22 %FS or more | ≥ 24 %FS |
-| span down, VREF = 0.90 V | 24.49 %FS or more | 24.18 %FS or more | ≥ 24 %FS |
-| span each way, VREF = 1.00 V | 27.20 to 27.23 %FS | up to 27.51 %FS | ≥ 24 %FS |
-| step, VREF = 1.00 V, in nominal LSB of 0.774 %FS | 1.133 to 1.137 | 1.087 to 1.191 | 0.5 to 1.5 |
-| offset left at the nearest code | 0.385 %FS at most | 0.436 %FS at most | ≤ 0.45 %FS |
-| drift at the nearest code over 1.71 to 1.89 V and 0 to 85 °C | 0.068 %FS at most | 0.845 %FS at most (tt) | ≤ 1.5 %FS |
+| span each way, VREF = 0.90 V | 24.34 %FS or more (ff_hot's own point) | 24.23 %FS or more | ≥ 24 %FS |
+| span each way, VREF = 1.00 V | 27.04 %FS or more | up to 27.52 %FS | ≥ 24 %FS |
+| step, VREF = 0.90 and 1.00 V, in units of 0.774 %FS | 1.014 to 1.135 | 0.976 to 1.194 | 0.5 to 1.5 |
+| offset left at the nearest code | 0.387 %FS at most | 0.441 %FS at most | ≤ 0.45 %FS |
+| drift at the code found at 1.8 V, 27 °C | 0.069 %FS at most | 0.84 %FS at most (tt) | ≤ 1.5 %FS |
+| drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | 0.050 %FS at most | 1.39 %FS at most (tt, outside CI, before the start-up circuit) | ≤ 1.5 %FS |
+| time constant of the answer to a code step | 0.767 µs at most | not run | ≤ 1 µs |
 
-The trimmed drift on samples is larger than with the former unit, which followed the loop's
-gm. The offset that the trim cancels falls about 8 % from 27 to 85 °C, and a fixed step does
-not follow it. On the worst of the 30 samples that leaves 0.845 %FS against the 1.5 %FS row.
+These come from the clean-clone CI run of 2026-12-25 (18:56 UTC), in which 119 of the 120
+sampled window runs gave figures. The step rows count in a fixed unit of 0.774 %FS (3.87 mV),
+so a step of 1.135 at VREF = 1.00 V is one LSB of the formula above (0.884 %FS). The sampled
+runs take their steps from 17 codes: the negative codes add bit by bit, and each positive code
+is a cubic fit through the sink mirror, checked against all 63 codes by
+`make trim-superposition` (within 0.010 LSB on two samples at tt).
+
+The unit follows nothing over temperature, while the offset that it cancels falls about 12 %
+from 0 to 85 °C, so the drift after trim grows with the code. A part with about 20 %FS of
+offset (seed 1 at four times the kit's mismatch) drifts 2.0 to 2.8 %FS from its end trim
+points. A part whose code is within ±13 stays within 1.5 %FS over 0 to 85 °C. If your host
+trims at start-up and the code is beyond ±13, search again after the temperature has moved
+30 °C from the last search.
 
 To trim a part, hold the input quiet (IIN = 0) and search for the nearest code. Each reading
-is Vdet after at least 10 µs at the code, which is eight time constants at ss_cold:
+is Vdet after at least 10 µs at the code. The trim answers a code step within 0.77 µs and the
+average within 1.25 µs at ss_cold, so 10 µs leaves the reading settled:
 
 1. Set TRIM = 000000 and read Vdet0.
 2. Apply the code c nearest −Vdet0/LSB, with the LSB above for your VREF, limited to ±31.
@@ -138,9 +151,16 @@ former trim, the code nearest −Vdet0/LSB left 1.8 to 2.6 %FS on a sample of �
 
 ## Supply
 
-The VDD pin draws 102.8 µA at tt with zero input, of which the trim takes 3.2 µA. The IREF
-current enters through its own pin and is not counted. Vdet settles within 1 %FS at most
-8.8 µs after VDD crosses 90 % of its final value. There is no power-down.
+The VDD pin draws 103.4 µA at tt with zero input and TRIM = 000000. The IREF current enters
+through its own pin and is not counted. There is no power-down.
+
+At power-up a buffer pulls the trim's gate line onto a replica line, and releases, latched
+until the next power-up, once two bank units deliver two thirds of their share. Vdet then
+settles within 1 %FS of its operating point at the same code at most 15.2 µs (tt), 15.4 µs
+(ss_cold) and 16.5 µs (ff_hot) after VDD crosses 90 % of its final value, the worst of codes
+0, +31 and −31 (clean-clone CI run, power bench). The release comes 1 to 14 mV short of the
+line's operating point, the most at ff_hot. The sink mirror carries a standing current, so a
+step to a positive code starts from a biased mirror.
 
 ## Op-amp loop over the output range
 
@@ -241,14 +261,15 @@ the whole circuit on transistors at DC and on fast waveforms.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_agreement, largest DC gap over ±10 µA | ≤ 2 %FS | 0.062 %FS | 0.026 %FS | 0.264 %FS |
-| model_waveform, mean on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA | ≤ 0.5 %FS | 0.186 %FS | 0.163 %FS | 0.290 %FS |
-| model_waveform_ripple, ripple at f and 2f on a 1 MHz sine of 10 µA peak | ≤ 25 % | 9.2 % | 11.3 % | 7.2 % |
-| model_simulators, Icarus against Verilator | ≤ 0.01 %FS | 0 | 0 | 0 |
-| model_trim_step_min, the model's trim table | ≥ 0.5 LSB | 1.077 LSB | 1.077 LSB | 1.077 LSB |
-| model_trim_step_max | ≤ 1.5 LSB | 1.081 LSB | 1.082 LSB | 1.081 LSB |
+| model_agreement, largest DC gap over ±10 µA in 2 µA steps | ≤ 2 %FS | 0.053 %FS | 0.019 %FS | 0.208 %FS |
+| model_waveform, mean on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA | ≤ 0.5 %FS | 0.202 %FS | 0.176 %FS | 0.316 %FS |
+| model_waveform_ripple, ripple at f and 2f on a 1 MHz sine of 10 µA peak | ≤ 25 % | 9.4 % | 11.4 % | 7.3 % |
+| model_simulators and model_wave_simulators, Icarus against Verilator | ≤ 0.01 %FS | 0 | 0 | 0 |
+| model_trim_step_min, 63 trim currents (model_trim bench) | ≥ 0.5 LSB | 1.077 LSB | 1.076 LSB | 1.070 LSB |
+| model_trim_step_max | ≤ 1.5 LSB | 1.078 LSB | 1.078 LSB | 1.072 LSB |
 
-These figures come from the sign-off run. The largest DC gap sits at the ends of the input
+These rows come from the clean-clone CI run of 2026-12-25 (18:56 UTC). The parameter table
+above is from the earlier sign-off run and was not refreshed. The largest DC gap sits at the ends of the input
 range, where the cubic fit leaves its largest residual. The model's trim steps run at the
 corner's own supply and temperature and at the bench's VREF of 0.95 V, where the LSB is
 1.085 nominal LSB. The first model, with one pole and the DC polynomial alone, read 1.36 to
@@ -279,12 +300,14 @@ resistance and the other blocks' schematics, in the run of 2026-12-25 08:50 UTC.
 | ripple, full-scale NRZ, peak-to-peak | 31.6 mV | 31.9 mV | 31.1 mV |
 | ripple, 50 µA² sine, peak-to-peak | 44.6 mV | 39.6 mV | 50.1 mV |
 | settling into the final envelope ± 1 %FS, NRZ | 2.60 µs | 3.98 µs | 1.97 µs |
+| settling of the mean to 1 %FS of a full-scale step, τ·ln(96) | 4.55 µs | 5.69 µs | 3.58 µs |
 | trim span up and down at the corner's supply and temperature, VREF = 0.95 V | 25.89 and 25.85 %FS | 25.88 and 25.84 %FS | 25.89 and 25.86 %FS |
 
 The absolute gain follows R, so it is about 10 % high at ss_cold and 15 % low at ff_hot, as
 the transistors' core_dc transfer shows (5.536 and 4.259 mV/µA²). Settling is taken against
 the envelope of the last 100 µs, widened by 1 %FS on each side, because the ripple of a
-modulated input is wider than ±1 %FS.
+modulated input is wider than ±1 %FS. The mean itself settles later than the envelope is
+entered, in τ·ln(96) with τ from the model bench (`make settling`, `doc/integration.md`).
 
 ![Vdet against modulation power](plots/records_transfer.png)
 
@@ -332,10 +355,13 @@ VREF = 0.95 V.
 
 `signoff/pending` lists what is not built yet: the layouts of lusca_ota, lusca_split,
 lusca_bias, lusca_trim and the feedback network, each with its own configuration and planted
-layout slip, the start-up trim search with its logic and fault, and the power-down pin. No
-binding row is missed. The stretch row offset_sigma_stretch reads 5.36 %FS against 4 %FS
-and gates nothing.
+layout slip, the start-up trim search with its logic and fault, and the power-down pin. It
+also carries CI's time, which is over its aim. The stretch row offset_sigma_stretch reads
+5.38 %FS against 4 %FS and gates nothing.
 
 Runs that were not made: hd2, func, the trim drift sweep and the VREF window at the
 crossings, the offset bench with mismatch at a corner other than tt, and the model with
-mismatch. The crossings ran the trim at VREF = 0.95 V only.
+mismatch. The crossings, `make pins`, `make hd2-junction`, `make offset-samples`,
+`make records` and `make drift-ends-samples` were run before the trim's start-up circuit and
+larger loop capacitors were added, and were not repeated. Neither were the power, settling
+and sink-mirror headroom checks run on mismatch samples.
