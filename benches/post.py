@@ -206,28 +206,29 @@ def vdd_cross_time(t, vdd, vdd_final):
 
 
 def settle_to(t, vdd, vdet, reference, vdd_final):
-    """Time from VDD crossing 90 % to Vdet staying within 1 %FS of reference.
+    """Time from VDD crossing 90 % to Vdet staying within 1 %FS of reference, and whether it settled.
 
-    The run must end with Vdet in band for FLAT_TAUS averaging time constants.
+    A part that has not been in band for FLAT_TAUS averaging time constants when the run ends
+    has not settled, and its time is the run's length after VDD crossed 90 %, a lower bound.
     """
     t90 = vdd_cross_time(t, vdd, vdd_final)
     outside = np.flatnonzero(np.abs(vdet - reference) > SETTLE_BAND_V)
     if len(outside) == 0:
-        return 0.0
+        return 0.0, True
     last = outside[-1]
     if last == len(t) - 1:
-        raise MeasureError(f"Vdet ends {abs(vdet[-1] - reference) * 1e3:.2f} mV from its operating point")
+        return float(t[-1] - t90), False
     entered = float(t[last + 1])
     if t[-1] - entered < FLAT_TAUS * TAU_MAX_S * (1 - 1e-9):
-        raise MeasureError(f"Vdet is in band for only {(t[-1] - entered) * 1e6:.2f} us before the run ends")
-    return max(entered - t90, 0.0)
+        return float(t[-1] - t90), False
+    return max(entered - t90, 0.0), True
 
 
 def release_point(t, rel, ya, vdd_final):
     """Time of the pull-down's release and the gate line's voltage then."""
     high = np.flatnonzero(rel >= 0.5 * vdd_final)
     if len(high) == 0:
-        raise MeasureError("the start-up pull-down never releases")
+        return None, None
     n = high[0]
     if n == 0:
         raise MeasureError("the start-up pull-down is released from the first sample")
@@ -289,26 +290,32 @@ def power_figures(folder):
         vdd = columns[f"vdd_{tag}"]
         if abs(vdd[-1] - vdd_final) > 1e-3:
             raise MeasureError(f"code {code:+d}: supply ends at {vdd[-1]:g} V, the operating point is at {vdd_final:g} V")
-        settle = settle_to(t, vdd, columns[f"vdet_{tag}"], op[f"op_vdet_{tag}"], vdd_final)
+        settle, settled = settle_to(t, vdd, columns[f"vdet_{tag}"], op[f"op_vdet_{tag}"], vdd_final)
         released, ya = release_point(t, columns[f"rel_{tag}"], columns[f"ya_{tag}"], vdd_final)
-        results.append((code, settle, released, ya - op[f"op_ya_{tag}"], op[f"op_vdet_{tag}"]))
+        offset = None if released is None else ya - op[f"op_ya_{tag}"]
+        results.append((code, settle, settled, released, offset, op[f"op_vdet_{tag}"]))
     mean = window_mean(t, columns["idd_0"], t[-1] - IDD_WINDOW_S, t[-1])
     return abs(mean), results
 
 
 def run_power(folder):
     idd, results = power_figures(folder)
-    for code, settle, released, offset, vdet in results:
-        print(f"power: code {code:+3d}: Vdet {vdet * 1e3:8.3f} mV at its operating point, settled {settle * 1e6:6.3f} us "
-              f"after VDD at 90 %, released at {released * 1e6:6.3f} us with the gate line {offset * 1e3:+7.2f} mV "
-              "from its operating point")
+    for code, settle, settled, released, offset, vdet in results:
+        state = "settled" if settled else "not settled when the run ends"
+        where = ("never released" if released is None else
+                 f"released at {released * 1e6:6.3f} us with the gate line {offset * 1e3:+7.2f} mV from its operating point")
+        print(f"power: code {code:+3d}: Vdet {vdet * 1e3:8.3f} mV at its operating point, {state} "
+              f"{settle * 1e6:6.3f} us after VDD at 90 %, {where}")
     worst_settle = max(results, key=lambda result: result[1])
-    worst_release = max(results, key=lambda result: abs(result[3]))
+    # a part that never settles gives the run's length, a lower bound that fails the row
     print(f"idd_ua = {idd * 1e6:.3f}")
     print(f"settle_us = {worst_settle[1] * 1e6:.3f}")
     print(f"settle_code = {worst_settle[0]}")
-    print(f"release_mv = {abs(worst_release[3]) * 1e3:.3f}")
-    print(f"release_code = {worst_release[0]}")
+    released = [result for result in results if result[3] is not None]
+    if len(released) == len(results):
+        worst_release = max(released, key=lambda result: abs(result[4]))
+        print(f"release_mv = {abs(worst_release[4]) * 1e3:.3f}")
+        print(f"release_code = {worst_release[0]}")
 
 
 def step_tau(t, current, step_at=SETTLE_STEP_S):

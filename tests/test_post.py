@@ -171,37 +171,39 @@ def startup_record(tau, start, final=0.02):
 def test_settle_of_exponential():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     expected = 10e-6 + 1e-6 * math.log(0.92 / 0.005) - 9e-6
-    assert post.settle_to(t, vdd, vdet, 0.02, 1.8) == pytest.approx(expected, abs=2e-8)
+    settle, settled = post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    assert settled and settle == pytest.approx(expected, abs=2e-8)
 
 
 def test_settle_is_judged_against_the_operating_point():
     # a part that never leaves -0.3 mV is settled on its own last sample, not against +129 mV
     t, vdd, _ = startup_record(1e-6, 10e-6)
     vdet = np.full_like(t, -0.3e-3)
-    assert post.settle_to(t, vdd, vdet, float(vdet[-1]), 1.8) == 0.0
-    with pytest.raises(post.MeasureError):
-        post.settle_to(t, vdd, vdet, 0.129, 1.8)
+    assert post.settle_to(t, vdd, vdet, float(vdet[-1]), 1.8) == (0.0, True)
+    settle, settled = post.settle_to(t, vdd, vdet, 0.129, 1.8)
+    assert not settled and settle == pytest.approx(51e-6, abs=1e-8)
 
 
 def test_settle_takes_last_exit():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     vdet = vdet + np.where((t > 30e-6) & (t < 31e-6), 0.02, 0.0)
-    assert post.settle_to(t, vdd, vdet, 0.02, 1.8) == pytest.approx(31e-6 - 9e-6, abs=2e-8)
+    settle, settled = post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    assert settled and settle == pytest.approx(31e-6 - 9e-6, abs=2e-8)
 
 
 def test_settle_needs_five_time_constants_in_band():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     late = t > 55e-6
     vdet = np.where(late, vdet, vdet + 0.1)
-    with pytest.raises(post.MeasureError):
-        post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    settle, settled = post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    assert not settled and settle == pytest.approx(51e-6, abs=1e-8)
 
 
-def test_settle_ending_out_of_band_fails():
+def test_settle_ending_out_of_band_is_not_settled():
     t, vdd, vdet = startup_record(1e-6, 10e-6)
     vdet[-1] += 0.1
-    with pytest.raises(post.MeasureError):
-        post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    settle, settled = post.settle_to(t, vdd, vdet, 0.02, 1.8)
+    assert not settled and settle == pytest.approx(51e-6, abs=1e-8)
 
 
 def test_settle_without_ramp_fails():
@@ -224,10 +226,9 @@ def test_release_point():
     assert line == pytest.approx(0.5 + 0.1 * math.exp(-14 / 5), abs=1e-4)
 
 
-def test_release_that_never_comes_fails():
+def test_release_that_never_comes():
     t, rel, ya = release_record(70e-6)
-    with pytest.raises(post.MeasureError):
-        post.release_point(t, rel, ya, 1.8)
+    assert post.release_point(t, rel, ya, 1.8) == (None, None)
 
 
 def test_release_that_comes_back_fails():
@@ -279,6 +280,17 @@ def test_power_prints_the_worst_code(tmp_path, settles):
     assert found["release_mv"] == pytest.approx(4.0, abs=1e-3)
     assert found["release_code"] == 31
     assert found["idd_ua"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_power_without_a_release_prints_a_failing_settle(tmp_path):
+    # the pull-down never lets go and code +31 stays 50 mV off its operating point
+    write_power_run(tmp_path, (3e-6, 70e-6, 5e-6), (12e-6, 70e-6, 14e-6))
+    result = run_post(tmp_path, "power")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(51.0, abs=0.02)
+    assert found["settle_code"] == 31
+    assert "release_mv" not in found and "never released" in result.stdout
 
 
 def test_power_fails_where_the_operating_point_holds_the_pull_down(tmp_path):
