@@ -631,3 +631,26 @@ pins floating, and every point of the op-amp's sweep fell through to a transient
 point. The whole chain's DC transfer runs at 11 points, the squarer's at 21. The trim table is measured at the bit codes and ±31 and built as
 the trim bench builds its sampled tables. The equal-power waves run as a bench of their own,
 model_wave, which measures its own parameters.
+
+**A false operating point on one sample.** In the clean-clone CI run of 2026-12-25 (18:56 UTC)
+one of the 120 sampled trim runs (ss_cold, VREF = 0.90 V, sample 27) failed. At code +16 at
+1.71 V and 0 °C every DC method failed under KLU, ngspice fell back to a transient operating
+point, and that point read Vdet = 246.5 mV where the code's neighbours put it near 62 mV. The
+bench refused the point, so the run gave no figure and sign-off ended in ERROR. The same deck
+converges to 62.52 mV with ngspice's default sparse solver and to 62.51 mV with
+`rshunt = 1e12`. The trim bench now runs a deck again without KLU wherever an operating point
+fell through to a transient, and still refuses the run if the second try fails.
+
+**The pull-down fault gave no figure.** In the same run the fault trim_pulldown was not
+counted as caught: with the pull-down gone the line never released, the power post stopped
+with an error, and a row with no value does not count as failed. A part that never settles is
+a failed start-up, not a broken measurement, so the post now prints the run's length after VDD
+crossed 90 % (51 µs, a lower bound) as settle_us, and leaves out release_mv when a code never
+releases. Posted again on that fault run, it gives 51 µs at all three corners, and 15.4 µs on
+the design at ss_cold.
+
+**CI's time.** The clean-clone run took 66.8 minutes: lusca_core 12.6 (budget 10), the rows of
+lusca_power 46.0 (budget 15) and its faults 7.7 (budget 3). The core_dc sweeps in
+lusca_core.toml and its two layout faults took 12 minutes, where they took 9 before the trim's
+start-up circuit added about 1,200 equations to every point. The trim bench's 159 runs are most
+of the rows' time. The cause under both is the cold operating point of the whole chain.
