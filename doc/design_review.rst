@@ -390,7 +390,7 @@ concern the start-up search, which is not built yet.
      - serious
      - The steps on samples come from 11 codes by superposition with check codes at the
        carries, and the trim wiring fault aims at the short model_trim bench.
-     - CI's printed time by part and bench; ``make superposition``
+     - CI's printed time by part and bench; ``make trim-superposition``
    * - 39
      - The loop sources reach VSS through 46 to 47 Ω each, a spread of 0.143 mV at full input
        against the 0.1 mV budget.
