@@ -221,7 +221,7 @@ that the last column names.
 
 | pin | bench source or load | what you design with | run |
 |---|---|---|---|
-| VDD, VSS | ideal supply, 1.71 to 1.89 V | 102.8 µA at tt with zero input, 104.1 µA at ff_hot. There is no power-down: the IP draws this current whenever VDD is up. | power, sign-off run |
+| VDD, VSS | ideal supply, 1.71 to 1.89 V | 103.4 µA at tt with zero input and TRIM = 000000 (104.7 µA at ff_hot in the power bench's own run). There is no power-down: the IP draws this current whenever VDD is up. | power, clean-clone CI run and the power bench at ff_hot |
 | IIN | ideal current ∥ 0.5 pF | mean-removed photocurrent, ±10 µA, positive into the pin. The pin sits at 0.230 V at tt (0.230 at ss_cold, 0.250 at ff_hot) with zero input, and moves from 0.203 to 0.298 V over ±10 µA at the three corners, about 3.6 to 3.9 kΩ. Your front end must deliver its current into that range, hold its mean within about 1 µA (1 µA of mean adds 0.9 to 1.1 %FS at tt) and add at most 1.1 pF to the bench's 0.5 pF (1.12 pF brings the bandwidth to 10 MHz at ff_hot). | pins; `make iin-mean` and `make iin-cap`, `doc/integration.md` |
 | IREF | ideal 5 µA from VDD, 1 pF | 5 µA into the pin. The pin sits at 0.99 V at tt, 1.045 V at ss_cold and 0.931 V at ff_hot, so your reference needs 0.66 V of room below VDD at 1.71 V. The gain goes as 1/IREF, and the model holds at 5 µA only. | pins |
 | VREF | ideal source through 1 kΩ | output zero, 0.90 to 1.00 V (0.95 V in most benches). Both ends are run at every corner. The trim's LSB follows VREF. | window, trim, sign-off run |
