@@ -4,7 +4,6 @@
 import concurrent.futures
 import math
 import os
-import resource
 import subprocess
 import sys
 import threading
@@ -938,10 +937,7 @@ def main(argv):
     except (*BenchErrors, run.ModelError) as error:
         log(str(error))
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-    log(f"done in {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU time")
+    log(f"done in {time.monotonic() - started:.0f} s, {trim.cpu_seconds():.0f} s of CPU time")
     return 0
 
 

@@ -3,7 +3,6 @@
 
 import importlib.util
 import os
-import resource
 import sys
 import time
 
@@ -77,10 +76,7 @@ def main():
     except bench.BenchErrors as error:
         log(str(error))
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-    log(f"done in {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU time")
+    log(f"done in {time.monotonic() - started:.0f} s, {trim.cpu_seconds():.0f} s of CPU time")
     return 0
 
 
