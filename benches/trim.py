@@ -655,7 +655,7 @@ def main():
                               for supply, temp in points.values() if (supply, temp) in swept_at)
             print(f"trim: {name}, VREF {vref:g} V: spans and search, then steps at {swept}", file=sys.stderr)
             output, messages = solve(window_deck(header, netlist, os.getcwd(), vref, own, full, swept_at),
-                                           work, "trim")
+                                     work, "trim")
             found, picks = parse_log(output, messages, points, vref)
             result = window_figures(found, picks, own, full, swept_at)
         for key, value in result.items():
