@@ -8,6 +8,8 @@ FUNC_LOG := build/signoff/lusca_power.sim.func/spec/func/tt/post.log
 HEADROOM_CORNERS := ss_cold fs_cold sf_cold ff_hot
 
 PDK_ROOT ?= /opt/pdk
+comma := ,
+space := $(empty) $(empty)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/lusca_core.gds
 
@@ -88,10 +90,15 @@ hd2-junction: $(EXTRACTED)
 offset-samples: layout
 	$(PYTHON) scripts/crossings.py offset-samples --samples 200 -j $(JOBS)
 
-# pin levels and the loop at the load limit, and the loop gain over the output range (outside CI)
+# pin levels and the loop at the load limit, the loop gain over the output range, and the loop
+# at full scale at every supply and temperature crossing (outside CI)
+RANGE_CROSSINGS := $(subst $(space),$(comma),$(foreach p,tt ss ff,$(foreach v,1v71 1v89,$(foreach t,0c 85c,$(p)_$(v)_$(t)))))
 pins: layout
 	$(SIGNOFF) sim benches/pins.toml pins loop --samples 0 -j $(JOBS) --out build/work_pins/pins
-	$(SIGNOFF) sim benches/range.toml loop_range --samples 0 -j $(JOBS) --out build/work_pins/range
+	$(SIGNOFF) sim benches/range.toml loop_range --corner tt,ss_cold,ff_hot,ss_1v71_85c --samples 0 \
+		-j $(JOBS) --out build/work_pins/range
+	$(SIGNOFF) sim benches/range.toml loop_fs --corner $(RANGE_CROSSINGS) --samples 0 \
+		-j $(JOBS) --out build/work_pins/full_scale
 
 # the front end's limits on IIN (outside CI): its residual mean at tt, its source capacitance
 # at ff_hot, and the settling of the mean at each corner from the model's tau

@@ -3,7 +3,7 @@
 * Pins of the specification's bench conditions. Vidd sits in series with the IP's VDD pin,
 * so the IREF current from the supply is not counted as supply current.
 .subckt lusca_pins VDD VSS IIN VOUT VREF VDD_PIN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ params: vref=0.95 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
++ params: vref=0.95 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0 cout=5p rout=1meg
 Vidd VDD VDD_PIN 0
 
 * reference current and pin load
@@ -32,8 +32,8 @@ Et1 t1_src VSS VDD VSS {t1}
 Et0 t0_src VSS VDD VSS {t0}
 
 * output load
-Cout VOUT VSS 5p
-Rout VOUT VSS 1meg
+Cout VOUT VSS {cout}
+Rout VOUT VSS {rout}
 .ends lusca_pins
 
 * the whole IP on its bench pins
@@ -45,7 +45,8 @@ Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT lusca_po
 
 * the chain of lusca_power on its bench pins, TRIM = 000000, with the core's output, the
 * summing node and the op-amp output brought out for the benches to join
-.subckt lusca_fixture_open VDD VSS IIN VOUT VREF CORE SUM AMP params: vref=0.95
-Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins vref={vref}
+.subckt lusca_fixture_open VDD VSS IIN VOUT VREF CORE SUM AMP params: vref=0.95 cout=5p rout=1meg
+Xpins VDD VSS IIN VOUT VREF vdd_pin iref trim5 trim4 trim3 trim2 trim1 trim0 lusca_pins
++ vref={vref} cout={cout} rout={rout}
 Xdut vdd_pin VSS IIN iref VREF trim5 trim4 trim3 trim2 trim1 trim0 VOUT CORE SUM AMP lusca_chain
 .ends lusca_fixture_open
