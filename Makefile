@@ -91,14 +91,15 @@ offset-samples: layout
 	$(PYTHON) scripts/crossings.py offset-samples --samples 200 -j $(JOBS)
 
 # pin levels and the loop at the load limit, the loop gain over the output range, and the loop
-# at full scale at every supply and temperature crossing (outside CI)
+# at full scale at every supply and temperature crossing (outside CI); signoff sim exits with 1
+# where a point misses a row, and the range runs record such a miss
 RANGE_CROSSINGS := $(subst $(space),$(comma),$(foreach p,tt ss ff,$(foreach v,1v71 1v89,$(foreach t,0c 85c,$(p)_$(v)_$(t)))))
 pins: layout
 	$(SIGNOFF) sim benches/pins.toml pins loop --samples 0 -j $(JOBS) --out build/work_pins/pins
 	$(SIGNOFF) sim benches/range.toml loop_range --corner tt,ss_cold,ff_hot,ss_1v71_85c --samples 0 \
-		-j $(JOBS) --out build/work_pins/range
+		-j $(JOBS) --out build/work_pins/range || [ $$? -eq 1 ]
 	$(SIGNOFF) sim benches/range.toml loop_fs --corner $(RANGE_CROSSINGS) --samples 0 \
-		-j $(JOBS) --out build/work_pins/full_scale
+		-j $(JOBS) --out build/work_pins/full_scale || [ $$? -eq 1 ]
 
 # the front end's limits on IIN (outside CI): its residual mean at tt, its source capacitance
 # at ff_hot, and the settling of the mean at each corner from the model's tau
