@@ -269,9 +269,9 @@ as it then stood.
        full scale at ss_cold is 0.554 V plus ripple, and ff_hot can't reach 0.5 V within
        ±10 µA.
      - serious
-     - No gain row is added. The loop gain over the output range is recorded, and vref_window
-       holds the summing-node error that the gain serves.
-     - vref_window; ``make pins`` (loop gain with Vdet from −0.15 V to 0.58 V at both VREF
+     - The gain row opamp_gain_fs takes full scale as IIN = +10 µA DC, whatever Vdet that gives
+       at the corner. The loop gain over the output range is recorded.
+     - opamp_gain_fs; ``make pins`` (loop gain with Vdet from −0.18 V to 0.61 V at both VREF
        ends), recorded in ``doc/datasheet.md``
    * - 26
      - A start-up search inside the power-up window would take 25 to 40 µs against the locked
@@ -445,3 +445,25 @@ concern the start-up search, which is not built yet.
        counts per block and per point are recorded in ``doc/design-notes.md``, and each command
        bench is held to 5 CPU-minutes a corner.
      - CI's printed CPU time per bench
+
+Review of the op-amp at full scale
+----------------------------------
+
+A later reading ran the whole chain's loop at full scale at ss, 1.71 V, 85 °C with the high
+resistor, a crossing that the sign-off corners do not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 47
+     - At full scale with VREF = 1.00 V the 48/1 output device left saturation, and the loop
+       gain fell to 55.9 dB at ss, 1.71 V, 85 °C.
+     - serious
+     - Output device 192/1, mirror 32/2, nulling resistor 11.7 kΩ.
+     - opamp_gain_fs; ``make pins``

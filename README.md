@@ -26,33 +26,29 @@ with V0 taken from a buffered copy of SUM.
 
 lusca_core, the squarer core, is drawn (`layout/lusca_core.tcl`) and extracted with its wire
 resistance. Every figure below comes from one `signoff run signoff/lusca_power.toml` made by
-`.ci/run` on a clean clone of this work (2026-12-25, 18:56 to about 20:05 UTC, 8 cores). That
-run ended in SIGNOFF ERROR, not PASS: one of the 120 sampled trim runs (ss_cold, VREF = 0.90 V,
-sample 27) failed because one operating point fell through every DC method to a false
-transient point. The trim bench now runs such a deck again without KLU, which converges on
-that deck, and the rows below quote the other 119 runs. No whole run of the present revision
-has been made. `signoff/pending` lists the blocks and modes not built yet. The rows took
-46 minutes and lusca_core 12, against the 30-minute aim (see "CI time" below).
-In that run every transistor bench simulates the core's extraction with resistance and the
-other blocks from their schematics, and mismatch samples draw on both. The model rows compare
-the real-number model, whose parameters the same run measures on those blocks, with the whole
-circuit on transistors. Worst means the worst corner of tt, ss_cold and ff_hot, or the worst
-of the mismatch samples where the row has them.
+`.ci/run` on a clean clone of this work (2026-12-26, 05:47 to 08:17 UTC, 8 cores), which
+ended in `SIGNOFF PASS` for both configurations. `signoff/pending` lists the blocks and modes
+not built yet, and CI's time, which was 150 minutes against the 30-minute aim (see "CI time"
+below). In that run every transistor bench simulates the core's extraction with resistance and
+the other blocks from their schematics, and mismatch samples draw on both. The model rows
+compare the real-number model, whose parameters the same run measures on those blocks, with
+the whole circuit on transistors. Worst means the worst corner of tt, ss_cold and ff_hot, or
+the worst of the mismatch samples where the row has them.
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
 | square_law | square-law error, \|Iin\| ≤ 8 µA | ≤ 3 %FS | 0.80 %FS | ss_cold | extracted core | met |
-| offset | zero-input offset, TRIM = 0 | ±5 %FS | +0.070 %FS | ff_hot | extracted core | met |
-| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 5.38 %FS | tt | extracted core | met |
-| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 5.38 %FS | tt | extracted core | missed (stretch, gates nothing) |
+| offset | zero-input offset, TRIM = 0 | ±5 %FS | +0.077 %FS | ff_hot | extracted core | met |
+| offset_sigma | offset sigma, 50 samples | ≤ 6 %FS | 5.35 %FS | tt | extracted core | met |
+| offset_sigma_stretch | offset sigma, stretch | ≤ 4 %FS | 5.35 %FS | tt | extracted core | missed (stretch, gates nothing) |
 | trim_drift | drift at the nearest code | ≤ 1.5 %FS | 0.069 %FS | ss_cold | extracted core | met |
 | trim_drift_samples | the same, 30 samples | ≤ 1.5 %FS | 0.84 %FS | tt | extracted core | met |
-| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.15 MHz | ff_hot | extracted core | met |
-| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 81.5 dB | ss_cold | extracted core | met |
-| opamp_pm | loop phase margin | ≥ 55° | 72.3° | ff_hot | extracted core | met |
+| bandwidth | 2nd-harmonic −3 dB frequency | ≥ 10 MHz | 15.11 MHz | ff_hot | extracted core | met |
+| opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 85.9 dB | ss_cold | extracted core | met |
+| opamp_pm | loop phase margin | ≥ 55° | 75.2° | ff_hot | extracted core | met |
 | supply_current | VDD-pin current, code 0 | ≤ 180 µA | 103.4 µA | tt | extracted core | met |
-| startup | settling after power-up, worst of codes 0, +31 and −31 | ≤ 20 µs | 16.5 µs | ff_hot | extracted core | met |
-| function_typical | gain error of the 1 MHz sine | ±10 % | −2.10 % | tt | extracted core | met |
+| startup | settling after power-up, worst of codes 0, +31 and −31 | ≤ 20 µs | 15.9 µs | ff_hot | extracted core | met |
+| function_typical | gain error of the 1 MHz sine | ±10 % | −2.09 % | tt | extracted core | met |
 | function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | extracted core | met |
 | model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.21 %FS | ff_hot | model and extracted core | met |
 | trim_buffer_pm | phase margin of the trim's buffer loop, codes 0 and ±31 | ≥ 55° | 61.5° | ff_hot | extracted core | met |
@@ -63,15 +59,16 @@ the trim's start-up circuit was added. The project's own rows are met at every c
 
 | own row | figure | limit | worst | where |
 |---|---|---|---|---|
-| vref_window | summing node against VREF over ±10 µA, VREF = 0.90 and 1.00 V | ≤ 2 mV | 0.14 mV | ss_cold, 1.00 V |
+| opamp_gain_fs | loop gain at 10 Hz at full scale (IIN = +10 µA DC), VREF = 0.90 and 1.00 V, into 5 pF ∥ 1 MΩ and 10 pF ∥ 500 kΩ | ≥ 60 dB | 76.3 dB | ss_cold, 1.00 V, 10 pF ∥ 500 kΩ |
+| vref_window | summing node against VREF over ±10 µA, VREF = 0.90 and 1.00 V | ≤ 2 mV | 0.064 mV | ff_hot, 1.00 V |
 | vref_window_square_law | square-law error at the VREF ends | ≤ 3 %FS | 1.19 %FS | ss_cold, 0.90 V |
-| trim_span_* | span each way at 1.8 V 27 °C and at the corner's own point, VREF = 0.90 and 1.00 V | ≥ 24 %FS | 24.34 %FS, 24.23 %FS on 119 sampled runs | ff_hot own point, 0.90 V |
+| trim_span_* | span each way at 1.8 V 27 °C and at the corner's own point, VREF = 0.90 and 1.00 V | ≥ 24 %FS | 24.34 %FS, 24.25 %FS on 120 sampled runs | ff_hot own point, 0.90 V |
 | trim_step_* | steps between adjacent codes, VREF = 0.90 and 1.00 V, in units of 0.774 %FS | 0.5 to 1.5 | 1.014 to 1.135, 0.976 to 1.194 on samples | all |
-| trim_residue* | offset left at the nearest code | ≤ 0.45 %FS | 0.387 %FS, 0.441 %FS on samples | ss_cold, 0.90 V |
-| trim_drift_ends | drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | ≤ 1.5 %FS | 0.050 %FS | ss_cold |
+| trim_residue* | offset left at the nearest code | ≤ 0.45 %FS | 0.394 %FS, 0.426 %FS on samples | ss_cold |
+| trim_drift_ends | drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | ≤ 1.5 %FS | 0.051 %FS | ss_cold |
 | trim_tau | time constant of the trim's answer to a code step | ≤ 1 µs | 0.767 µs | ff_hot |
 | model_waveform | model against transistors, mean on a 2.5 MHz sine and a 4 MHz square | ≤ 0.5 %FS | 0.32 %FS | ff_hot |
-| model_waveform_ripple | model against transistors, ripple at f and 2f of a 1 MHz sine | ≤ 25 % | 11.4 % | ss_cold |
+| model_waveform_ripple | model against transistors, ripple at f and 2f of a 1 MHz sine | ≤ 25 % | 13.7 % | ss_cold |
 | model_trim_step_* | steps of the 63 measured trim currents | 0.5 to 1.5 LSB | 1.070 to 1.078 | all |
 | model_simulators, model_wave_simulators | Icarus against Verilator | ≤ 0.01 %FS | 0 | all |
 
@@ -89,15 +86,19 @@ strap, fails square_law, and `layout_deep_nwell` fails LVS. The core's bounding 
 
 **CI time.** Every operating point of the whole chain starts cold under the sign-off's
 ngspice set-up and needs about 1,200 to 2,100 Newton iterations through gmin stepping, so
-CI is over its aim: lusca_core took 12 minutes (budget 10) and the rows of lusca_power
-46 minutes (budget 15), most of it the trim bench's 159 runs. Each command bench stays under
-5 CPU-minutes a corner (model 224 to 244 s, model_wave 219 to 280 s, model_trim 195 to 269 s,
-trim runs 65 to 320 s, in the runs of this work). `signoff/pending` carries CI's time as an
-open item.
+CI is over its aim. In the clean-clone run above it took 150 minutes: lusca_core 31.9
+(budget 10), the rows of lusca_power 103.2 (budget 15) and its faults 14.0 (budget 3), most
+of it the trim bench's 159 runs. The command benches took more than 5 CPU-minutes a corner on
+this machine (model 475 to 551 s, model_wave 373 to 378 s, model_trim 497 to 510 s, trim runs
+up to 622 s). Every bench took about twice as long as in the run before, on another machine,
+and the op-amp of this revision is not the cause: the power bench at tt took 273 s here and
+266 s with the former op-amp, and one operating point of the loop bench took 1,533 Newton
+iterations against 1,674. `signoff/pending` carries CI's time as an open item.
 
 Runs outside CI are recorded in `doc/datasheet.md`, `doc/crossings.md` and
-`doc/integration.md`. They were made before the trim's start-up circuit and loop capacitors
-were added, and were not repeated.
+`doc/integration.md`. `make pins` was run with this revision. The others were made before the
+trim's start-up circuit, the loop capacitors and the op-amp's present output stage were
+added, and were not repeated.
 `make pins` gives the pin levels in the table below and the loop gain over the output range.
 
 ## Using it
@@ -121,7 +122,7 @@ that everything that failed is on the list of open items, `signoff/pending`.
 | `make crossings` | runs five benches (core_dc, offset, loop, power and the trim at the crossing's own supply and temperature) at the seven crossings on the extracted core and writes `doc/crossings.md` from sign-off's table of that run (outside CI) |
 | `make hd2-junction` | runs hd2 at ff_hot with the kit's pw2dn junction capacitance added on the core's isolated p-wells (outside CI) |
 | `make offset-samples` | runs the offset bench on 200 mismatch samples at tt (outside CI) |
-| `make pins` | runs the pin levels and the loop at the load limit, and the loop gain over the output range at both VREF ends (outside CI) |
+| `make pins` | runs the pin levels and the loop at the load limit, the loop gain over the output range at both VREF ends and both loads, and the loop at full scale at every supply and temperature crossing (outside CI) |
 | `make records` | measures the model's parameters at every corner, runs the model on 1 ms patterns and writes `doc/records.md` and its plots (outside CI) |
 | `make trim-superposition` | sweeps all 63 trim codes on mismatch samples at tt and compares them with the table that the sampled runs build from 17 codes (outside CI) |
 | `make drift-ends-samples` | runs the trim's drift from the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C on 30 samples at tt (outside CI) |
@@ -233,20 +234,22 @@ that the last column names.
 | gain, Vdet at +10 µA DC (100 µA²) over 100 µA² | 4.87 to 4.90 mV/µA² | 5.43 to 5.50 mV/µA² | 4.25 to 4.27 mV/µA² | pins, VREF 0.90 and 1.00 V |
 | VOUT at full scale, VREF = 1.00 V | 1.490 V | 1.550 V | 1.427 V | pins |
 | room below VDD at full scale, VREF = 1.00 V | 0.310 V | 0.160 V | 0.463 V | pins |
-| Vdet over which the loop gain was run, R·(−0.75 µA) to R·2.6 µA (full scale plus ripple) | −0.150 to 0.520 V | −0.167 to 0.578 V | −0.134 to 0.463 V | range |
-| loop gain at 10 Hz over that range, VREF = 0.90 V | 82.2 dB or more | 75.7 dB or more | 83.5 dB or more | range |
-| the same, VREF = 1.00 V | 78.8 dB or more | 78.2 dB or more up to Vdet = 0.28 V, 59.2 dB at full scale, 53.0 dB at the top | 82.4 dB or more | range |
-| ripple on a 1 MHz sine of 10 µA peak, at f and at 2f, peak to peak | 7.2 and 38.2 mV | 5.7 and 33.2 mV | 9.3 and 43.7 mV | model bench, transistor run |
-| phase margin into 5 pF ∥ 1 MΩ | 77.6° | 82.3° | 72.3° | loop, sign-off run |
-| phase margin into 10 pF ∥ 500 kΩ | 66.8° | 72.1° | 61.2° | pins (load limit) |
+| Vdet over which the loop gain was run, R·(−0.75 µA) to R·2.6 µA (full scale plus ripple) | −0.151 to 0.521 V | −0.169 to 0.578 V | −0.134 to 0.464 V | range |
+| loop gain at 10 Hz over that range, VREF = 0.90 V, both loads | 84.7 dB or more | 81.9 dB or more | 84.9 dB or more | range |
+| the same, VREF = 1.00 V | 83.3 dB or more | 71.5 dB or more | 84.6 dB or more | range |
+| loop gain at full scale (IIN = +10 µA DC), both VREF ends, both loads | 83.8 dB or more | 76.3 dB or more | 84.6 dB or more | loop_fs, sign-off run |
+| ripple on a 1 MHz sine of 10 µA peak, at f and at 2f, peak to peak | 7.1 and 36.7 mV | 5.6 and 31.5 mV | 9.2 and 42.6 mV | model bench, transistor run, sign-off run |
+| phase margin into 5 pF ∥ 1 MΩ | 83.1° | 90.4° | 75.2° | loop, sign-off run |
+| phase margin into 10 pF ∥ 500 kΩ | 71.3° | 79.0° | 63.4° | pins (load limit) |
 
 Keep the VOUT load at 10 pF ∥ 500 kΩ or lighter, the load at which the loop was run with its
 phase margin above 60°. Nothing heavier was run. The absolute gain follows the resistor corner
 (+10 % at ss_cold, −15 % at ff_hot on the 1 MHz sine of the func bench), so a system that needs
 an absolute figure calibrates it, and the rows judge the absolute gain at tt alone. The ripple
-is linear in the input and averages out in the mean. The loop gain falls at the top of the
-range only at ss_cold with VREF = 1.00 V, where the output device nears triode, and the summing
-node still stays within 0.14 mV of VREF over the full transfer there (vref_window).
+is linear in the input and averages out in the mean. The loop gain is lowest at the top of the
+range, where the output device has the least room below VDD. At full scale it stays above
+69 dB at every supply and temperature crossing of tt, ss and ff with the high resistor, at
+both VREF ends and into both loads (the datasheet, "Op-amp loop over the output range").
 
 The transfer is Vdet = R·G·<(α·Iin)²>/(8·IB) + Voff + Vtrim, with R = 200 kΩ, IB = IREF = 5 µA
 and α² set close to 1/G, which gives 5 mV/µA² and an averaging time constant RC of 1 µs.

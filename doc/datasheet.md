@@ -41,9 +41,9 @@ at ss_cold). Nothing outside it was run.
 |---|---|---|
 | gain | 4.926 mV/µA² at tt (ideal 5.000), 5.536 at ss_cold, 4.259 at ff_hot | core_dc of `make plots`, least-squares k over ±8 µA, extracted core |
 | full scale | 0.5 V at <Iin²> = 100 µA² | |
-| loop gain over the ideal square law, G | 1.083 at tt, 1.092 at ss_cold, 1.057 at ff_hot | model bench, model.g_loop = a2·8·IB/α², extracted core |
+| loop gain over the ideal square law, G | 1.083 at tt, 1.092 at ss_cold, 1.058 at ff_hot | model bench, model.g_loop = a2·8·IB/α², extracted core |
 | splitter ratio α | 25 of 26 units (0.962 drawn), 0.955 at every corner | model bench, model.alpha, slope of the current into X against IIN, extracted core |
-| averaging time constant | 0.997 µs at tt, 1.246 at ss_cold, 0.784 at ff_hot (nominal RC 1 µs) | model bench, model.tau_us, op-amp with its R ∥ C |
+| averaging time constant | 0.997 µs at tt, 1.247 at ss_cold, 0.784 at ff_hot (nominal RC 1 µs) | model bench, model.tau_us, op-amp with its R ∥ C |
 
 The DC transfer at the three corners is below. The gain follows R, so it moves with the
 resistor corner, and the rows judge the absolute gain at tt only.
@@ -55,9 +55,9 @@ ff_hot (core extracted with resistance, `make plots`).*
 
 ## Bandwidth
 
-The squarer's second-harmonic output falls 3 dB at 16.59 MHz at tt, 17.53 MHz at ss_cold and
-15.15 MHz at ff_hot for a 5 µA-peak sine, on the core extracted with resistance, in the
-clean-clone CI run of 2026-12-25 (18:56 UTC) with the trim as now drawn.
+The squarer's second-harmonic output falls 3 dB at 16.53 MHz at tt, 17.46 MHz at ss_cold and
+15.11 MHz at ff_hot for a 5 µA-peak sine, on the core extracted with resistance, in the
+clean-clone CI run of 2026-12-26 (05:47 UTC).
 
 Magic extracts the junction of the isolated p-wells to the deep n-well as area capacitance
 only. `make hd2-junction` adds the kit's pw2dn junction on B and on X, with the area and
@@ -89,8 +89,8 @@ extracted with resistance, `make plots`).*
 
 ## Offset and trim
 
-Before trim, the zero-input offset is within 0.065 %FS of zero at every corner. Its mismatch
-sigma over the 50 samples of the sign-off run at tt is 5.36 %FS. `make offset-samples` ran
+Before trim, the zero-input offset is within 0.077 %FS of zero at every corner. Its mismatch
+sigma over the 50 samples of the sign-off run at tt is 5.35 %FS. `make offset-samples` ran
 the same bench on 200 samples at tt (run of 2026-12-25 06:47 UTC): sigma 4.63 %FS, mean
 +0.02 %FS, and the samples lie between −11.6 and +11.0 %FS, inside the trim span. Its first
 50 samples are the sign-off run's, so the 50-sample figure is the larger of two estimates of
@@ -111,15 +111,15 @@ own supply and temperature, and on 30 samples at tt and at ss_cold:
 
 | figure | corners, both points | samples at tt and ss_cold | limit |
 |---|---|---|---|
-| span each way, VREF = 0.90 V | 24.34 %FS or more (ff_hot's own point) | 24.23 %FS or more | ≥ 24 %FS |
-| span each way, VREF = 1.00 V | 27.04 %FS or more | up to 27.52 %FS | ≥ 24 %FS |
+| span each way, VREF = 0.90 V | 24.34 %FS or more (ff_hot's own point) | 24.25 %FS or more | ≥ 24 %FS |
+| span each way, VREF = 1.00 V | 27.04 %FS or more | 26.94 %FS or more | ≥ 24 %FS |
 | step, VREF = 0.90 and 1.00 V, in units of 0.774 %FS | 1.014 to 1.135 | 0.976 to 1.194 | 0.5 to 1.5 |
-| offset left at the nearest code | 0.387 %FS at most | 0.441 %FS at most | ≤ 0.45 %FS |
+| offset left at the nearest code | 0.394 %FS at most | 0.426 %FS at most | ≤ 0.45 %FS |
 | drift at the code found at 1.8 V, 27 °C | 0.069 %FS at most | 0.84 %FS at most (tt) | ≤ 1.5 %FS |
-| drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | 0.050 %FS at most | 1.39 %FS at most (tt, outside CI, before the start-up circuit) | ≤ 1.5 %FS |
+| drift at the codes found at 1.71 V, 0 °C and 1.89 V, 85 °C | 0.051 %FS at most | 1.39 %FS at most (tt, outside CI, before the start-up circuit) | ≤ 1.5 %FS |
 | time constant of the answer to a code step | 0.767 µs at most | not run | ≤ 1 µs |
 
-These come from the clean-clone CI run of 2026-12-25 (18:56 UTC), in which 119 of the 120
+These come from the clean-clone CI run of 2026-12-26 (05:47 UTC), in which every one of the 120
 sampled window runs gave figures. The step rows count in a fixed unit of 0.774 %FS (3.87 mV),
 so a step of 1.135 at VREF = 1.00 V is one LSB of the formula above (0.884 %FS). The sampled
 runs take their steps from 17 codes: the negative codes add bit by bit, and each positive code
@@ -156,33 +156,46 @@ through its own pin and is not counted. There is no power-down.
 
 At power-up a buffer pulls the trim's gate line onto a replica line, and releases, latched
 until the next power-up, once two bank units deliver two thirds of their share. Vdet then
-settles within 1 %FS of its operating point at the same code at most 15.2 µs (tt), 15.4 µs
-(ss_cold) and 16.5 µs (ff_hot) after VDD crosses 90 % of its final value, the worst of codes
+settles within 1 %FS of its operating point at the same code at most 15.1 µs (tt), 15.4 µs
+(ss_cold) and 15.9 µs (ff_hot) after VDD crosses 90 % of its final value, the worst of codes
 0, +31 and −31 (clean-clone CI run, power bench). The release comes 1 to 14 mV short of the
 line's operating point, the most at ff_hot. The sink mirror carries a standing current, so a
 step to a positive code starts from a biased mirror.
 
 ## Op-amp loop over the output range
 
-The locked rows judge the averaging loop at zero input. `make pins` also runs it with Vdet set
-across the output range by a test current out of the summing node, from R·(−0.75 µA) to
-R·2.6 µA (full scale plus ripple), at both ends of the VREF window (extracted core with
-resistance, `make pins` of 2026-12-25 07:08 UTC):
+The locked rows judge the averaging loop at zero input, and the own row opamp_gain_fs judges
+it at full scale (IIN = +10 µA DC) at both ends of the VREF window, into 5 pF ∥ 1 MΩ and into
+10 pF ∥ 500 kΩ. In the clean-clone CI run that gain is 76.3 dB or more, lowest at ss_cold with
+VREF = 1.00 V into 10 pF ∥ 500 kΩ. `make pins` also runs the loop with Vdet set across the
+output range by a test current out of the summing node, from R·(−0.75 µA) to R·2.6 µA (full
+scale plus ripple), into both loads. It runs the three corners and ss at 1.71 V and 85 °C with
+the high resistor and capacitor, where full scale leaves the output device the least room
+(extracted core with resistance, range run of `make pins`, 2026-12-26 05:20 UTC):
 
-| corner | VREF | Vdet range | loop gain at 10 Hz | phase margin |
-|---|---|---|---|---|
-| tt | 0.90 V | -0.150 to +0.520 V | 82.2 dB at least, at Vdet = +0.520 V | 77.3° at least |
-| tt | 1.00 V | -0.150 to +0.520 V | 78.8 dB at least, at Vdet = +0.520 V | 76.9° at least |
-| ss_cold | 0.90 V | -0.167 to +0.578 V | 75.7 dB at least, at Vdet = +0.578 V | 82.2° at least |
-| ss_cold | 1.00 V | -0.167 to +0.578 V | 53.0 dB at least, at Vdet = +0.578 V | 81.5° at least |
-| ff_hot | 0.90 V | -0.134 to +0.463 V | 83.5 dB at least, at Vdet = +0.463 V | 72.0° at least |
-| ff_hot | 1.00 V | -0.134 to +0.463 V | 82.4 dB at least, at Vdet = +0.463 V | 71.6° at least |
+| corner | VREF | Vdet range | lowest loop gain at 10 Hz | at R·2.5 µA | lowest phase margin |
+|---|---|---|---|---|---|
+| tt | 0.90 V | −0.151 to +0.519 V | 84.7 dB | 84.8 dB | 70.6° |
+| tt | 1.00 V | −0.149 to +0.521 V | 83.3 dB | 83.7 dB | 70.3° |
+| ss_cold | 0.90 V | −0.169 to +0.576 V | 81.9 dB | 82.5 dB | 78.3° |
+| ss_cold | 1.00 V | −0.166 to +0.578 V | 71.5 dB | 75.4 dB | 77.9° |
+| ff_hot | 0.90 V | −0.134 to +0.463 V | 84.9 dB | 85.1 dB | 62.7° |
+| ff_hot | 1.00 V | −0.133 to +0.464 V | 84.6 dB | 84.7 dB | 62.4° |
+| ss, 1.71 V, 85 °C, resistor high | 0.90 V | −0.178 to +0.602 V | 78.6 dB | 79.8 dB | 76.5° |
+| ss, 1.71 V, 85 °C, resistor high | 1.00 V | −0.174 to +0.605 V | 59.8 dB | 66.7 dB | 75.6° |
 
-The loop gain stays above 60 dB everywhere but at ss_cold with VREF = 1.00 V, where the PMOS
-output device nears triode at the top of the range. The row vref_window holds the error that
-the gain serves, and it is 0.14 mV at that corner over the full transfer. With a heavier load
-of 10 pF ∥ 500 kΩ the phase margin is 61.2° at ff_hot and the loop gain at zero input 80.0 dB
-or more (pins run, same date).
+Each lowest figure is the worse of the two loads. The loop gain is lowest at the top of the
+range, where the output device has the least room below VDD, and the phase margin is lowest
+into 10 pF ∥ 500 kΩ. One point misses 60 dB: R·2.6 µA at ss, 1.71 V, 85 °C with VREF = 1.00 V
+puts Vdet at 0.605 V, beyond that corner's full scale of 0.553 V, and gives 59.8 dB into
+10 pF ∥ 500 kΩ (60.3 dB into 5 pF ∥ 1 MΩ).
+
+The full-scale run of `make pins` (2026-12-26 05:40 UTC) takes the loop at IIN = +10 µA DC at
+every supply and temperature crossing of tt, ss and ff (1.71 and 1.89 V, 0 and 85 °C) with the
+high resistor and capacitor, at both VREF ends and into both loads. The loop gain is 69.8 dB or
+more, lowest at ff, 1.71 V, 85 °C with VREF = 1.00 V into 10 pF ∥ 500 kΩ, where full scale is
+0.570 V, and the phase margin is 79.4° or more. With 10 pF ∥ 500 kΩ at zero input the phase
+margin is 63.4° at ff_hot and the loop gain 84.6 dB or more (pins run, same date).
 
 ## Layout
 
@@ -252,24 +265,23 @@ the whole circuit on transistors at DC and on fast waveforms.
 | fp | 31.5 MHz | 32.9 MHz | 28.9 MHz |
 | fa, ga, ca | 1.41 MHz, 0.0267, 0.00304 /µA² | 1.32 MHz, 0.0238, 0.00312 /µA² | 1.41 MHz, 0.0296, 0.00294 /µA² |
 | R | 200.0 kΩ | 222.3 kΩ | 178.1 kΩ |
-| τ | 0.997 µs | 1.246 µs | 0.784 µs |
-| Vos | 0.022 mV | 0.012 mV | 0.032 mV |
-| Vdet range | −0.941 to +0.834 V | −0.942 to +0.742 V | −0.939 to +0.924 V |
-| cubic fit residual, of 2.5 µA | 0.062 % | 0.022 % | 0.296 % |
+| τ | 0.997 µs | 1.247 µs | 0.784 µs |
+| Vos | 0.055 mV | 0.048 mV | 0.063 mV |
+| Vdet range | −0.941 to +0.846 V | −0.943 to +0.756 V | −0.938 to +0.936 V |
+| cubic fit residual, of 2.5 µA | 0.053 % | 0.019 % | 0.234 % |
 | α | 0.955 | 0.955 | 0.955 |
-| G | 1.083 | 1.092 | 1.057 |
+| G | 1.083 | 1.092 | 1.058 |
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | model_agreement, largest DC gap over ±10 µA in 2 µA steps | ≤ 2 %FS | 0.053 %FS | 0.019 %FS | 0.208 %FS |
 | model_waveform, mean on a 2.5 MHz sine of 10 µA peak and a 4 MHz square of ±7.07 µA | ≤ 0.5 %FS | 0.202 %FS | 0.176 %FS | 0.316 %FS |
-| model_waveform_ripple, ripple at f and 2f on a 1 MHz sine of 10 µA peak | ≤ 25 % | 9.4 % | 11.4 % | 7.3 % |
+| model_waveform_ripple, ripple at f and 2f on a 1 MHz sine of 10 µA peak | ≤ 25 % | 10.8 % | 13.7 % | 8.1 % |
 | model_simulators and model_wave_simulators, Icarus against Verilator | ≤ 0.01 %FS | 0 | 0 | 0 |
 | model_trim_step_min, 63 trim currents (model_trim bench) | ≥ 0.5 LSB | 1.077 LSB | 1.076 LSB | 1.070 LSB |
 | model_trim_step_max | ≤ 1.5 LSB | 1.078 LSB | 1.078 LSB | 1.072 LSB |
 
-These rows come from the clean-clone CI run of 2026-12-25 (18:56 UTC). The parameter table
-above is from the earlier sign-off run and was not refreshed. The largest DC gap sits at the ends of the input
+These rows and the parameter table come from the clean-clone CI run of 2026-12-26 (05:47 UTC). The largest DC gap sits at the ends of the input
 range, where the cubic fit leaves its largest residual. The model's trim steps run at the
 corner's own supply and temperature and at the bench's VREF of 0.95 V, where the LSB is
 1.085 nominal LSB. The first model, with one pole and the DC polynomial alone, read 1.36 to
@@ -357,11 +369,12 @@ VREF = 0.95 V.
 lusca_bias, lusca_trim and the feedback network, each with its own configuration and planted
 layout slip, the start-up trim search with its logic and fault, and the power-down pin. It
 also carries CI's time, which is over its aim. The stretch row offset_sigma_stretch reads
-5.38 %FS against 4 %FS and gates nothing.
+5.35 %FS against 4 %FS and gates nothing.
 
 Runs that were not made: hd2, func, the trim drift sweep and the VREF window at the
 crossings, the offset bench with mismatch at a corner other than tt, and the model with
-mismatch. The crossings, `make pins`, `make hd2-junction`, `make offset-samples`,
-`make records` and `make drift-ends-samples` were run before the trim's start-up circuit and
-larger loop capacitors were added, and were not repeated. Neither were the power, settling
+mismatch. `make pins` was run with the present design. The crossings, `make hd2-junction`,
+`make offset-samples`, `make records` and `make drift-ends-samples` were run before the trim's
+start-up circuit, the larger loop capacitors and the op-amp's present output stage were added,
+and were not repeated. Neither were the power, settling
 and sink-mirror headroom checks run on mismatch samples.

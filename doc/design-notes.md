@@ -109,17 +109,25 @@ source at 0.35 V, which left 0.17 V of VDS against 0.086 V of Vdsat, and less at
 The pair is now nfet_01v8, whose source sits near 0.25 V. It has 0.27 V of VDS at ss_cold and
 0.21 V at sf_cold, and its lower Avt (3.36 against 5.46 mV·µm) halves the offset area.
 
-**Loop gain at the top of the output range.** At ss_cold the PMOS output device nears triode
-at VOUT = 1.525 V (Vdet = +0.575 V), where the loop gain drops to 51 dB, and to 39 dB at 1.56 V.
-The error at the summing node stays below 0.36 mV (0.07 %FS). A device twice as wide reached
-only 49 dB and raised the systematic offset to 0.3 mV, so the 48 µm device was kept.
-The loop gain over the whole output range is now recorded by `make pins` (the range run,
-Vdet set by a test current out of SUM, extracted core with resistance). At ss_cold with
-VREF = 1.00 V it is 59.2 dB at full scale (Vdet = 0.556 V, VOUT = 1.556 V) and 53.0 dB at full
-scale plus ripple (Vdet = 0.578 V), the only points below 60 dB. With VREF = 0.90 V it stays
-at 75.7 dB or more there, and at tt and ff_hot at 78.8 dB or more at either end. No row holds
-the gain over the range, because vref_window holds the summing-node error that the gain
-serves (0.14 mV at ss_cold with VREF = 1.00 V).
+**Loop gain at full scale.** The output device was first 48/1 at 30 µA, at the load mirror's
+current density. At full scale with VREF = 1.00 V, VOUT sits near 1.55 V, which left it about
+0.16 V below VDD at 1.71 V, under its saturation voltage on slow devices and hot. With IIN at
++10 µA DC (loop_fs, core extracted with resistance, runs of 2026-12-26) the loop gain read
+59.8 dB at ss_cold into 10 pF ∥ 500 kΩ, and 56.7 and 55.9 dB at ss, 1.71 V, 85 °C with the
+high resistor, into 5 pF ∥ 1 MΩ and 10 pF ∥ 500 kΩ. The locked loop bench runs at zero input,
+so no row failed. An earlier trial that doubled the output device with the load mirror left at
+8/2 reached only 49 dB at ss_cold and raised the systematic offset to 0.3 mV, because the two
+no longer ran at one current density.
+
+The output device is now 192/1, whose Vdsat is near 0.1 V, and the load mirror is 32/2, at the
+same current density. On the op-amp alone with its R and C, at ss, 1.71 V, 85 °C, resistor
+high and R·2.5 µA out of the summing node, output devices of 48/1, 96/1, 144/1, 192/1 and
+240/1 (the mirror scaled alike) gave 49.5, 59.9, 64.7, 67.5 and 69.3 dB. A first-stage length
+of 6 µm added only 1.6 dB and was not kept. The wider device adds gate capacitance at n1 and
+took 3.6° of phase margin at ff_hot into 10 pF ∥ 500 kΩ, so the nulling resistor grew from 20 to
+35 squares (11.7 kΩ), which moves the zero down to about 8 MHz. The own row opamp_gain_fs
+now judges the loop at full scale at every corner, and `make pins` runs it at every supply and
+temperature crossing.
 
 ## Layout of lusca_core
 
