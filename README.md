@@ -47,7 +47,7 @@ the worst of the mismatch samples where the row has them.
 | opamp_gain | loop gain at 10 Hz | ≥ 60 dB | 85.9 dB | ss_cold | extracted core | met |
 | opamp_pm | loop phase margin | ≥ 55° | 75.2° | ff_hot | extracted core | met |
 | supply_current | VDD-pin current, code 0 | ≤ 180 µA | 103.4 µA | tt | extracted core | met |
-| startup | settling after power-up, worst of codes 0, +31 and −31 | ≤ 20 µs | 15.9 µs | ff_hot | extracted core | met |
+| startup | settling after a 10 µs power-up ramp, worst of codes 0, +31 and −31 | ≤ 20 µs | 15.9 µs | ff_hot | extracted core | met |
 | function_typical | gain error of the 1 MHz sine | ±10 % | −2.09 % | tt | extracted core | met |
 | function | sine and NRZ tracking error | ≤ 3 %FS | 0.48 %FS | ss_cold | extracted core | met |
 | model_agreement | model against transistors, DC, \|Iin\| ≤ 10 µA | ≤ 2 %FS | 0.21 %FS | ff_hot | model and extracted core | met |

@@ -89,14 +89,14 @@ extracted with resistance, `make plots`).*
 
 ## Offset and trim
 
-Before trim, the zero-input offset is within 0.077 %FS of zero at every corner. Its mismatch
-sigma over the 50 samples of the sign-off run at tt is 5.35 %FS. `make offset-samples` ran
-the same bench on 200 samples at tt (run of 2026-12-25 06:47 UTC): sigma 4.63 %FS, mean
-+0.02 %FS, and the samples lie between −11.6 and +11.0 %FS, inside the trim span. Its first
-50 samples are the sign-off run's, so the 50-sample figure is the larger of two estimates of
-one sigma. The mismatch draw of each sample goes to the devices in netlist order, and the
-new trim added devices, so the same seeds now draw another set of samples than the 4.65 %FS
-of the earlier 50.
+Before trim, the zero-input offset at VREF = 0.95 V is within 0.077 %FS of zero at every
+corner. Its mismatch sigma over the 50 samples of the sign-off run at tt is 5.35 %FS.
+`make offset-samples` ran the same bench on 200 samples at tt (run of 2026-12-25 06:47 UTC):
+sigma 4.63 %FS, mean +0.02 %FS, and the samples lie between −11.6 and +11.0 %FS, inside the
+trim span. Its first 50 samples are the sign-off run's, so the 50-sample figure is the larger
+of two estimates of one sigma. The mismatch draw of each sample goes to the devices in netlist
+order, and the new trim added devices, so the same seeds now draw another set of samples than
+the 4.65 %FS of the earlier 50.
 
 The trim is sign-magnitude on TRIM5..TRIM0, with TRIM5 = 1 raising Vdet and codes from −31 to
 +31. Its unit current is V0/Rs, where V0 is 7/27 of a buffered copy of the summing node (held
@@ -155,10 +155,11 @@ The VDD pin draws 103.4 µA at tt with zero input and TRIM = 000000. The IREF cu
 through its own pin and is not counted. There is no power-down.
 
 At power-up a buffer pulls the trim's gate line onto a replica line, and releases, latched
-until the next power-up, once two bank units deliver two thirds of their share. Vdet then
-settles within 1 %FS of its operating point at the same code at most 15.1 µs (tt), 15.4 µs
-(ss_cold) and 15.9 µs (ff_hot) after VDD crosses 90 % of its final value, the worst of codes
-0, +31 and −31 (clean-clone CI run, power bench). The release comes 1 to 14 mV short of the
+until the next power-up, once two bank units deliver two thirds of their share. With VDD
+rising from 0 in 10 µs and IREF present from the start, Vdet then settles within 1 %FS of its
+operating point at the same code at most 15.1 µs (tt), 15.4 µs (ss_cold) and 15.9 µs (ff_hot)
+after VDD crosses 90 % of its final value, the worst of codes 0, +31 and −31 (clean-clone CI
+run, power bench). A faster ramp settles later. The release comes 1 to 14 mV short of the
 line's operating point, the most at ff_hot. The sink mirror carries a standing current, so a
 step to a positive code starts from a biased mirror.
 
