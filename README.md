@@ -96,9 +96,11 @@ and the op-amp of this revision is not the cause: the power bench at tt took 273
 iterations against 1,674. `signoff/pending` carries CI's time as an open item.
 
 Runs outside CI are recorded in `doc/datasheet.md`, `doc/crossings.md` and
-`doc/integration.md`. `make pins` was run with this revision. The others were made before the
-trim's start-up circuit, the loop capacitors and the op-amp's present output stage were
-added, and were not repeated.
+`doc/integration.md`. `make pins` and `make crossings` were run with this revision. At one
+crossing, ff at 1.89 V and 85 °C with the high resistor, the start-up takes 23.6 µs against
+the 20 µs row, and `signoff/pending` lists it. The other runs were made before the trim's
+start-up circuit, the loop capacitors and the op-amp's present output stage were added, and
+were not repeated.
 `make pins` gives the pin levels in the table below and the loop gain over the output range.
 
 ## Using it

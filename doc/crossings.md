@@ -31,26 +31,26 @@ Each row gives the value at every crossing, then sign-off's limit, worst value a
 
 | row | fs_cold | sf_cold | ss_hot | ff_cold | ff_hot_low | ff_res_high | ss_res_low | limit | worst | where | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| square_law | 0.7445 | 0.5884 | 1.054 | 0.6091 | 0.8883 | 1.012 | 0.5987 | at most 3 %FS | 1.0538 | ss_hot | met on the schematic |
-| offset | -0.02007 | 0.02916 | -0.09523 | 0.06414 | 0.06701 | 0.08427 | -0.04374 | at least -5, at most 5 %FS | -0.095228 | ss_hot | met on the schematic |
-| opamp_gain | 83.17 | 77.92 | 81.72 | 81.58 | 81.84 | 84.28 | 81.52 | at least 60 dB | 77.919 | sf_cold | met on the schematic |
-| opamp_pm | 78.44 | 77.59 | 76.64 | 78.21 | 76.69 | 80.96 | 73.2 | at least 55 deg | 73.203 | ss_res_low | met on the schematic |
-| supply_current | 102.9 | 102.1 | 102.8 | 102.3 | 102.7 | 102.6 | 103.5 | at most 180 uA | 103.48 | ss_res_low | met on the schematic (stretch) |
-| startup | 6.689 | 6.975 | 6.175 | 6.775 | 5.975 | 7.575 | 5.175 | at most 20 us | 7.575 | ff_res_high | met on the schematic |
-| trim_residue | 0.02106 | 0.02827 | 0.09624 | 0.06324 | 0.0659 | 0.08304 | 0.04453 | at most 0.45 %FS | 0.096235 | ss_hot | met on the schematic |
-| trim_span_pos | 25.9 | 25.86 | 25.88 | 25.88 | 25.88 | 25.89 | 25.88 | at least 24 %FS | 25.86 | sf_cold | met on the schematic |
-| trim_span_neg | 25.85 | 25.84 | 25.84 | 25.85 | 25.86 | 25.88 | 25.83 | at least 24 %FS | 25.826 | ss_res_low | met on the schematic |
+| square_law | 0.7444 | 0.5883 | 1.054 | 0.609 | 0.8885 | 1.012 | 0.5987 | at most 3 %FS | 1.0537 | ss_hot | met on the schematic |
+| offset | -0.007732 | 0.03161 | -0.08977 | 0.07702 | 0.08471 | 0.112 | -0.04186 | at least -5, at most 5 %FS | 0.11199 | ff_res_high | met on the schematic |
+| opamp_gain | 86.54 | 84.7 | 85.38 | 85.85 | 85.38 | 86.7 | 85.96 | at least 60 dB | 84.704 | sf_cold | met on the schematic |
+| opamp_pm | 84.29 | 83.71 | 81.59 | 84.16 | 81.76 | 88.06 | 76.86 | at least 55 deg | 76.858 | ss_res_low | met on the schematic |
+| supply_current | 103.5 | 102.7 | 103.4 | 103 | 103.3 | 103.2 | 104.1 | at most 180 uA | 104.06 | ss_res_low | met on the schematic (stretch) |
+| startup | 16.7 | 14.04 | 13.54 | 17.62 | 19.81 | 23.57 | 13.07 | at most 20 us | 23.575 | ff_res_high | missed on the schematic |
+| trim_residue | 0.01154 | 0.03669 | 0.08784 | 0.0719 | 0.07409 | 0.09118 | 0.03541 | at most 0.45 %FS | 0.091182 | ff_res_high | met on the schematic |
+| trim_span_pos | 25.85 | 25.85 | 25.84 | 25.86 | 25.67 | 25.66 | 25.83 | at least 24 %FS | 25.663 | ff_res_high | met on the schematic |
+| trim_span_neg | 25.84 | 25.84 | 25.83 | 25.85 | 25.66 | 25.65 | 25.82 | at least 24 %FS | 25.653 | ff_res_high | met on the schematic |
 
 ## Rows not met and figures missing
 
-Sign-off marks every row met, and every figure was measured.
+- startup: missed on the schematic, worst 23.575 us at ff_res_high against at most 20 us.
 
 ## Run
 
 | item | value |
 |---|---|
-| command | `signoff sim benches/crossings.toml core_dc offset loop power trim --corner fs_cold,sf_cold,ss_hot,ff_cold,ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 3 -D core=build/extracted/lusca_core.spice --out build/work_cross/crossings/extracted` |
-| date (UTC) | 2026-12-25 06:24:29 |
+| command | `signoff sim benches/crossings.toml core_dc offset loop power trim --corner fs_cold,sf_cold,ss_hot,ff_cold,ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 4 -D core=build/extracted/lusca_core.spice --out build/work_cross/crossings/extracted` |
+| date (UTC) | 2026-12-26 08:28:36 |
 | core netlist | build/extracted/lusca_core.spice (extracted) |
-| signoff exit status | 0 (1 also when a row is missed) |
+| signoff exit status | 1 (1 also when a row is missed) |
 | run folder | build/work_cross/crossings/extracted |

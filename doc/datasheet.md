@@ -347,35 +347,38 @@ error as 0.46 %FS against 0.48 %FS.
 
 `make crossings` ran core_dc, offset, loop, power and the trim at its own point on the core
 extracted with resistance at seven crossings that the sign-off corners do not reach (run of
-2026-12-25 06:24 UTC). `doc/crossings.md` lists every figure with its run, and sign-off's own
-table of that run marks every row met at every crossing.
+2026-12-26 08:28 UTC). `doc/crossings.md` lists every figure with its run. Every row is met at
+every crossing but startup at ff, 1.89 V, 85 °C with the high resistor and capacitor
+(ff_res_high), which `signoff/pending` lists:
 
 | row | worst over the crossings | where |
 |---|---|---|
 | square_law | 1.05 %FS | ss_hot |
-| offset | −0.095 %FS | ss_hot |
-| opamp_gain | 77.9 dB | sf_cold |
-| opamp_pm | 73.2° | ss_res_low |
-| startup | 7.6 µs | ff_res_high |
-| trim_residue | 0.096 %FS | ss_hot |
-| trim span | 25.83 %FS | ss_res_low |
+| offset | +0.112 %FS | ff_res_high |
+| opamp_gain | 84.7 dB | sf_cold |
+| opamp_pm | 76.9° | ss_res_low |
+| startup | 23.6 µs, against 20 µs | ff_res_high |
+| trim_residue | 0.091 %FS | ff_res_high |
+| trim span | 25.65 %FS | ff_res_high |
 
-The span at the hot crossings was short with the former trim (23.40 %FS at ss_hot), and the
-new unit, whose step is a resistor ratio times VREF, holds it within 25.83 to 25.90 %FS at
-VREF = 0.95 V.
+At ff_res_high the trim's start-up pull-down releases 12.3 µs after VDD crosses 90 %, with the
+gate line 16 mV short of its operating point, and code +31 settles at 23.6 µs. Code 0 settles
+at 12.8 µs. The same deck with the former op-amp gave 23.7 µs, so the op-amp does not cause
+it. ff_hot_low (ff, 1.71 V, 85 °C) settles at 19.8 µs.
 
 ## Open items
 
 `signoff/pending` lists what is not built yet: the layouts of lusca_ota, lusca_split,
 lusca_bias, lusca_trim and the feedback network, each with its own configuration and planted
 layout slip, the start-up trim search with its logic and fault, and the power-down pin. It
-also carries CI's time, which is over its aim. The stretch row offset_sigma_stretch reads
+also carries CI's time, which is over its aim, and the start-up time at the ff_res_high
+crossing (see "Crossings"). The stretch row offset_sigma_stretch reads
 5.35 %FS against 4 %FS and gates nothing.
 
 Runs that were not made: hd2, func, the trim drift sweep and the VREF window at the
 crossings, the offset bench with mismatch at a corner other than tt, and the model with
-mismatch. `make pins` was run with the present design. The crossings, `make hd2-junction`,
+mismatch. `make pins` and the crossings were run with the present design. `make hd2-junction`,
 `make offset-samples`, `make records` and `make drift-ends-samples` were run before the trim's
 start-up circuit, the larger loop capacitors and the op-amp's present output stage were added,
-and were not repeated. Neither were the power, settling
-and sink-mirror headroom checks run on mismatch samples.
+and were not repeated. Neither were the power, settling and sink-mirror headroom checks run on
+mismatch samples.

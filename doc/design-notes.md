@@ -549,6 +549,15 @@ never tripped at ff_hot, so six copies of the replica sink in series set the thr
 ff_hot the release still comes 11 to 14 mV below the line's operating point, because the copy
 that sets the replica line follows temperature.
 
+**Late release at the high resistor, open.** `make crossings` of 2026-12-26 ran the power bench
+at ff, 1.89 V, 85 °C with the high resistor and capacitor, a crossing that no sign-off corner
+reaches. The pull-down released 12.3 µs after VDD crossed 90 %, 16 mV short of the line's
+operating point, and code +31 settled at 23.6 µs against the locked 20 µs (19.8 µs at 1.71 V
+with the typical resistor). The release waits for two units on ya to deliver their share,
+and the unit current V0/Rs is lowest with the high resistor, which is the probable cause; it
+was not isolated. The same deck with the former op-amp gave 23.7 µs. No fix is made yet, and
+`signoff/pending` lists the case.
+
 **Sink mirror from cut-off.** The sink mirror that carries positive codes ran from zero
 current at code 0, so a step to a positive code started from cut-off. It now carries a
 standing current of four units at its input, returned at SUM by four matched units, and it
