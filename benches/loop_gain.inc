@@ -16,6 +16,8 @@ if abs(hold) > 0.02
   echo "loop: summing node not held at VREF"
   quit 1
 end
+
+* report where the output sits
 let vdet_v = v(vout) - v(vref)
 print vdet_v
 
